@@ -1,0 +1,73 @@
+# ----------------------------------------------------------------------
+# Makefile  Build, test and sign-off of the eisdrive blocks
+# ----------------------------------------------------------------------
+
+SHELL    := /bin/bash
+PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS    := stepsine_unit stepsine_switch
+VIEWS    := $(foreach cell,$(CELLS),build/views/$(cell).sch build/views/$(cell).sym build/views/$(cell).tcl)
+SOURCES  := $(wildcard eisdrive/*.py eisdrive/templates/*.j2)
+
+.PHONY: all views gds spice test unit signoff pending commit-views lock clean
+.DELETE_ON_ERROR:
+
+all: gds spice
+
+# ---------------------------------------------------------------- views
+
+views: $(VIEWS)
+
+$(VIEWS) &: designs/cells.toml $(SOURCES)
+	$(PYTHON) -m eisdrive cells designs/cells.toml --out build/views
+
+commit-views: views
+	cp $(VIEWS) views/
+
+# ---------------------------------------------------------------- layout
+
+gds: $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+
+build/gds/%.gds: build/views/%.tcl
+	mkdir -p build/layout build/gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../views/$*.tcl > $*.log 2>&1 \
+	    || { tail -n 20 $*.log; echo "magic failed on $*, log in build/layout/$*.log"; exit 1; }
+	mv build/layout/$*.gds $@
+
+# ---------------------------------------------------------------- netlists
+
+spice: $(foreach cell,$(CELLS),build/spice/$(cell).spice)
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder
+build/spice/%.spice: build/views/%.sch
+	mkdir -p build/spice "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' \
+	    -o build/spice -N $*.spice $< > build/spice/$*.log 2>&1
+	grep -q '^\.subckt $* ' $@ || { cat build/spice/$*.log; echo "no subcircuit $* in $@"; exit 1; }
+
+# ---------------------------------------------------------------- checks
+
+test: unit
+	time $(MAKE) --no-print-directory all
+	time $(MAKE) --no-print-directory signoff
+
+unit:
+	time $(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/stepsine.toml; status=$$?; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# ---------------------------------------------------------------- lock
+
+# Not part of CI: signoff run compares the copies with the lock itself.
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

@@ -1,0 +1,16 @@
+# ----------------------------------------------------------------------
+# cells_missing_length.toml  Mirror length left out
+# ----------------------------------------------------------------------
+
+kit = "ihp-sg13g2"
+
+[unit]
+device    = "sg13_lv_pmos"
+mirror_w  = 0.5
+cascode_w = 0.5
+cascode_l = 0.5
+
+[switch]
+device = "sg13_lv_pmos"
+w      = 0.5
+l      = 0.13

@@ -1,0 +1,32 @@
+<!-- ----------------------------------------------------------------------
+     README.md  eisdrive, excitation front end on IHP SG13G2
+     ---------------------------------------------------------------------- -->
+
+# eisdrive
+
+eisdrive turns a specification into device sizes, an xschem schematic, ngspice testbenches and a Magic layout for the excitation side of a bioimpedance front end on IHP SG13G2, using the 1.2 V devices only (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim). The first block is a stepped-sine current generator: sixteen weighted PMOS mirror branches with source switches, sequenced by a Johnson counter at 32 steps per period, drive 20 uA peak into 10 kOhm to mid-supply. The second is a 3-bit exponential current-mirror attenuator.
+
+The output array's central cells are drawn so far. `stepsine_unit` holds the mirror PMOS over its cascode in one diffusion strip, and `stepsine_switch` holds the two parallel source switches of a branch with their half-width dummy between them. Both are written from `designs/cells.toml` by `eisdrive cells`, netlisted by xschem and drawn by Magic. What is not built yet is listed in `signoff/pending`.
+
+## 1 Set-up
+
+On a machine with the kit and tools installed (`PDK_ROOT`, Magic, xschem, KLayout, ngspice and `signoff`), after `python3 -m pip install -e ".[test]"`:
+
+```
+make
+make test
+```
+
+`make` writes the views to `build/views/`, the GDS to `build/gds/` and the netlists to `build/spice/`. `make test` runs the unit tests, builds everything from source, runs `signoff run signoff/stepsine.toml` and prints `signoff/pending`.
+
+## 2 Sign-off
+
+The project signs off with the installed `signoff` command, which the project needs but does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list. The locked specification in `signoff/*.limits.toml` is copied from the shared lock with `make lock` and is never edited here.
+
+## 3 Views
+
+The generated schematics, symbols and layout scripts are committed under `views/`, and their first line names the generator. After a change to the record or the writer, `make commit-views` copies the new ones there. signoff's rebuilt check holds each committed view to the one just built.
+
+## 4 Python packages
+
+The tool uses numpy, scipy, pandas, jinja2 and spicelib, and pytest for its tests. All are taken from PyPI under their own names.

@@ -15,7 +15,6 @@ from eisdrive import record
 # Drawing rules of the kit in nm, with the rule names of its manual.
 
 CONT = 160          # Cnt.a
-CONT_SPACE = 180    # Cnt.b
 ACT_ENC_CONT = 70   # Cnt.c
 CONT_GATE = 110     # Cnt.f
 POLY_SPACE = 180    # Gat.b
@@ -144,7 +143,8 @@ def unit_cell(sizes):
     tap_width = max(tap_height, snap(ACT_AREA / tap_height))
     tap_x = width + PFET_TAP
     pitch_x = tap_x + tap_width + PFET_TAP
-    contact_x = width + 370
+    # Poly contacts stand over the tap column, above its reach in y.
+    contact_x = tap_x + 40
 
     # rows from the bottom
     drain_y = ACT_ENC_CONT

@@ -10,20 +10,28 @@ export PDK := ihp-sg13g2
 
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS    := stepsine_unit stepsine_switch
+CELLS    := stepsine_unit stepsine_switch stepsine_tile
 VIEWS    := $(foreach cell,$(CELLS),build/views/$(cell).sch build/views/$(cell).sym build/views/$(cell).tcl)
 SOURCES  := $(wildcard eisdrive/*.py eisdrive/templates/*.j2)
+INSTALL  := build/install.stamp
 
 .PHONY: all views gds spice test unit signoff pending commit-views lock clean
 .DELETE_ON_ERROR:
 
 all: gds spice
 
+# ---------------------------------------------------------------- install
+
+# The package and its test extra, again whenever pyproject.toml changes
+$(INSTALL): pyproject.toml
+	PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install -q --disable-pip-version-check -e ".[test]"
+	mkdir -p build && touch $@
+
 # ---------------------------------------------------------------- views
 
 views: $(VIEWS)
 
-$(VIEWS) &: designs/cells.toml $(SOURCES)
+$(VIEWS) &: designs/cells.toml $(SOURCES) | $(INSTALL)
 	$(PYTHON) -m eisdrive cells designs/cells.toml --out build/views
 
 commit-views: views
@@ -46,9 +54,11 @@ spice: $(foreach cell,$(CELLS),build/spice/$(cell).spice)
 # xschem exits 1 without a netlist when HOME has no .xschem folder
 build/spice/%.spice: build/views/%.sch
 	mkdir -p build/spice "$(HOME)/.xschem"
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(abspath build/views)' \
 	    -o build/spice -N $*.spice $< > build/spice/$*.log 2>&1
 	grep -q '^\.subckt $* ' $@ || { cat build/spice/$*.log; echo "no subcircuit $* in $@"; exit 1; }
+	! grep -n 'IS MISSING' $@ || { echo "xschem found no symbol for the instances above in $@"; exit 1; }
 
 # ---------------------------------------------------------------- checks
 
@@ -56,7 +66,7 @@ test: unit
 	time $(MAKE) --no-print-directory all
 	time $(MAKE) --no-print-directory signoff
 
-unit:
+unit: $(INSTALL)
 	time $(PYTHON) -m pytest -q tests
 
 signoff:

@@ -19,15 +19,15 @@ analytically and with short ngspice decks on the ihp-sg13g2 models, and the plan
 where a case failed.
 
 The repository holds only the foundation so far (package skeleton, the array cells
-stepsine_unit and stepsine_switch with their xschem schematics and Magic layouts, signoff
-configuration, unit tests of the cell writer). None of the findings below is covered by a
+stepsine_unit and stepsine_switch and the unit tile stepsine_tile with their xschem
+schematics and Magic layouts, signoff configuration, unit tests of the cell writer). None of the findings below is covered by a
 test of the signed-off block yet, and each row names the test or run that will cover it.
 
 ----------
 2 Findings
 ----------
 
-The findings R1 to R10 of the design review and the case I1 from a second review of the plan
+The findings R1 to R15 of the design review and the case I1 from a second review of the plan
 (project issue 7, case 1) are listed in the next table.
 
 .. list-table::
@@ -164,6 +164,66 @@ The findings R1 to R10 of the design review and the case I1 from a second review
      - The budget uses -48 dBc and sums to -45 dBc. A shorter mirror is therefore the last
        glitch lever.
      - ``make mc200`` on the schematic, with the HD2..HD9 distribution against the prediction.
+     - not yet
+   * - R11
+     - Shared source rows can join two branches
+     - The unit shares its source contact row with the mirrored unit above. A placement that
+       puts units of branches 3 and 9 into one such pair makes their source nets one net, so
+       while switch 3 is on branch 9 never turns fully off and both weights are wrong in every
+       step. Counts in multiples of four, which would keep point symmetry, cost 4 to 12 dB of
+       rounding distortion (-53.6 against -49.3 dBc within 300 units, -61.0 against -53.6 dBc
+       within 400).
+     - major
+     - Source-sharing pairs belong to one branch, and pairs are spread so that each branch's
+       centroid lies at the array centre within one pitch (architecture section 5).
+     - LVS of the drawn array and top cell under ``signoff run``, where a joined source net
+       fails, and a placement test that checks every pair and centroid and refuses a wrong
+       placement. The unit tile (``stepsine_tile``, eight units of one branch in source-sharing
+       pairs) passes drc, lvs and pex under ``signoff run``, which covers the pair geometry
+       but not the placement.
+     - not yet
+   * - R12
+     - No glitch share for the branch source nets
+     - One 18-unit branch with its switch pair, dummy and a 24 uA reference gave 12.2 fC at ss,
+       1.08 V, 85 degC with no wiring, and 14.6, 16.9 and 21.1 fC with 10, 20 and 40 fF on the
+       source node (0.23 fC per fF). A route from the edge switch row is 5 to 12 fF when compact
+       and 8 to 26 fF when dispersed, against a reserve of which 1.7 fC was spent.
+     - major
+     - A budget line of 1.2 fC (at most 5 fF on branches 6 to 11), the largest branches
+       compact in the central pair rows with their switches at that height, and the extracted
+       source nets in the glitch prediction.
+     - The glitch prediction from the extracted source-net capacitance against the tran bench
+       at ss.
+     - not yet
+   * - R13
+     - Point-symmetric halves contradict the pair rule
+     - With pairs as atoms, ten branches of the 188-unit set have odd pair counts, so halves
+       cannot be point-symmetric. A tool following the old rule refuses every placement or
+       forces multiples of four (-42.2 dBc of rounding at 176 units, -40.7 dBc with the other
+       shares). A dispersion order also puts up to 14 source nets in one pair row, where 6 to 8
+       Metal2 tracks fit.
+     - major
+     - The point-symmetry sentence is removed. The pair rule is the only symmetry rule, with at
+       most six branches per pair row.
+     - The placement test counts the branches in each pair row.
+     - not yet
+   * - R14
+     - A diffusion break opens the abutted gate lines
+     - A break inside a column (Act.b, 0.21 um) moves every unit above it by 0.51 um, so the
+       neighbouring G and GC lines no longer meet and M1.b fails in every row above.
+     - minor
+     - No source row is split, and spare sites hold dummy pairs.
+     - drc and lvs of the array under ``signoff run``.
+     - not yet
+   * - R15
+     - The centroid tolerance cannot be met as a distance
+     - In a 12 x 8 pair-site array the centre lies on a drain row, and the nearest site for a
+       single-pair branch is 2.23 um away, more than one pitch as a distance.
+     - minor
+     - The tolerance is per axis in integer nanometres (abs(dx) at most 1570 nm, abs(dy) at
+       most 2090 nm), and the array has an odd number of pair rows.
+     - The placement test with a placement exactly at the tolerance, which passes, and one
+       5 nm past it, which is refused.
      - not yet
    * - I1
      - Reference diode has no source switch

@@ -28,6 +28,10 @@ NWELL_PDIFF = 310   # NW.c
 NWELL_NTAP = 240    # NW.e
 ACT_AREA = 122000   # Act.d, nm2
 M1_AREA = 90000     # M1.d, nm2
+VIA1 = 200          # V1.a with M2.c, as Magic draws it
+VIA1_END = 45       # V1.c1 and M2.c1 beyond the drawn via
+M2_WIDTH = 200      # M2.a
+M2_SPACE = 210      # M2.b
 
 PAD = CONT + 2 * POLY_ENC_CONT
 LINE = CONT + 2 * M1_END
@@ -62,11 +66,19 @@ class Device:
 
 
 @dataclass
+class Instance:
+    name: str
+    cell: "Cell"
+    nets: dict
+
+
+@dataclass
 class Cell:
     name: str
     title: str
     ports: list
     devices: list
+    instances: list = field(default_factory=list)
     shapes: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     pitch: tuple = None
@@ -77,8 +89,15 @@ class Cell:
     def port(self, name, layer, x1, y1, x2, y2):
         self.labels.append((name, layer, x1, y1, x2, y2))
 
+    def port_shape(self, name):
+        return next(label[2:] for label in self.labels if label[0] == name)
+
     def gate_area_um2(self):
-        return sum(device.w * device.l for device in self.devices) / 1e6
+        own = sum(device.w * device.l for device in self.devices) / 1e6
+        return own + sum(instance.cell.gate_area_um2() for instance in self.instances)
+
+    def device_count(self):
+        return len(self.devices) + sum(instance.cell.device_count() for instance in self.instances)
 
 
 # ---------------------------------------------------------------- record
@@ -272,6 +291,105 @@ def switch_cell(sizes):
     return cell
 
 
+# ---------------------------------------------------------------- unit tile
+
+def placed(shape, dx, dy, mirror_about=None):
+    """A rectangle moved by (dx, dy), first mirrored about y = mirror_about."""
+    x1, y1, x2, y2 = shape
+    if mirror_about is not None:
+        y1, y2 = 2 * mirror_about - y2, 2 * mirror_about - y1
+    return (x1 + dx, y1 + dy, x2 + dx, y2 + dy)
+
+
+def centre(shape):
+    return ((shape[0] + shape[2]) // 2, (shape[1] + shape[3]) // 2)
+
+
+def tile_cell(unit, columns=2, pairs=2):
+    """Units of one branch in source-sharing pairs, arrayed at the unit pitch.
+
+    Each column stacks the pairs with mirrored units, so pairs share their
+    drain rows. The source rows and gate lines are joined on Metal1 with a
+    spine at each side, and the drains and n-well taps on Metal2 straps.
+    """
+    pitch_x, pitch_y = unit.pitch
+    source_pad, drain_pad = unit.port_shape("S"), unit.port_shape("D")
+    tap_pad = unit.port_shape("VDD")
+    mirror_line, cascode_line = unit.port_shape("G"), unit.port_shape("GC")
+    source_mid = centre(source_pad)[1]
+    ports = ["S", "G", "GC", "D", "VDD"]
+    cell = Cell("stepsine_tile", "Array tile of source-sharing unit pairs", ports, [])
+
+    # units, rows mirrored about every shared row
+    places = []
+    for column in range(columns):
+        for row in range(2 * pairs):
+            dx, dy = column * pitch_x, (row // 2) * 2 * pitch_y
+            places.append((dx, dy, source_mid if row % 2 else None))
+    for index, (dx, dy, mirror) in enumerate(places):
+        cell.instances.append(Instance(f"x{index + 1}", unit, {port: port for port in ports}))
+        for layer, *shape in unit.shapes:
+            cell.rect(layer, *placed(shape, dx, dy, mirror))
+
+    def rows(shape):
+        return sorted({placed(shape, 0, dy, mirror)[1:4:2] for _, dy, mirror in places})
+
+    via_half = VIA1 // 2
+    strap_half = M2_WIDTH // 2
+
+    def via(x, y):
+        cell.rect("via1", x - via_half, y - via_half, x + via_half, y + via_half)
+
+    def strap(x, rows_y):
+        reach = via_half + VIA1_END
+        shape = (x - strap_half, rows_y[0] - reach, x + strap_half, rows_y[-1] + reach)
+        cell.rect("m2", *shape)
+        for y in rows_y:
+            via(x, y)
+        return shape
+
+    # source rows across the tile to a spine on the left
+    metal = [shape for layer, *shape in unit.shapes if layer == "m1"]
+    spine_right = min(shape[0] for shape in metal) - M1_SPACE
+    source_rows = rows(source_pad)
+    spine = (spine_right - LINE, source_rows[0][0], spine_right, source_rows[-1][1])
+    cell.rect("m1", *spine)
+    for y1, y2 in source_rows:
+        cell.rect("m1", spine[0], y1, (columns - 1) * pitch_x + source_pad[2], y2)
+
+    # mirror gate lines out to a spine on the right
+    gate_rows = rows(mirror_line)
+    right = (columns - 1) * pitch_x + max(shape[2] for shape in metal)
+    gate_spine = (right + M1_SPACE, gate_rows[0][0], right + M1_SPACE + LINE, gate_rows[-1][1])
+    cell.rect("m1", *gate_spine)
+    for y1, y2 in gate_rows:
+        cell.rect("m1", right, y1, gate_spine[2], y2)
+
+    # cascode gate lines on a strap over the first tap column
+    cascode_strap = strap(centre(tap_pad)[0], [(y1 + y2) // 2 for y1, y2 in rows(cascode_line)])
+
+    # n-well taps of the last column on a strap over its tap column
+    tap_rows = [(y1 + y2) // 2 for y1, y2 in rows(tap_pad)]
+    tap_strap = strap((columns - 1) * pitch_x + centre(tap_pad)[0], tap_rows)
+
+    # drains on a strap over each strip, bridged at the top
+    drain_rows = [(y1 + y2) // 2 for y1, y2 in rows(drain_pad)]
+    drain_x = [column * pitch_x + centre(drain_pad)[0] for column in range(columns)]
+    bridge_y = max(drain_rows[-1] - via_half, cascode_strap[3] + M2_SPACE)
+    drain_straps = [strap(x, drain_rows) for x in drain_x]
+    bridge = (drain_x[0] - strap_half, bridge_y, drain_x[-1] + strap_half, bridge_y + M2_WIDTH)
+    cell.rect("m2", *bridge)
+    for shape in drain_straps:
+        cell.rect("m2", shape[0], shape[3], shape[2], bridge[3])
+
+    cell.port("S", "m1", *spine)
+    cell.port("G", "m1", *gate_spine)
+    cell.port("GC", "m2", *cascode_strap)
+    cell.port("D", "m2", *bridge)
+    cell.port("VDD", "m2", *tap_strap)
+    return cell
+
+
 # ---------------------------------------------------------------- views
 
 def um(value):
@@ -291,7 +409,8 @@ def render(cell, source):
 def build(record_path):
     sizes = read_sizes(record_path)
     source = Path(record_path).as_posix()
-    cells = [unit_cell(sizes), switch_cell(sizes)]
+    unit = unit_cell(sizes)
+    cells = [unit, switch_cell(sizes), tile_cell(unit)]
     files = {}
     for cell in cells:
         files.update(render(cell, source))

@@ -13,7 +13,7 @@ def run_cells(arguments):
     built, files = cells.build(arguments.spec)
     cells.write(files, arguments.out)
     for cell in built:
-        line = f"{cell.name}: {len(cell.devices)} devices, gate area {cell.gate_area_um2():.4g} um2"
+        line = f"{cell.name}: {cell.device_count()} devices, gate area {cell.gate_area_um2():.4g} um2"
         if cell.pitch:
             line += f", array pitch {cells.um(cell.pitch[0])} x {cells.um(cell.pitch[1])} um"
         print(line, file=sys.stderr)

@@ -16,7 +16,7 @@ def test_two_runs_write_the_same_bytes(tmp_path):
         assert cli.main(["cells", str(DESIGNS / "cells.toml"), "--out", str(tmp_path / folder)]) == 0
     first = {path.name: path.read_bytes() for path in (tmp_path / "first").iterdir()}
     second = {path.name: path.read_bytes() for path in (tmp_path / "second").iterdir()}
-    assert sorted(first) == sorted(f"stepsine_{cell}.{kind}" for cell in ("unit", "switch")
+    assert sorted(first) == sorted(f"stepsine_{cell}.{kind}" for cell in ("unit", "switch", "tile")
                                    for kind in ("sch", "sym", "tcl"))
     assert first == second
 
@@ -29,9 +29,23 @@ def test_views_name_their_generator(tmp_path):
 
 def test_sizes_follow_the_record():
     built, _ = cells.build(CASES / "cells_other.toml")
-    unit, switch = built
+    unit, switch, _ = built
     assert [(device.w, device.l) for device in unit.devices] == [(800, 2000), (800, 300)]
     assert [(device.w, device.l) for device in switch.devices] == [(1200, 200)] * 3
+
+
+def test_tile_is_one_branch_of_units():
+    unit, _, tile = cells.build(DESIGNS / "cells.toml")[0]
+    assert [instance.cell for instance in tile.instances] == [unit] * 8
+    assert all(instance.nets == {port: port for port in unit.ports} for instance in tile.instances)
+    assert tile.device_count() == 16 and tile.ports == unit.ports
+
+
+def test_tile_schematic_names_each_unit(tmp_path):
+    cells.write(cells.build(DESIGNS / "cells.toml")[1], tmp_path)
+    text = (tmp_path / "stepsine_tile.sch").read_text()
+    assert text.count("C {stepsine_unit.sym}") == 8
+    assert "sg13_lv_pmos" not in text
 
 
 def test_least_sizes_are_accepted():

@@ -6,18 +6,18 @@
 
 eisdrive turns a specification into device sizes, an xschem schematic, ngspice testbenches and a Magic layout for the excitation side of a bioimpedance front end on IHP SG13G2, using the 1.2 V devices only (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim). The first block is a stepped-sine current generator: sixteen weighted PMOS mirror branches with source switches, sequenced by a Johnson counter at 32 steps per period, drive 20 uA peak into 10 kOhm to mid-supply. The second is a 3-bit exponential current-mirror attenuator.
 
-The output array's central cells are drawn so far. `stepsine_unit` holds the mirror PMOS over its cascode in one diffusion strip, and `stepsine_switch` holds the two parallel source switches of a branch with their half-width dummy between them. Both are written from `designs/cells.toml` by `eisdrive cells`, netlisted by xschem and drawn by Magic. What is not built yet is listed in `signoff/pending`.
+The output array's central cells are drawn so far. `stepsine_unit` holds the mirror PMOS over its cascode in one diffusion strip, and `stepsine_switch` holds the two parallel source switches of a branch with their half-width dummy between them. `stepsine_tile` places eight units of one branch in two columns of source-sharing pairs at the array pitch, with their nets joined. All three are written from `designs/cells.toml` by `eisdrive cells`, netlisted by xschem and drawn by Magic. What is not built yet is listed in `signoff/pending`.
 
 ## 1 Set-up
 
-On a machine with the kit and tools installed (`PDK_ROOT`, Magic, xschem, KLayout, ngspice and `signoff`), after `python3 -m pip install -e ".[test]"`:
+On a machine with the kit and tools installed (`PDK_ROOT`, Magic, xschem, KLayout, ngspice and `signoff`):
 
 ```
 make
 make test
 ```
 
-`make` writes the views to `build/views/`, the GDS to `build/gds/` and the netlists to `build/spice/`. `make test` runs the unit tests, builds everything from source, runs `signoff run signoff/stepsine.toml` and prints `signoff/pending`.
+`make` installs the package with its test extra into the running Python when `build/install.stamp` is missing or older than `pyproject.toml`, then writes the views to `build/views/`, the GDS to `build/gds/` and the netlists to `build/spice/`. `make test` runs the unit tests, builds everything from source, runs `signoff run signoff/stepsine.toml` and prints `signoff/pending`.
 
 ## 2 Sign-off
 

@@ -4,6 +4,7 @@
 
 SHELL    := /bin/bash
 PYTHON   ?= python3
+JOBS     ?= $(shell nproc)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
@@ -15,10 +16,10 @@ VIEWS    := $(foreach cell,$(CELLS),build/views/$(cell).sch build/views/$(cell).
 SOURCES  := $(wildcard eisdrive/*.py eisdrive/templates/*.j2)
 INSTALL  := build/install.stamp
 
-.PHONY: all views gds spice test unit signoff pending commit-views lock clean
+.PHONY: all views gds spice tables mismatch test unit signoff pending commit-views lock clean
 .DELETE_ON_ERROR:
 
-all: gds spice
+all: gds spice tables mismatch
 
 # ---------------------------------------------------------------- install
 
@@ -59,6 +60,15 @@ build/spice/%.spice: build/views/%.sch
 	    -o build/spice -N $*.spice $< > build/spice/$*.log 2>&1
 	grep -q '^\.subckt $* ' $@ || { cat build/spice/$*.log; echo "no subcircuit $* in $@"; exit 1; }
 	! grep -n 'IS MISSING' $@ || { echo "xschem found no symbol for the instances above in $@"; exit 1; }
+
+# ---------------------------------------------------------------- characterisation
+
+# Both stages reuse what build/tables already holds for this kit and plan.
+tables: | $(INSTALL)
+	$(PYTHON) -m eisdrive tables designs/characterisation.toml --out build/tables --jobs $(JOBS)
+
+mismatch: | $(INSTALL)
+	$(PYTHON) -m eisdrive mismatch designs/characterisation.toml --out build/tables --jobs $(JOBS)
 
 # ---------------------------------------------------------------- checks
 

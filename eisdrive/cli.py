@@ -5,7 +5,7 @@
 import argparse
 import sys
 
-from eisdrive import cells
+from eisdrive import cells, mismatch, plan, spice, tables
 from eisdrive.record import RecordError
 
 
@@ -19,8 +19,22 @@ def run_cells(arguments):
         print(line, file=sys.stderr)
 
 
+def run_tables(arguments):
+    characterisation = plan.read(arguments.spec)
+    paths = tables.build(characterisation, arguments.out, arguments.runs, arguments.jobs)
+    print(tables.folder(arguments.out, characterisation.grid))
+    print(f"tables: {len(paths)} corners of {', '.join(characterisation.grid.devices)}", file=sys.stderr)
+
+
+def run_mismatch(arguments):
+    characterisation = plan.read(arguments.spec)
+    print(mismatch.build(characterisation, arguments.out, arguments.runs, arguments.jobs))
+
+
 STAGES = {
     "cells": (run_cells, "designs/cells.toml", "build/views"),
+    "tables": (run_tables, "designs/characterisation.toml", "build/tables"),
+    "mismatch": (run_mismatch, "designs/characterisation.toml", "build/tables"),
 }
 
 
@@ -30,6 +44,7 @@ def main(argv=None):
     parser.add_argument("spec", nargs="?", help="specification or parameter record (TOML)")
     parser.add_argument("--out", help="output folder")
     parser.add_argument("--jobs", type=int, default=1, help="parallel simulator runs")
+    parser.add_argument("--runs", default="build/runs", help="folder of the simulator runs")
     arguments = parser.parse_args(argv)
 
     action, spec, out = STAGES[arguments.stage]
@@ -42,4 +57,7 @@ def main(argv=None):
     except RecordError as error:
         print(f"eisdrive {arguments.stage}: error: {error}", file=sys.stderr)
         return 2
+    except (spice.SimulationError, tables.TableError, mismatch.MismatchError) as error:
+        print(f"eisdrive {arguments.stage}: error: {error}", file=sys.stderr)
+        return 1
     return 0

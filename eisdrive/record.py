@@ -93,3 +93,35 @@ def device_name(path, table, key, prefix, allowed):
     if name not in allowed:
         raise RecordError(path, field, f"{name!r} cannot be used here; expected {' or '.join(allowed)}")
     return name
+
+
+def number(path, table, key, prefix="", low=None, high=None, unit=""):
+    field = f"{prefix}{key}"
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise RecordError(path, field, f"must be a number, got {value!r}")
+    if low is not None and value < low:
+        raise RecordError(path, field, f"{value}{unit} is below the least allowed {low}{unit}")
+    if high is not None and value > high:
+        raise RecordError(path, field, f"{value}{unit} is above the largest allowed {high}{unit}")
+    return float(value)
+
+
+def integer(path, table, key, prefix="", low=None, high=None):
+    field = f"{prefix}{key}"
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise RecordError(path, field, f"must be a whole number, got {value!r}")
+    if low is not None and value < low:
+        raise RecordError(path, field, f"{value} is below the least allowed {low}")
+    if high is not None and value > high:
+        raise RecordError(path, field, f"{value} is above the largest allowed {high}")
+    return value
+
+
+def array(path, table, key, prefix="", least=1):
+    field = f"{prefix}{key}"
+    value = table[key]
+    if not isinstance(value, list) or len(value) < least:
+        raise RecordError(path, field, f"must be a list of at least {least} entries, got {value!r}")
+    return value

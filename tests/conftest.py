@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from eisdrive import cells, kit
+from eisdrive import cells, kit, lookup, plan, tables
 
 CASES = Path(__file__).parent / "cases"
 DESIGNS = Path(__file__).parent.parent / "designs"
@@ -38,3 +38,17 @@ def tools():
 def drawn(tools, tmp_path_factory):
     folder = tmp_path_factory.mktemp("drawn")
     return folder, draw(DESIGNS / "cells.toml", folder)
+
+
+@pytest.fixture(scope="session")
+def characterisation():
+    return plan.read(DESIGNS / "characterisation.toml")
+
+
+@pytest.fixture(scope="session")
+def built(characterisation, tmp_path_factory):
+    """Tables of the design's grid at tt and ss, measured once for the session."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    folder = tmp_path_factory.mktemp("tables")
+    paths = tables.build(characterisation, folder / "tables", folder / "runs", jobs=2, corners=["tt", "ss"])
+    return folder, lookup.open_tables(paths)

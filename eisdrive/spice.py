@@ -1,0 +1,82 @@
+# ----------------------------------------------------------------------
+# spice.py  ngspice runs in their own folders
+# ----------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+from spicelib import RawRead
+
+from eisdrive import kit
+
+LOG_TAIL = 20
+
+
+class SimulationError(Exception):
+    """An ngspice run that failed, with its folder and the end of its log."""
+
+    def __init__(self, folder, message, log=None):
+        self.folder = str(folder)
+        tail = ""
+        if log is not None and Path(log).is_file():
+            lines = Path(log).read_text(errors="replace").splitlines()[-LOG_TAIL:]
+            tail = "\n" + "\n".join(f"    {line}" for line in lines)
+        super().__init__(f"ngspice run in {self.folder}: {message}{tail}")
+
+
+def environment():
+    env = dict(os.environ)
+    env.update(PDK_ROOT=str(kit.pdk_root()), PDK=kit.KIT, OMP_NUM_THREADS="1")
+    return env
+
+
+def run(deck, folder, name):
+    """Write the deck into its own folder beside the kit's .spiceinit and run it.
+
+    The deck must write NAME.raw itself. Returns the path of the raw file.
+    """
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    spiceinit = kit.spiceinit()
+    if not spiceinit.is_file():
+        raise SimulationError(folder, f"the kit's .spiceinit is missing at {spiceinit}")
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    raw = folder / f"{name}.raw"
+    try:
+        result = subprocess.run(["ngspice", "-b", "-o", log.name, f"{name}.sp"],
+                                cwd=folder, env=environment(), capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SimulationError(folder, "ngspice is not on PATH") from None
+    if result.returncode != 0:
+        raise SimulationError(folder, f"exit status {result.returncode}", log)
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    for marker in ("Error", "error:", "could not find", "unknown subckt"):
+        if marker in text:
+            raise SimulationError(folder, f"the log reports '{marker}'", log)
+    if not raw.is_file():
+        raise SimulationError(folder, f"no {raw.name} was written", log)
+    return raw
+
+
+def read(raw):
+    """Every vector of an ngspice raw file as a real array, by lower-case name."""
+    try:
+        data = RawRead(str(raw), traces_to_read="*", dialect="ngspice", verbose=False)
+        return {name.lower(): np.real(data.get_trace(name).get_wave()) for name in data.get_trace_names()}
+    except Exception as error:
+        raise SimulationError(Path(raw).parent, f"cannot read {Path(raw).name}: {error}") from None
+
+
+def vector(vectors, name):
+    """A saved operating-point variable, which ngspice may wrap in i() or v()."""
+    for key in (name, f"i({name})", f"v({name})"):
+        if key in vectors:
+            return vectors[key]
+    return None

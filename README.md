@@ -17,7 +17,7 @@ make
 make test
 ```
 
-`make` installs the package with its test extra into the running Python when `build/install.stamp` is missing or older than `pyproject.toml`, then writes the views to `build/views/`, the GDS to `build/gds/` and the netlists to `build/spice/`. `make test` runs the unit tests, builds everything from source, runs `signoff run signoff/stepsine.toml` and prints `signoff/pending`.
+`make` installs the package with its test extra into the running Python when `build/install.stamp` is missing or older than `pyproject.toml`, then writes the views to `build/views/`, the GDS to `build/gds/` and the netlists to `build/spice/`. It also measures the gm/ID tables of both MOS devices at every corner of `designs/characterisation.toml` and fits their mismatch coefficients, into `build/tables/` (see `doc/characterisation.rst`). `JOBS` sets how many ngspice runs go at once, one thread each. `make test` runs the unit tests, builds everything from source, runs `signoff run signoff/stepsine.toml` and prints `signoff/pending`.
 
 ## 2 Sign-off
 

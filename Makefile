@@ -16,10 +16,10 @@ VIEWS    := $(foreach cell,$(CELLS),build/views/$(cell).sch build/views/$(cell).
 SOURCES  := $(wildcard eisdrive/*.py eisdrive/templates/*.j2)
 INSTALL  := build/install.stamp
 
-.PHONY: all views gds spice tables mismatch test unit signoff pending commit-views lock clean
+.PHONY: all views gds spice tables mismatch sizing test unit signoff pending commit-views lock clean
 .DELETE_ON_ERROR:
 
-all: gds spice tables mismatch
+all: gds spice tables mismatch sizing
 
 # ---------------------------------------------------------------- install
 
@@ -35,8 +35,9 @@ views: $(VIEWS)
 $(VIEWS) &: designs/cells.toml $(SOURCES) | $(INSTALL)
 	$(PYTHON) -m eisdrive cells designs/cells.toml --out build/views
 
-commit-views: views
+commit-views: views sizing
 	cp $(VIEWS) views/
+	mkdir -p views/sizing && cp build/sizing/stepsine.toml views/sizing/
 
 # ---------------------------------------------------------------- layout
 
@@ -70,10 +71,21 @@ tables: | $(INSTALL)
 mismatch: | $(INSTALL)
 	$(PYTHON) -m eisdrive mismatch designs/characterisation.toml --out build/tables --jobs $(JOBS)
 
+# ---------------------------------------------------------------- sizing
+
+SIZING_INPUTS := designs/stepsine.toml designs/characterisation.toml signoff/stepsine.limits.toml $(SOURCES)
+
+sizing: build/sizing/stepsine.toml
+
+build/sizing/stepsine.toml: $(SIZING_INPUTS) | $(INSTALL)
+	$(PYTHON) -m eisdrive size designs/stepsine.toml --out build/sizing --jobs $(JOBS)
+
 # ---------------------------------------------------------------- checks
 
-test: unit
+# The prediction tests read the record that the build writes.
+test: $(INSTALL)
 	time $(MAKE) --no-print-directory all
+	time $(MAKE) --no-print-directory unit
 	time $(MAKE) --no-print-directory signoff
 
 unit: $(INSTALL)

@@ -12,20 +12,26 @@ Device characterisation
 ``eisdrive tables`` measures sg13_lv_nmos and sg13_lv_pmos from the kit's models, so that the
 sizing works from the same PSP models that signoff simulates. Each corner is one ngspice deck
 with one load of ``cornerMOSlv.lib``. It holds one test transistor per channel length for
-each device type, with source and bulk tied, and a nested DC sweep of gate and drain voltage.
-The PMOS sees the same two swept sources through inverting controlled sources, so the tables
-hold magnitudes of VGS, VDS and the current. The deck saves the PSP operating-point variables
-ids, gm, gds, cgg, cgs, cgd and vth at every point. The plan is ``designs/characterisation.toml``
-and the grid is given in the next table.
+each device type, and runs a nested DC sweep of gate and drain voltage at each source-bulk
+voltage. The PMOS sees the same swept sources through inverting controlled sources, so the
+tables hold magnitudes of VGS, VDS, VSB and the current. The deck saves the PSP
+operating-point variables ids, gm, gds, cgg, cgs, cgd and vth at every point. The plan is
+``designs/characterisation.toml`` and the grid is given in the next table.
 
 ===============  ==============================================================
 axis             points
 ===============  ==============================================================
 L                14 lengths from 0.13 to 10 um, about a factor of 1.4 apart
+VSB              0, 0.1, 0.2, 0.3, 0.45 and 0.6 V
 VGS              0 to 1.32 V in 20 mV steps (67 points)
 VDS              0.01 to 1.33 V in 30 mV steps (45 points)
-W                1 um; currents, conductances and capacitances scale with W
+W                one finger of 0.5 um (NMOS) or 0.3 um (PMOS)
 ===============  ==============================================================
+
+Every device of the generator is drawn in fingers of its type's table width, because a narrow
+finger carries 11 to 12 % more current per um than a wide one at the same bias (review
+finding S2), while a device of several such fingers scales exactly. The source-bulk axis is
+there for the cascodes, whose sources sit 0.1 to 0.3 V from their bulk.
 
 The corners are tt (27 degC), ss (85 degC) and ff (-40 degC), which are the signed-off corners,
 and the crossings sf and fs (27 degC), ss at -40 degC, and ff and tt at 85 degC. Each corner runs
@@ -36,26 +42,27 @@ files and KEY a hash of the grid. A table whose kit, grid, corner and device mat
 Results are written only when every corner has run, so a failed run leaves earlier tables as
 they were, and the stage stops with the run folder and the end of its log.
 
-Lookups interpolate linearly in (log L, VGS, VDS), with current and conductances on a log
-scale, and find the VGS of a given gm/ID on the strong-inversion side of the gm/ID peak. A
-request outside the table stops with the quantity and the range, and no value is extrapolated.
-``tests/test_tables.py`` holds every table quantity at one grid point, and current and gm at a
-point between grid lines, to a direct operating point of the same device within 1 % at tt and
-ss, both device types. The direct deck biases the PMOS from a supply rather than through the
-inverting sources.
+Lookups interpolate linearly in (log L, VSB, VGS, VDS), with current and conductances on a log
+scale, and find the VGS of a given gm/ID on the strong-inversion side of the gm/ID peak, or of a
+given current. A request outside the table stops with the quantity and the range, and no value
+is extrapolated. ``tests/test_tables.py`` holds every table quantity at two grid points, and
+current and gm at points between grid lines in VGS, VDS and VSB, to a direct operating point of
+a two-finger device within 1 % at tt and ss, both device types. The direct deck biases the PMOS
+from a supply rather than through the inverting sources.
 
 The figures in the next table are read from the tables of the run of 2026-12-22
-(``make tables``) at L = 1 um and VDS = 0.3 V. ID/W is the current per um of width.
+(``make tables``) at L = 1 um, VDS = 0.3 V and VSB = 0. ID/W is the current per um of width.
+A VSB of 0.3 V raises VT by 35 mV (NMOS) and 44 mV (PMOS) at tt.
 
 =========  ======  ========  ==================  ==================  ==================
 device     corner  VT (mV)   VGS at gm/ID = 20   ID/W at gm/ID = 20  ID/W at gm/ID = 10
 =========  ======  ========  ==================  ==================  ==================
-nmos       tt      255       287 mV              0.657 uA/um         5.09 uA/um
-nmos       ss      263       258 mV              0.314 uA/um         3.24 uA/um
-nmos       ff      248       312 mV              1.350 uA/um         8.42 uA/um
-pmos       tt      351       385 mV              0.208 uA/um         1.45 uA/um
-pmos       ss      365       363 mV              0.111 uA/um         1.07 uA/um
-pmos       ff      331       393 mV              0.370 uA/um         2.04 uA/um
+nmos       tt      250       285 mV              0.651 uA/um         5.00 uA/um
+nmos       ss      264       263 mV              0.315 uA/um         3.22 uA/um
+nmos       ff      238       304 mV              1.306 uA/um         8.13 uA/um
+pmos       tt      353       387 mV              0.235 uA/um         1.67 uA/um
+pmos       ss      373       372 mV              0.124 uA/um         1.21 uA/um
+pmos       ff      323       385 mV              0.426 uA/um         2.39 uA/um
 =========  ======  ========  ==================  ==================  ==================
 
 2 Mismatch fit
@@ -91,12 +98,13 @@ unit that is not square must add them.
 ===========
 
 The stages took the wall times in the next table on this machine, from an empty
-``build/tables`` (run of 2026-12-22, ``make tables`` then ``make mismatch``, held to the cores
-with ``taskset``). With the results present, both stages together take about 1 s.
+``build/tables`` (run of 2026-12-22, ``eisdrive tables`` then ``eisdrive mismatch``, held to the
+cores with ``taskset``). The tables of eight corners take 88 MB. With the results present, both
+stages together take about 1 s.
 
 ==========  =========  =========
 stage       8 cores    2 cores
 ==========  =========  =========
-tables      3.5 s      9.1 s
-mismatch    5.1 s      5.8 s
+tables      14.7 s     36.5 s
+mismatch    6.0 s      6.3 s
 ==========  =========  =========

@@ -244,6 +244,48 @@ The findings R1 to R15 of the design review and the case I1 from a second review
 
 I1 is rated major because the term alone can break a binding row.
 
+The sizing stage (project issue 4) found the two cases in the next table while it was
+built. They are the project's own findings, not the review's, and neither changes the
+architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 12 30 7 26 22 6
+
+   * - ID
+     - Title
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Exists
+   * - S1
+     - Switch drops set each branch's gate voltage
+     - The mirror gate line is shared, so each branch's VSG is the reference's VSG plus the
+       difference between the reference switch's drop and its own. With the shortest
+       switch on every branch, the drops ran from about 2 to 20 mV at ss, and the table
+       model gave -35 dBc of HD2..HD9 at ss (sizing run of 2026-12-22).
+     - major
+     - Every branch switch and the reference switch are sized for the same 20 mV drop at ss:
+       one finger of 0.3 um lengthened per branch, and the 30-unit branches widened to
+       0.32 um at the shortest length. The drops still spread by about 1 mV at tt and ff,
+       because short and long switches change differently between corners, which leaves
+       about -51 dBc of HD2..HD9 in the table model there (-52 to -54 dBc in the transient).
+     - tests/test_sizing.py holds a switch's drop at ss to 20 mV, and the record lists each
+       branch's drop per corner.
+     - yes
+   * - S2
+     - Tables of wide devices misjudge narrow fingers
+     - At one bias a 0.3 um PMOS carried 11 % more current per um than a 1 um one, and a
+       0.3 um NMOS 12 % more, while ten fingers of 0.3 um in one device carried exactly ten
+       times one finger (ngspice, tt, 2026-12-22). Tables of 1 um devices would misplace
+       the unit's VSG by about 8 mV.
+     - minor
+     - The tables are measured at one finger width per type (0.3 um PMOS, 0.5 um NMOS), and
+       every device of the generator is drawn in fingers of that width.
+     - tests/test_tables.py compares table points with a two-finger device.
+     - yes
+
 --------------------------
 3 Readings and issue sizes
 --------------------------

@@ -3,9 +3,10 @@
 # ----------------------------------------------------------------------
 
 import argparse
+import json
 import sys
 
-from eisdrive import cells, mismatch, plan, spice, tables
+from eisdrive import cells, generator, lookup, mismatch, plan, sizing, spec, spice, tables
 from eisdrive.record import RecordError
 
 
@@ -31,10 +32,21 @@ def run_mismatch(arguments):
     print(mismatch.build(characterisation, arguments.out, arguments.runs, arguments.jobs))
 
 
+def run_size(arguments):
+    generator_spec = spec.read(arguments.spec)
+    characterisation = generator_spec.characterisation
+    paths = tables.build(characterisation, arguments.tables, arguments.runs, arguments.jobs)
+    fit = json.loads(mismatch.build(characterisation, arguments.tables, arguments.runs, arguments.jobs).read_text())
+    path = generator.build(generator_spec, lookup.open_tables(paths), fit["devices"], arguments.out,
+                           arguments.runs, arguments.jobs)
+    print(path)
+
+
 STAGES = {
     "cells": (run_cells, "designs/cells.toml", "build/views"),
     "tables": (run_tables, "designs/characterisation.toml", "build/tables"),
     "mismatch": (run_mismatch, "designs/characterisation.toml", "build/tables"),
+    "size": (run_size, "designs/stepsine.toml", "build/sizing"),
 }
 
 
@@ -45,6 +57,7 @@ def main(argv=None):
     parser.add_argument("--out", help="output folder")
     parser.add_argument("--jobs", type=int, default=1, help="parallel simulator runs")
     parser.add_argument("--runs", default="build/runs", help="folder of the simulator runs")
+    parser.add_argument("--tables", default="build/tables", help="folder of the device tables")
     arguments = parser.parse_args(argv)
 
     action, spec, out = STAGES[arguments.stage]
@@ -57,7 +70,7 @@ def main(argv=None):
     except RecordError as error:
         print(f"eisdrive {arguments.stage}: error: {error}", file=sys.stderr)
         return 2
-    except (spice.SimulationError, tables.TableError, mismatch.MismatchError) as error:
+    except (spice.SimulationError, tables.TableError, mismatch.MismatchError, sizing.SizingError) as error:
         print(f"eisdrive {arguments.stage}: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -12,6 +12,7 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 TEMP_RANGE = (-55.0, 150.0)
 VOLTAGE_MAX = 1.5
+VSB_MAX = 0.8
 W_MIN_UM = 0.15
 L_RANGE_UM = (0.13, 10.0)
 
@@ -37,8 +38,9 @@ class Sweep:
 @dataclass(frozen=True)
 class Grid:
     devices: tuple
-    w_um: float
+    widths_um: tuple
     lengths_um: tuple
+    vsb: tuple
     vgs: Sweep
     vds: Sweep
 
@@ -121,14 +123,27 @@ def read(path):
     corners = _corners(path, data)
 
     tables = record.section(path, data, "tables")
-    record.check_keys(path, tables, {"devices", "w", "lengths", "vgs", "vds"}, "tables.")
+    record.check_keys(path, tables, {"devices", "widths", "lengths", "vsb", "vgs", "vds"}, "tables.")
     lengths = record.array(path, tables, "lengths", "tables.", least=2)
     lengths = tuple(_um(path, value, f"tables.lengths[{index}]", *L_RANGE_UM) for index, value in enumerate(lengths))
     if any(b <= a for a, b in zip(lengths, lengths[1:])):
         raise record.RecordError(path, "tables.lengths", "must rise strictly")
-    grid = Grid(_devices(path, tables, "tables."),
-                _um(path, tables["w"], "tables.w", W_MIN_UM, 10.0),
+    vsb = record.array(path, tables, "vsb", "tables.", least=1)
+    vsb = tuple(record.number(path, {f"vsb[{index}]": value}, f"vsb[{index}]", "tables.", 0.0, VSB_MAX, " V")
+                for index, value in enumerate(vsb))
+    if vsb[0] != 0.0:
+        raise record.RecordError(path, "tables.vsb[0]", "must be 0, so that tied source and bulk are measured")
+    if any(b <= a for a, b in zip(vsb, vsb[1:])):
+        raise record.RecordError(path, "tables.vsb", "must rise strictly")
+    devices = _devices(path, tables, "tables.")
+    widths = record.array(path, tables, "widths", "tables.")
+    if len(widths) != len(devices):
+        raise record.RecordError(path, "tables.widths", f"gives {len(widths)} widths for {len(devices)} devices")
+    widths = tuple(_um(path, value, f"tables.widths[{index}]", W_MIN_UM, 10.0) for index, value in enumerate(widths))
+    grid = Grid(devices,
+                widths,
                 lengths,
+                vsb,
                 _sweep(path, tables, "vgs", "tables."),
                 _sweep(path, tables, "vds", "tables."))
 

@@ -33,10 +33,11 @@ def environment():
     return env
 
 
-def run(deck, folder, name):
+def run(deck, folder, name, raws=None):
     """Write the deck into its own folder beside the kit's .spiceinit and run it.
 
-    The deck must write NAME.raw itself. Returns the path of the raw file.
+    The deck must write NAME.raw itself, or each file of raws. Returns the
+    path of the raw file, or the list of paths where raws is given.
     """
     folder = Path(folder)
     if folder.exists():
@@ -60,9 +61,11 @@ def run(deck, folder, name):
     for marker in ("Error", "error:", "could not find", "unknown subckt"):
         if marker in text:
             raise SimulationError(folder, f"the log reports '{marker}'", log)
-    if not raw.is_file():
-        raise SimulationError(folder, f"no {raw.name} was written", log)
-    return raw
+    paths = [folder / other for other in raws] if raws else [raw]
+    for path in paths:
+        if not path.is_file():
+            raise SimulationError(folder, f"no {path.name} was written", log)
+    return paths if raws else raw
 
 
 def read(raw):

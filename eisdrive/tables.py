@@ -17,7 +17,8 @@ import numpy as np
 from eisdrive import kit, record, spice
 
 QUANTITIES = ("ids", "gm", "gds", "cgg", "cgs", "cgd", "vth")
-FORMAT = 1
+AXES = ("lengths_um", "vsb", "vgs", "vds")
+FORMAT = 2
 
 
 class TableError(Exception):
@@ -40,11 +41,15 @@ def probe(device, index, quantity):
     return f"@n.{prefix(device)}{index}.n{device}[{quantity}]"
 
 
+def raw_names(grid):
+    return [f"tables_{index}.raw" for index in range(len(grid.vsb))]
+
+
 def deck(grid, corner):
-    """One model load, every device and length, and a nested VGS and VDS sweep.
+    """One model load, every device and length, and a nested VGS and VDS sweep per VSB.
 
     The PMOS sees the sweeps through inverting controlled sources, so both
-    types share one pair of swept sources and the tables hold magnitudes.
+    types share one set of swept sources and the tables hold magnitudes.
     """
     lines = [
         f"* gm/ID tables, corner {corner.name} ({corner.process}, {corner.temp:g} degC)",
@@ -53,26 +58,28 @@ def deck(grid, corner):
         "",
         "vgs gn 0 0",
         "vds dn 0 0",
+        "vbs bn 0 0",
         "egp gp 0 gn 0 -1",
         "edp dp 0 dn 0 -1",
+        "ebp bp 0 bn 0 -1",
         "",
     ]
     saves = []
-    for device in grid.devices:
-        gate, drain = ("gn", "dn") if device == "sg13_lv_nmos" else ("gp", "dp")
+    for device, width in zip(grid.devices, grid.widths_um):
+        gate, drain, bulk = ("gn", "dn", "bn") if device == "sg13_lv_nmos" else ("gp", "dp", "bp")
         for index, length in enumerate(grid.lengths_um):
-            lines.append(f"{prefix(device)}{index} {drain} {gate} 0 0 {device} w={grid.w_um:g}u l={length:g}u")
+            lines.append(f"{prefix(device)}{index} {drain} {gate} 0 {bulk} {device} w={width:g}u l={length:g}u")
             saves += [probe(device, index, quantity) for quantity in QUANTITIES]
     lines += ["", ".control", "set num_threads=1", "set filetype=binary"]
     lines += ["save " + " ".join(saves[start:start + 40]) for start in range(0, len(saves), 40)]
     vgs, vds = grid.vgs, grid.vds
-    lines += [
-        f"dc vgs {vgs.start:g} {vgs.stop:g} {vgs.step:g} vds {vds.start:g} {vds.stop:g} {vds.step:g}",
-        "write tables.raw",
-        ".endc",
-        ".end",
-        "",
-    ]
+    for vsb, raw in zip(grid.vsb, raw_names(grid)):
+        lines += [
+            f"alter vbs dc = {-vsb:g}",
+            f"dc vgs {vgs.start:g} {vgs.stop:g} {vgs.step:g} vds {vds.start:g} {vds.stop:g} {vds.step:g}",
+            f"write {raw}",
+        ]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -83,7 +90,7 @@ def short_hash(text):
 
 
 def grid_key(grid):
-    return short_hash(json.dumps([grid.devices, grid.w_um, grid.lengths_um,
+    return short_hash(json.dumps([grid.devices, grid.widths_um, grid.lengths_um, grid.vsb,
                                   [grid.vgs.start, grid.vgs.stop, grid.vgs.step],
                                   [grid.vds.start, grid.vds.stop, grid.vds.step]]))
 
@@ -105,30 +112,35 @@ def table_path(out, grid, corner, device):
 
 
 def measure(grid, corner, runs):
-    """Run one corner and return {device: arrays} reshaped to [L, VGS, VDS]."""
-    raw = spice.run(deck(grid, corner), Path(runs) / f"tables_{corner.name}", "tables")
-    vectors = spice.read(raw)
+    """Run one corner and return {device: arrays} shaped [L, VSB, VGS, VDS]."""
+    raws = spice.run(deck(grid, corner), Path(runs) / f"tables_{corner.name}", "tables", raw_names(grid))
+    sweeps = [spice.read(raw) for raw in raws]
     vgs, vds = grid.vgs.points(), grid.vds.points()
     shape = (len(vds), len(vgs))
     tables = {}
     for device in grid.devices:
         data = {}
         for quantity in QUANTITIES:
-            names = [probe(device, index, quantity) for index in range(len(grid.lengths_um))]
-            rows = []
-            for name in names:
-                vector = spice.vector(vectors, name)
-                if vector is None or vector.size != shape[0] * shape[1]:
-                    raise spice.SimulationError(Path(raw).parent, f"{name} is missing or has the wrong length")
-                rows.append(vector.reshape(shape).T)
-            data[quantity] = np.stack(rows)
+            lengths = []
+            for index in range(len(grid.lengths_um)):
+                name = probe(device, index, quantity)
+                planes = []
+                for raw, vectors in zip(raws, sweeps):
+                    vector = spice.vector(vectors, name)
+                    if vector is None or vector.size != shape[0] * shape[1]:
+                        raise spice.SimulationError(raw.parent, f"{name} is missing from {raw.name} or has "
+                                                    "the wrong length")
+                    planes.append(vector.reshape(shape).T)
+                lengths.append(np.stack(planes))
+            data[quantity] = np.stack(lengths).astype(np.float32)
         tables[device] = data
     return tables
 
 
 def meta(grid, corner, device):
+    width = grid.widths_um[grid.devices.index(device)]
     return dict(format=FORMAT, kit=kit.KIT, version=kit.mos_version(), corner=corner.name,
-                process=corner.process, temp=corner.temp, device=device, w_um=grid.w_um, grid=grid_key(grid))
+                process=corner.process, temp=corner.temp, device=device, w_um=width, grid=grid_key(grid))
 
 
 def save(path, grid, corner, device, data):
@@ -138,8 +150,8 @@ def save(path, grid, corner, device, data):
     os.close(handle)
     try:
         np.savez_compressed(temporary, meta=json.dumps(meta(grid, corner, device)),
-                            lengths_um=np.array(grid.lengths_um), vgs=grid.vgs.points(), vds=grid.vds.points(),
-                            **data)
+                            lengths_um=np.array(grid.lengths_um), vsb=np.array(grid.vsb),
+                            vgs=grid.vgs.points(), vds=grid.vds.points(), **data)
         os.replace(temporary, path)
     except BaseException:
         if os.path.exists(temporary):
@@ -157,7 +169,7 @@ def load(path):
         raise TableError(path, None, "file not found") from None
     except (zipfile.BadZipFile, ValueError, OSError, EOFError) as error:
         raise TableError(path, None, f"not a readable table ({error})") from None
-    for name in ("meta", "lengths_um", "vgs", "vds", *QUANTITIES):
+    for name in ("meta", *AXES, *QUANTITIES):
         if name not in arrays:
             raise TableError(path, name, "missing")
     try:
@@ -166,10 +178,11 @@ def load(path):
         raise TableError(path, "meta", f"not valid JSON ({error})") from None
     if not isinstance(info, dict) or info.get("format") != FORMAT:
         raise TableError(path, "meta.format", f"expected format {FORMAT}")
-    axes = [arrays["lengths_um"], arrays["vgs"], arrays["vds"]]
-    for name, axis in zip(("lengths_um", "vgs", "vds"), axes):
-        if axis.ndim != 1 or axis.size < 2 or not np.all(np.isfinite(axis)) or np.any(np.diff(axis) <= 0):
-            raise TableError(path, name, "must be a rising axis of at least two finite values")
+    axes = [arrays[name] for name in AXES]
+    for name, axis in zip(AXES, axes):
+        least = 1 if name == "vsb" else 2
+        if axis.ndim != 1 or axis.size < least or not np.all(np.isfinite(axis)) or np.any(np.diff(axis) <= 0):
+            raise TableError(path, name, f"must be a rising axis of at least {least} finite values")
     shape = tuple(axis.size for axis in axes)
     for quantity in QUANTITIES:
         values = arrays[quantity]

@@ -14,14 +14,21 @@ from eisdrive.record import RecordError
 QUANTITIES = ("ids", "gm", "gds", "cgg", "cgs", "cgd", "vth")
 
 
-def operating_point(device, corner, l_um, vgs, vds, folder):
-    """A direct operating point of one device with its source at the supply for a PMOS."""
-    supply = 1.5
+WIDTHS = {"sg13_lv_nmos": 0.5, "sg13_lv_pmos": 0.3}
+
+
+def operating_point(device, corner, l_um, vgs, vds, folder, vsb=0.0):
+    """A direct operating point of a two-finger device, with the source at the supply for a PMOS.
+
+    Quantities are returned per finger, so that they compare with the table's.
+    """
+    supply = 1.0
+    size = f"w={2 * WIDTHS[device]:g}u l={l_um}u ng=2"
     if device == "sg13_lv_nmos":
-        body = [f"vg g 0 {vgs}", f"vd d 0 {vds}", f"x1 d g 0 0 {device} w=1u l={l_um}u"]
+        body = [f"vs s 0 {vsb}", f"vg g 0 {vsb + vgs}", f"vd d 0 {vsb + vds}", f"x1 d g s 0 {device} {size}"]
     else:
-        body = [f"vs s 0 {supply}", f"vg g 0 {supply - vgs}", f"vd d 0 {supply - vds}",
-                f"x1 d g s s {device} w=1u l={l_um}u"]
+        body = [f"vb b 0 {supply + vsb}", f"vs s 0 {supply}", f"vg g 0 {supply - vgs}", f"vd d 0 {supply - vds}",
+                f"x1 d g s b {device} {size}"]
     saves = " ".join(f"@n.x1.n{device}[{quantity}]" for quantity in QUANTITIES)
     deck = "\n".join([f"* operating point of {device}", f".lib cornerMOSlv.lib mos_{corner.process}",
                       f".temp {corner.temp}", *body, ".control", "set filetype=binary", f"save {saves}",
@@ -30,32 +37,34 @@ def operating_point(device, corner, l_um, vgs, vds, folder):
     values = {}
     for quantity in QUANTITIES:
         name = f"@n.x1.n{device}[{quantity}]"
-        values[quantity] = spice.vector(vectors, name)[0]
+        values[quantity] = spice.vector(vectors, name)[0] / (1 if quantity == "vth" else 2)
     return values
 
 
 # ---------------------------------------------------------------- against ngspice
 
-POINTS = [(0.5, 0.6, 0.61), (1.4, 0.47, 0.455)]
+POINTS = [(0.5, 0.6, 0.61, 0.0), (1.4, 0.47, 0.455, 0.0), (1.0, 0.5, 0.31, 0.2), (0.7, 0.45, 0.2, 0.15)]
 
 
 @pytest.mark.parametrize("device", ["sg13_lv_nmos", "sg13_lv_pmos"])
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_table_point_matches_a_direct_operating_point(built, characterisation, device, corner, tmp_path):
-    # the first point lies on the grid, the second between grid lines in VGS and VDS
+    # grid points first, then points between grid lines in VGS and VDS, and in VSB last
     table = built[1][corner][device]
-    for index, (l_um, vgs, vds) in enumerate(POINTS):
-        direct = operating_point(device, characterisation.corners[corner], l_um, vgs, vds, tmp_path / f"p{index}")
+    for index, (l_um, vgs, vds, vsb) in enumerate(POINTS):
+        direct = operating_point(device, characterisation.corners[corner], l_um, vgs, vds, tmp_path / f"p{index}",
+                                 vsb)
         for quantity in ("ids", "gm"):
-            assert table.at(quantity, l_um, vgs, vds) == pytest.approx(direct[quantity], rel=0.01), quantity
-        if index == 0:
+            assert table.at(quantity, l_um, vgs, vds, vsb) == pytest.approx(direct[quantity], rel=0.01), quantity
+        if index in (0, 2):
             for quantity in QUANTITIES:
-                assert table.at(quantity, l_um, vgs, vds) == pytest.approx(direct[quantity], rel=0.01), quantity
+                assert table.at(quantity, l_um, vgs, vds, vsb) == pytest.approx(direct[quantity], rel=0.01), \
+                    quantity
 
 
 @pytest.mark.parametrize("device", ["sg13_lv_nmos", "sg13_lv_pmos"])
 def test_swapped_corner_is_seen(built, characterisation, device, tmp_path):
-    l_um, vgs, vds = POINTS[0]
+    l_um, vgs, vds, _ = POINTS[0]
     direct = operating_point(device, characterisation.corners["tt"], l_um, vgs, vds, tmp_path)
     other = built[1]["ss"][device]
     assert other.at("ids", l_um, vgs, vds) != pytest.approx(direct["ids"], rel=0.01)
@@ -74,8 +83,10 @@ def test_tables_hold_every_length_and_bias(built, characterisation):
     table = built[1]["tt"]["sg13_lv_pmos"]
     grid = characterisation.grid
     assert len(grid.lengths_um) >= 14 and grid.lengths_um[0] == 0.13 and grid.lengths_um[-1] == 10.0
-    assert table.data["ids"].shape == (len(grid.lengths_um), grid.vgs.points().size, grid.vds.points().size)
+    assert table.data["ids"].shape == (len(grid.lengths_um), len(grid.vsb), grid.vgs.points().size,
+                                       grid.vds.points().size)
     assert table.meta["corner"] == "tt" and table.meta["process"] == "tt" and table.meta["temp"] == 27
+    assert table.w_um == WIDTHS["sg13_lv_pmos"]
 
 
 # ---------------------------------------------------------------- reuse and failure
@@ -139,12 +150,13 @@ def stored(source):
 
 @pytest.mark.parametrize("change, field", [
     (lambda arrays: arrays.pop("gm"), "gm"),
-    (lambda arrays: arrays.update(cgd=arrays["cgd"][:, :-1]), "cgd"),
+    (lambda arrays: arrays.update(cgd=arrays["cgd"][:, :, :-1]), "cgd"),
+    (lambda arrays: arrays.update(vsb=arrays["vsb"][::-1]), "vsb"),
     (lambda arrays: arrays.update(vds=arrays["vds"][::-1]), "vds"),
     (lambda arrays: arrays.update(lengths_um=arrays["lengths_um"][::-1]), "lengths_um"),
     (lambda arrays: arrays.update(ids=np.where(arrays["ids"] > 0, np.nan, 0)), "ids"),
     (lambda arrays: arrays.update(meta=np.array("{ not json")), "meta"),
-    (lambda arrays: arrays.update(meta=np.array(json.dumps({"format": 99}))), "meta.format"),
+    (lambda arrays: arrays.update(meta=np.array(json.dumps({"format": 1}))), "meta.format"),
 ])
 def test_damaged_table_names_the_field(built, tmp_path, change, field):
     arrays = stored(built[1]["tt"]["sg13_lv_nmos"].path)

@@ -1,0 +1,158 @@
+.. ----------------------------------------------------------------------
+.. sizing.rst  Sizing datasheet of the stepped-sine generator
+.. ----------------------------------------------------------------------
+
+=====================================
+Stepped-sine generator: sizing record
+=====================================
+
+1 Design
+========
+
+``eisdrive size designs/stepsine.toml`` sizes the generator's analog part from its
+specification, the locked limits it names, the gm/ID tables and the mismatch fit
+(``doc/characterisation.rst``). It writes ``build/sizing/stepsine.toml``, which is committed
+as ``views/sizing/stepsine.toml`` and held to the rebuilt one by signoff. Every figure below is
+from that record, made by ``make sizing`` on 2026-12-22, unless a test run is named.
+
+The steps are these, in order.
+
+- The unit count is the largest that the device budget of 1,500 allows once the switches,
+  drivers, flip-flops, detector, bias and dummy ring are counted (334 units), and within it the
+  chooser keeps the even counts with the least rounding distortion.
+- The unit current follows from the amplitude, 20.0 uA at the centre of the amplitude row, and
+  the staircase's fundamental per unit.
+- The units are one strip of the PMOS table width (0.3 um). The mirror length is the shortest
+  whose per-unit current sigma holds the mismatch share of HD2..HD9 (-48 dBc at the 99.7 %
+  point of 4,000 draws) at tt.
+- Each branch switch and the reference's always-on switch drop exactly 20 mV at ss, so that
+  every branch's VSG equals the reference's there (review finding S1).
+- The NMOS mirrors are fingers of 0.5 um carrying 0.25 uA each, and their length holds the
+  feed ratio to 2 % sigma, a third of the amplitude's mismatch share of 6 % at three sigma.
+- The cascode lengths are chosen at ss for the least HD2..HD9 of the staircase, each with its
+  cascode gate set for equal margins above saturation at the ends of the swing with the
+  amplitude row's largest amplitude (22 uA).
+- The feed fingers are corrected for the feed's ratio error so that the reference carries the
+  24 uA asked for, and the reference's fingers centre the amplitude at tt.
+
+The cascode gate of the PMOS units (GC) is a PMOS diode from VDD fed by an NMOS finger set at
+the input diode's gate. The NMOS cascode gate (GCN) is an NMOS diode fed from a PMOS mirror that
+is itself fed from the input diode, so that every bias branch conducts whenever IREF flows.
+
+2 Sizes
+=======
+
+The branch counts are 4, 8, 14, 20, 24, 26, 30, 30, 30, 30, 26, 24, 20, 14, 8 and 4 units
+(312 units, -55.6 dBc of rounding distortion). The devices are given in the next table.
+
+======================  =========================================  ===============================
+part                    devices (W/L in um, fingers)               current at tt
+======================  =========================================  ===============================
+unit mirror             0.3/1.05                                   129.8 nA
+unit cascode            0.3/0.4                                    129.8 nA
+branch switches         2 x 0.3/1.165 (4 units) to 2 x 0.32/0.13    0.5 to 3.9 uA
+                        (30 units), dummy one of the same
+reference mirror        185 x 0.3/1.05                             24.0 uA
+reference cascode       185 x 0.3/0.4                              24.0 uA
+reference switch        14 x 0.3/0.14                              24.0 uA
+input diode             8 x 0.5/2.8                                2.0 uA (IREF)
+feed and cascode        102 x 0.5/2.8 and 102 x 0.5/0.5            24.0 uA
+sink and cascode        81 x 0.5/2.8 and 81 x 0.5/0.5              20.1 uA
+GC bias                 diode 0.3/0.81, source 4 x 0.5/2.8          1.0 uA
+GCN bias                diode 0.5/4.535, mirror 2 x 0.3/1.05,       1.0 uA in each branch
+                        source 4 x 0.5/2.8
+decoupling              cap_cmim 36.5 x 36.5 on G and on GC        2 pF each
+======================  =========================================  ===============================
+
+3 Predictions
+=============
+
+The record predicts the figures in the next table at each corner. The table model solves the
+staircase of the load current step by step with the output voltage it causes, from the tables.
+The transient is one period of the analog part on the drawn topology (each unit its own pair of
+devices, each branch its switch pair and dummy) with ideal control edges of 100 ps, the dummy's
+edge 150 ps after the switch's, and default step control at reltol 1e-3. Supply current is
+taken at VDD = 1.2 V at every corner, as the row asks.
+
+=============================  ==========  ==========  ==========
+figure                         tt          ss          ff
+=============================  ==========  ==========  ==========
+amplitude, tables              20.03 uA    20.15 uA    19.85 uA
+amplitude, transient           20.09 uA    20.16 uA    19.86 uA
+HD2..HD9, tables               -51.3 dBc   -54.8 dBc   -50.8 dBc
+HD2..HD9, transient            -54.1 dBc   -54.8 dBc   -51.4 dBc
+glitch, transient              6.6 fC      9.0 fC      7.0 fC
+glitch against the bare edge   19.2 fC     21.3 fC     17.3 fC
+latency                        3.25 ns     3.15 ns     3.06 ns
+supply current at 1.2 V        49.5 uA     49.9 uA     49.0 uA
+supply to output               1.25 uA/V   0.73 uA/V   0.81 uA/V
+feed term (2A / I_ref) g_ds    0.61 uA/V   1.01 uA/V   0.44 uA/V
+unit gm/ID                     16.0        13.7        19.3
+unit current sigma             6.36 %      5.48 %      7.64 %
+switch drops                   11.2-12.3   19.5-19.9   6.8-7.9
+                               mV          mV          mV
+=============================  ==========  ==========  ==========
+
+At tt the mismatch share of HD2..HD9 is -48.0 dBc at the 99.7 % point and -54.9 dBc at the
+median. The transient includes the bias-line coupling and no mismatch, and the glitch has no
+routing capacitance on the branch source nets yet.
+
+4 Budgets
+=========
+
+The record sets each budget share beside its worst prediction over the three corners and the
+row's limit, as in the next table. The distortion share is the power sum of the rounding,
+output, coupling and mismatch shares, and its prediction sums the mismatch share with the worse
+of the two staircases at any corner.
+
+=========================  ============  ============  ============
+figure                     share         prediction    row limit
+=========================  ============  ============  ============
+HD2..HD9                   -45.2 dBc     -46.2 dBc     -40 dBc
+glitch, schematic at ss    14 fC         9.0 fC        20 fC
+supply to output           2 uA/V        1.25 uA/V     4 uA/V
+supply current             49 uA         49.9 uA       60 uA
+area (estimate)            16,000 um2    7,448 um2     20,000 um2
+devices                    1,500         1,472         1,500
+=========================  ============  ============  ============
+
+The supply current lies 0.9 uA over its share, because the three cascode-gate bias branches
+draw 1 uA each beside the 24 uA reference, and the stage says so when it runs. The area is the
+floorplan estimate of 69 x 108 um from the unit pitch, the switch cell, an estimate of the
+flip-flop and driver cells and 2 pF of MIM on each of two lines. Of the 1,472 devices, 688 are
+the drawn analog part and 176 the dummy ring; the flip-flops, drivers and detector are
+estimates until they are drawn.
+
+5 Predictions against ngspice
+=============================
+
+``tests/test_predictions.py`` holds the record to ngspice runs that do not use the tables.
+The unit sigma is compared with 200 pairs of mirror devices under the kit's mismatch sections,
+the output conductance and the bias voltages with a DC sweep of the whole analog part with
+every branch on. The test run of 2026-12-22 gave the figures in the next table (predicted and
+simulated).
+
+=====================  ===================  ===================  ===================
+figure                 tt                   ss                   ff
+=====================  ===================  ===================  ===================
+unit current sigma     6.36 / 6.04 %        5.48 / 5.31 %        7.64 / 7.13 %
+output conductance     481 / 437 nS         624 / 539 nS         364 / 367 nS
+VDD - G                0.4379 / 0.4367 V    0.4733 / 0.4680 V    0.3969 / 0.3965 V
+VDD - GC               0.5946 / 0.5940 V    0.6325 / 0.6320 V    0.5436 / 0.5429 V
+GCN                    0.4580 / 0.4579 V    0.4975 / 0.4973 V    0.4195 / 0.4194 V
+IREF (VGN)             0.2956 / 0.2954 V    0.3143 / 0.3141 V    0.2800 / 0.2800 V
+=====================  ===================  ===================  ===================
+
+Sigma and conductance must agree within 25 %, and voltages within 10 mV. Where ss and ff differ
+by more than twice the tolerance, each prediction must also lie nearer its own corner's
+simulation, so that a record with ss and ff swapped fails, which
+``tests/faults/swap_ss_ff.patch`` shows. The test also recomputes the figures from the tables
+as they are read now, and the fault ``wrong_l_axis`` (a lookup that reads the length axis
+reversed) fails it under ``signoff run``.
+
+6 Run time
+==========
+
+``make sizing`` took 2 min 9 s on 8 cores with the tables present: about 75 s for the design
+steps on one thread, 35 s for the table predictions and 17 s for each of the three transients,
+which run in parallel.

@@ -1,0 +1,112 @@
+# ----------------------------------------------------------------------
+# generator.py  Sizing stage of the stepped-sine generator
+# ----------------------------------------------------------------------
+
+import math
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+from pathlib import Path
+
+from eisdrive import cells, circuit, floorplan, glitch, netlist, predict, sizing_record
+from eisdrive.circuit import NMOS, PMOS
+from eisdrive.sizing import SizingError, conditions, design, note
+
+
+def devices(spec, sizes, widths, plan):
+    """Devices of the generator: counted for the drawn analog part, estimated for the rest."""
+    branches = len(sizes.counts)
+    parts = spec.parts
+    analog = netlist.device_count(sizes, widths, spec.decoupling_pf)
+    counted = dict(analog=analog, dummies=2 * plan.dummy_units)
+    estimated = dict(flipflops=branches * parts["flipflop_devices"], drivers=branches * parts["driver_devices"],
+                     detector=parts["detector_devices"])
+    return dict(**counted, **{f"{key}_estimate": value for key, value in estimated.items()},
+                total=sum(counted.values()) + sum(estimated.values()))
+
+
+def check_budgets(plan, area_um2, count, budget):
+    """Refuse a floorplan over the area budget or a device count over the device budget."""
+    if plan.area_um2 > area_um2:
+        raise SizingError(f"the floorplan estimate is {plan.width_um:.1f} x {plan.height_um:.1f} um "
+                          f"({plan.area_um2:.0f} um2), above the area budget of {area_um2:g} um2")
+    if count["total"] > budget:
+        raise SizingError(f"{count['total']} devices, above the budget of {budget}")
+
+
+def power_sum(values_dbc):
+    return 10 * math.log10(sum(10 ** (value / 10) for value in values_dbc))
+
+
+def budget_table(spec, figures, plan, count):
+    """Each budget share beside the worst prediction over the corners and the row's limit.
+
+    The distortion share sums the rounding, output, coupling and mismatch
+    shares; its prediction sums the mismatch share at tt with the worse of
+    the table and transient staircases at any corner.
+    """
+    budget = spec.budget
+    corners = ("tt", "ss", "ff")
+
+    def worst(key):
+        return max(figures[name][key] for name in corners)
+
+    static = max(max(figures[name]["hd29_dbc"], figures[name]["tran_hd29_dbc"]) for name in corners)
+    shares = [budget[key] for key in ("hd29_rounding_dbc", "hd29_output_dbc", "hd29_coupling_dbc",
+                                      "hd29_mismatch_dbc")]
+    return {
+        "hd29_dbc": [power_sum(shares), power_sum([static, figures["tt"]["mismatch_hd29_dbc"]]),
+                     budget["hd29_row"].high],
+        "glitch_schematic_fc": [budget["glitch_schematic_fc"], worst("glitch_fc"), budget["glitch_row"].high],
+        "supply_to_output_uav": [budget["supply_to_output_uav"], worst("supply_to_output_uav"),
+                                 budget["supply_to_output_row"].high],
+        "supply_current_ua": [budget["supply_current_ua"], worst("supply_current_ua"),
+                              budget["supply_current_row"].high],
+        "area_um2": [budget["area_um2"], plan.area_um2, budget["area_row"].high],
+        "devices": [budget["devices"], count["total"], budget["devices"]],
+    }
+
+
+def build(spec, tables, fits, out, runs, jobs=1, log=None):
+    """Size the generator, predict its figures per corner, and write the record."""
+    sizes, choices = design(spec, tables, fits, log)
+    typical = tables[spec.table_corner("tt")]
+    widths = {NMOS: typical[NMOS].w_um, PMOS: typical[PMOS].w_um}
+    point = circuit.bias(sizes, conditions(spec, tables, "tt"))
+    sizes = replace(sizes, unit_current=point["reference_current"] / sizes.reference_fingers)
+
+    figures = {}
+    for name in ("tt", "ss", "ff"):
+        figures[name] = predict.corner_figures(spec, tables, fits, sizes, name)
+        note(log, f"{name}: amplitude {figures[name]['amplitude_ua']:.3f} uA, HD2..HD9 "
+                  f"{figures[name]['hd29_dbc']:.1f} dBc, supply {figures[name]['supply_current_ua']:.1f} uA")
+    figures["tt"].update(predict.mismatch_figures(sizes, figures["tt"]))
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        runs_by_corner = dict(zip(("tt", "ss", "ff"), pool.map(
+            lambda name: glitch.simulate(spec, sizes, widths, spec.corners[name], runs), ("tt", "ss", "ff"))))
+    for name, result in runs_by_corner.items():
+        figures[name].update(result)
+        note(log, f"{name}: glitch {result['glitch_fc']:.2f} fC, transient amplitude "
+                  f"{result['tran_amplitude_ua']:.3f} uA")
+
+    unit = cells.unit_cell(cells.Sizes("", round(widths[PMOS] * 1000), round(sizes.mirror_l * 1000),
+                                       round(widths[PMOS] * 1000), round(sizes.cascode_l * 1000),
+                                       round(widths[PMOS] * 1000), 130))
+    gate_area = (sizes.reference_fingers * widths[PMOS] * (sizes.mirror_l + sizes.cascode_l)
+                 + sizes.input_fingers * widths[NMOS] * sizes.nmos_l
+                 + (sizes.feed_fingers + sizes.sink_fingers) * widths[NMOS] * (sizes.nmos_l + sizes.nmos_cascode_l))
+    plan = floorplan.estimate(sum(sizes.counts), (unit.pitch[0] / 1000, unit.pitch[1] / 1000), (2.45, 2.44),
+                              len(sizes.counts), gate_area, spec.decoupling_pf)
+    check_budgets(plan, spec.budget["area_um2"], devices(spec, sizes, widths, plan), spec.budget["devices"])
+    count = devices(spec, sizes, widths, plan)
+    note(log, f"floorplan {plan.width_um:.1f} x {plan.height_um:.1f} um, {count['total']} devices")
+
+    shares = budget_table(spec, figures, plan, count)
+    for name, entry in shares.items():
+        if entry[1] > entry[0]:
+            note(log, f"{name} {entry[1]:.4g} is over its budget share of {entry[0]:g} (row limit {entry[2]:g})")
+    content = sizing_record.text(spec.path, sizing_record.sections(
+        spec.path, sizes, widths, spec.decoupling_pf, choices, figures, plan, count, shares))
+    path = Path(out) / "stepsine.toml"
+    sizing_record.write(path, content)
+    return path

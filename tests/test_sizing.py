@@ -1,0 +1,160 @@
+# ----------------------------------------------------------------------
+# test_sizing.py  Sizing steps, floorplan and record, one by one
+# ----------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from conftest import DESIGNS
+from eisdrive import chooser, circuit, floorplan, generator, netlist, sizing, sizing_record, spec
+from eisdrive.circuit import Conditions, Switch
+from eisdrive.record import RecordError
+
+RECORD = DESIGNS.parent / "views" / "sizing" / "stepsine.toml"
+
+
+# ---------------------------------------------------------------- lengths
+
+@pytest.mark.parametrize("edge", [0.5, 0.505, 0.13, 10.0])
+def test_shortest_length_at_the_edge(edge):
+    assert sizing.shortest_length(lambda length: length >= edge - 1e-9) == edge
+
+
+@pytest.mark.parametrize("edge", [0.5, 0.505, 0.13, 10.0])
+def test_longest_length_at_the_edge(edge):
+    assert sizing.longest_length(lambda length: length <= edge + 1e-9) == edge
+
+
+def test_lengths_that_never_fit():
+    assert sizing.shortest_length(lambda length: False) is None
+    assert sizing.longest_length(lambda length: False) is None
+
+
+def test_grid_rounding():
+    assert sizing.up(0.3001) == 0.305 and sizing.up(0.3) == 0.3
+    assert sizing.nearest(0.3024) == 0.3 and sizing.nearest(0.3026) == 0.305
+
+
+# ---------------------------------------------------------------- switches
+
+def test_switches_drop_the_target_at_ss(built):
+    corner = Conditions("ss", 1.08, built[1]["ss"]["sg13_lv_nmos"], built[1]["ss"]["sg13_lv_pmos"], 2e-6, 1e4, 0.5)
+    for current in (0.5e-6, 1.5e-6, 4.0e-6):
+        switch = sizing.switch_for(current, 2, corner, 0.020)
+        drop = circuit.switch_drop(switch, 2, corner, current)
+        # the longest length on the 5 nm grid that still holds the drop
+        assert drop <= 0.020 + 1e-6
+        assert drop > 0.0185
+        longer = Switch(switch.width_um, switch.length_um + 0.005)
+        if switch.width_um == corner.pmos.w_um:
+            assert circuit.switch_drop(longer, 2, corner, current) > 0.020
+
+
+# ---------------------------------------------------------------- mismatch share
+
+def test_mismatch_share_rises_with_sigma():
+    counts = chooser.choose(188).counts
+    assert sizing.mismatch_hd(counts, 0.04, draws=400) < sizing.mismatch_hd(counts, 0.06, draws=400)
+
+
+def test_mismatch_distortion_power_by_a_second_route():
+    # mean distortion power from each branch's own harmonics, against the draws
+    counts = np.array(chooser.choose(188).counts)
+    weights = chooser.weights()
+    sigma = 0.05
+    fundamental = chooser.level_harmonics(chooser.levels(weights))[0]
+    expected = 0.0
+    for branch, count in enumerate(counts):
+        alone = np.zeros(len(counts))
+        alone[branch] = weights[branch]
+        amplitudes = chooser.level_harmonics(chooser.levels(alone))
+        expected += np.sum(amplitudes[1:] ** 2) * sigma ** 2 / count
+    draws = np.random.default_rng(3)
+    powers = []
+    for _ in range(3000):
+        errors = np.array([draws.standard_normal(count).mean() for count in counts]) * sigma
+        amplitudes = chooser.level_harmonics(chooser.levels(weights * (1 + errors)))
+        powers.append(np.sum(amplitudes[1:] ** 2))
+    assert np.mean(powers) == pytest.approx(expected, rel=0.1)
+    assert fundamental > 0
+
+
+# ---------------------------------------------------------------- floorplan
+
+def test_array_shape_has_odd_pair_rows():
+    for pairs in (16, 94, 156, 184):
+        rows, columns = floorplan.array_shape(pairs, (1.57, 2.09))
+        assert rows % 2 == 1 and rows * columns >= pairs > rows * (columns - 1)
+
+
+class Plan:
+    width_um, height_um = 100.0, 160.0
+    area_um2 = 16000.0
+
+
+@pytest.mark.parametrize("area, devices, words", [
+    (16000.0, 1500, None), (15999.0, 1500, "above the area budget"), (16000.0, 1499, "above the budget of 1499"),
+])
+def test_budgets_refuse_just_past_their_limit(area, devices, words):
+    count = {"total": 1500}
+    if words is None:
+        generator.check_budgets(Plan, area, count, devices)
+    else:
+        with pytest.raises(sizing.SizingError, match=words):
+            generator.check_budgets(Plan, area, count, devices)
+
+
+# ---------------------------------------------------------------- netlist and record
+
+def test_netlist_counts_every_device():
+    sizes, widths, decoupling, _ = sizing_record.read(RECORD)
+    text = netlist.core(sizes, widths, decoupling)
+    branches = len(sizes.counts)
+    assert text.count("\nXU") == sum(sizes.counts)
+    body = text[text.index(".subckt stepsine_core"):].splitlines()
+    others = [line for line in body if line.startswith("X") and not line.startswith(("XU", "XS", "XD"))]
+    assert len(others) == netlist.FIXED_DEVICES
+    assert netlist.device_count(sizes, widths, decoupling) == 2 * sum(sizes.counts) + 3 * branches + len(others)
+    assert " m=" not in text
+
+
+def test_committed_record_reads_back():
+    sizes, widths, decoupling, data = sizing_record.read(RECORD)
+    assert sum(sizes.counts) == data["counts"]["units"] and all(count % 2 == 0 for count in sizes.counts)
+    assert widths == {"sg13_lv_pmos": 0.3, "sg13_lv_nmos": 0.5} and decoupling == 2.0
+    assert data["devices"]["total"] <= spec.read(DESIGNS / "stepsine.toml").budget["devices"]
+
+
+def test_record_figures_by_a_second_route():
+    # table-model amplitude against the transient, and supply current by hand
+    _, _, _, data = sizing_record.read(RECORD)
+    units = data["counts"]["units"]
+    for name in ("tt", "ss", "ff"):
+        figures = data["predictions"][name]
+        assert figures["amplitude_ua"] == pytest.approx(figures["tran_amplitude_ua"], rel=0.02)
+        # array mean is half the units at the unit current; bias adds reference, 3 branches of 1 uA, logic 2 uA
+        hand = units / 2 * figures["unit_current_na"] * 1e-3 + figures["reference_ua"] + 3 * 1.0 + 2.0
+        assert figures["supply_current_ua"] == pytest.approx(hand, rel=0.03)
+
+
+@pytest.mark.parametrize("change, field, words", [
+    (lambda text: text.replace("[unit]", "[units]"), "units", "unknown key"),
+    (lambda text: text.replace("branches          = [4,", "branches          = [5,"), "counts.branches[0]", "is odd"),
+    (lambda text: text.replace("mirror_l_um       =", "mirror_length    ="), "unit.mirror_length", "unknown key"),
+    (lambda text: text.replace("fingers          = ", "fingers          = -"), "reference.fingers",
+     "below the least"),
+    (lambda text: text[: len(text) // 3], None, None),
+])
+def test_damaged_record_is_refused(tmp_path, change, field, words):
+    path = tmp_path / "stepsine.toml"
+    path.write_text(change(RECORD.read_text()))
+    with pytest.raises(RecordError) as caught:
+        sizing_record.read(path)
+    assert caught.value.path == str(path)
+    if field is not None:
+        assert caught.value.field == field and words in caught.value.message
+
+
+def test_missing_record_is_refused(tmp_path):
+    with pytest.raises(RecordError, match="file not found"):
+        sizing_record.read(tmp_path / "absent.toml")

@@ -1,0 +1,64 @@
+# ----------------------------------------------------------------------
+# test_spec.py  Specification of the generator: reading and refusals
+# ----------------------------------------------------------------------
+
+import pytest
+
+from conftest import CASES, DESIGNS
+from eisdrive import cli, spec
+from eisdrive.record import RecordError
+
+
+def test_design_specification_reads():
+    generator = spec.read(DESIGNS / "stepsine.toml")
+    assert generator.amplitude_ua == pytest.approx(20.0)
+    assert generator.frequency_hz == pytest.approx(100e3) and generator.load_ohm == pytest.approx(10e3)
+    assert [generator.corners[name].vdd for name in ("tt", "ss", "ff")] == [1.2, 1.08, 1.32]
+    assert [generator.corners[name].cap for name in ("tt", "ss", "ff")] == ["typ", "wcs", "bcs"]
+    assert generator.table_corner("ss") == "ss" and generator.budget["glitch_row"].high == 20
+
+
+def test_rows_come_from_the_limits_file_by_name():
+    # the amplitude window and the budgets' rows are read, not copied
+    generator = spec.read(DESIGNS / "stepsine.toml")
+    assert (generator.amplitude_row.low, generator.amplitude_row.high) == (18, 22)
+    assert generator.budget["hd29_row"].figure == "tran.hd29_dbc"
+
+
+BAD = [
+    ("stepsine_nokit.toml", "stepsine_nokit.toml", "kit", "'nokit' is not supported"),
+    ("stepsine_garbled.toml", "stepsine_garbled.toml", None, "not valid TOML"),
+    ("stepsine_unknown_key.toml", "stepsine_unknown_key.toml", "signal.wobble", "unknown key"),
+    ("stepsine_missing_steps.toml", "stepsine_missing_steps.toml", "signal.steps", "missing"),
+    ("stepsine_unknown_row.toml", "stepsine_unknown_row.toml", "signal.amplitude_row", "is not a row"),
+    ("stepsine_share_over_limit.toml", "stepsine_share_over_limit.toml", "budget.glitch_schematic_fc",
+     "exceeds the limit 20"),
+    ("stepsine_missing_limits.toml", "stepsine_missing_limits.toml", "limits", "is not a file"),
+    ("stepsine_text_frequency.toml", "stepsine_text_frequency.toml", "signal.frequency_khz", "must be a number"),
+    ("stepsine_sixteen_steps.toml", "stepsine_sixteen_steps.toml", "signal.steps", "below the least allowed 32"),
+    ("stepsine_large_decoupling.toml", "stepsine_large_decoupling.toml", "bias.decoupling_pf",
+     "above the largest allowed 2"),
+    ("stepsine_no_slow_corner.toml", "characterisation_no_slow_corner.toml", "corners",
+     "no corner of process ss at 85 degC"),
+    ("stepsine_absent.toml", "stepsine_absent.toml", None, "file not found"),
+]
+
+
+@pytest.mark.parametrize("name, file, field, words", BAD)
+def test_bad_specification_is_refused(name, file, field, words):
+    with pytest.raises(RecordError) as caught:
+        spec.read(CASES / name)
+    assert caught.value.path.endswith(file)
+    assert caught.value.field == field
+    assert words in caught.value.message
+
+
+@pytest.mark.parametrize("name, file, field, words", BAD)
+def test_bad_specification_writes_no_record(name, file, field, words, tmp_path, capsys):
+    out = tmp_path / "sizing"
+    status = cli.main(["size", str(CASES / name), "--out", str(out), "--runs", str(tmp_path / "runs"),
+                       "--tables", str(tmp_path / "tables")])
+    assert status == 2
+    message = capsys.readouterr().err
+    assert file in message and (field is None or field in message)
+    assert not out.exists() and not (tmp_path / "runs").exists()

@@ -6,7 +6,7 @@
 
 eisdrive turns a specification into device sizes, an xschem schematic, ngspice testbenches and a Magic layout for the excitation side of a bioimpedance front end on IHP SG13G2, using the 1.2 V devices only (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim). The first block is a stepped-sine current generator: sixteen weighted PMOS mirror branches with source switches, sequenced by a Johnson counter at 32 steps per period, drive 20 uA peak into 10 kOhm to mid-supply. The second is a 3-bit exponential current-mirror attenuator.
 
-The output array's central cells are drawn so far. `stepsine_unit` holds the mirror PMOS over its cascode in one diffusion strip, and `stepsine_switch` holds the two parallel source switches of a branch with their half-width dummy between them. `stepsine_tile` places eight units of one branch in two columns of source-sharing pairs at the array pitch, with their nets joined. All three are written from `designs/cells.toml` by `eisdrive cells`, netlisted by xschem and drawn by Magic. What is not built yet is listed in `signoff/pending`.
+`eisdrive size designs/stepsine.toml` sizes the generator from its specification: it chooses the branch unit counts, sizes the units, switches, reference, NMOS mirrors and cascode-gate bias from the tool's own gm/ID tables and mismatch fit, centres the amplitude, and writes a sizing record with its predictions per corner (see `doc/sizing.rst`). The output array's central cells are drawn so far. `stepsine_unit` holds the mirror PMOS over its cascode in one diffusion strip, and `stepsine_switch` holds the two parallel source switches of a branch with their half-width dummy between them. `stepsine_tile` places eight units of one branch in two columns of source-sharing pairs at the array pitch, with their nets joined. All three are written from `designs/cells.toml` by `eisdrive cells`, netlisted by xschem and drawn by Magic. What is not built yet is listed in `signoff/pending`.
 
 ## 1 Set-up
 
@@ -17,7 +17,7 @@ make
 make test
 ```
 
-`make` installs the package with its test extra into the running Python when `build/install.stamp` is missing or older than `pyproject.toml`, then writes the views to `build/views/`, the GDS to `build/gds/` and the netlists to `build/spice/`. It also measures the gm/ID tables of both MOS devices at every corner of `designs/characterisation.toml` and fits their mismatch coefficients, into `build/tables/` (see `doc/characterisation.rst`). `JOBS` sets how many ngspice runs go at once, one thread each. `make test` runs the unit tests, builds everything from source, runs `signoff run signoff/stepsine.toml` and prints `signoff/pending`.
+`make` installs the package with its test extra into the running Python when `build/install.stamp` is missing or older than `pyproject.toml`, then writes the views to `build/views/`, the GDS to `build/gds/` and the netlists to `build/spice/`. It also measures the gm/ID tables of both MOS devices at every corner of `designs/characterisation.toml` and fits their mismatch coefficients, into `build/tables/` (see `doc/characterisation.rst`). Last it sizes the generator into `build/sizing/stepsine.toml`, which takes about two minutes. `JOBS` sets how many ngspice runs go at once, one thread each. `make test` builds everything from source, runs the unit tests (the prediction tests read the record just built), runs `signoff run signoff/stepsine.toml` and prints `signoff/pending`.
 
 ## 2 Sign-off
 
@@ -25,7 +25,7 @@ The project signs off with the installed `signoff` command, which the project ne
 
 ## 3 Views
 
-The generated schematics, symbols and layout scripts are committed under `views/`, and their first line names the generator. After a change to the record or the writer, `make commit-views` copies the new ones there. signoff's rebuilt check holds each committed view to the one just built.
+The generated schematics, symbols and layout scripts are committed under `views/`, and the sizing record under `views/sizing/`. The first line of each names its generator. After a change to a record, a specification or the writer, `make commit-views` copies the new ones there. signoff's rebuilt check holds each committed view to the one just built.
 
 ## 4 Python packages
 

@@ -11,6 +11,8 @@ from dataclasses import dataclass
 # tap row with its spacing to the parts inside.
 
 FLIPFLOP_UM = (13.0, 3.8)
+# Bounding box of the drawn stepsine_switch that signoff reports
+SWITCH_UM = (2.45, 2.44)
 DRIVER_UM = (4.0, 3.8)
 RING_UM = 1.5
 MIM_FF_PER_UM2 = 1.5

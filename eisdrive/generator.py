@@ -95,10 +95,10 @@ def build(spec, tables, fits, out, runs, jobs=1, log=None):
     gate_area = (sizes.reference_fingers * widths[PMOS] * (sizes.mirror_l + sizes.cascode_l)
                  + sizes.input_fingers * widths[NMOS] * sizes.nmos_l
                  + (sizes.feed_fingers + sizes.sink_fingers) * widths[NMOS] * (sizes.nmos_l + sizes.nmos_cascode_l))
-    plan = floorplan.estimate(sum(sizes.counts), (unit.pitch[0] / 1000, unit.pitch[1] / 1000), (2.45, 2.44),
-                              len(sizes.counts), gate_area, spec.decoupling_pf)
-    check_budgets(plan, spec.budget["area_um2"], devices(spec, sizes, widths, plan), spec.budget["devices"])
+    plan = floorplan.estimate(sum(sizes.counts), (unit.pitch[0] / 1000, unit.pitch[1] / 1000),
+                              floorplan.SWITCH_UM, len(sizes.counts), gate_area, spec.decoupling_pf)
     count = devices(spec, sizes, widths, plan)
+    check_budgets(plan, spec.budget["area_um2"], count, spec.budget["devices"])
     note(log, f"floorplan {plan.width_um:.1f} x {plan.height_um:.1f} um, {count['total']} devices")
 
     shares = budget_table(spec, figures, plan, count)

@@ -21,7 +21,6 @@ MISMATCH_SEED = 1
 CASCODE_LENGTHS = (0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.8)
 NMOS_CASCODE_LENGTHS = (0.25, 0.35, 0.5, 0.7, 1.0)
 THERMAL_VOLTAGE = 0.02585
-GCN_SOURCE_FINGERS_PER_UA = 1
 
 
 class SizingError(Exception):
@@ -284,8 +283,7 @@ def design(spec, tables, fits, log=None):
     # unit count within the device budget
     first = cells.unit_cell(cells.Sizes("", round(finger * 1000), 1000, round(finger * 1000), 500,
                                         round(finger * 1000), 130))
-    switch_um = (2.45, 2.44)
-    budget = unit_budget(spec, (first.pitch[0] / 1000, first.pitch[1] / 1000), switch_um)
+    budget = unit_budget(spec, (first.pitch[0] / 1000, first.pitch[1] / 1000), floorplan.SWITCH_UM)
     choice = chooser.choose(budget)
     if choice.hd29_dbc > spec.budget["hd29_rounding_dbc"]:
         raise SizingError(f"rounding gives {choice.hd29_dbc:.1f} dBc within {budget} units, above the "

@@ -13,10 +13,12 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := stepsine_unit stepsine_switch stepsine_tile
 VIEWS    := $(foreach cell,$(CELLS),build/views/$(cell).sch build/views/$(cell).sym build/views/$(cell).tcl)
+PARTS    := stepsine stepsine_core stepsine_bias stepsine_driver stepsine_sequencer stepsine_dff stepsine_detector
+SCHEMATICS := $(foreach cell,$(PARTS),build/views/$(cell).sch build/views/$(cell).sym)
 SOURCES  := $(wildcard eisdrive/*.py eisdrive/templates/*.j2)
 INSTALL  := build/install.stamp
 
-.PHONY: all views gds spice tables mismatch sizing test unit signoff pending commit-views lock clean
+.PHONY: all views gds spice tables mismatch sizing period test unit signoff pending commit-views lock clean
 .DELETE_ON_ERROR:
 
 all: gds spice tables mismatch sizing
@@ -30,14 +32,18 @@ $(INSTALL): pyproject.toml
 
 # ---------------------------------------------------------------- views
 
-views: $(VIEWS)
+views: $(VIEWS) $(SCHEMATICS)
 
-$(VIEWS) &: designs/cells.toml $(SOURCES) | $(INSTALL)
-	$(PYTHON) -m eisdrive cells designs/cells.toml --out build/views
+# The drawn cells take their sizes from the record that the sizing writes.
+$(VIEWS) &: build/sizing/cells.toml $(SOURCES) | $(INSTALL)
+	$(PYTHON) -m eisdrive cells build/sizing/cells.toml --out build/views
+
+$(SCHEMATICS) &: build/sizing/stepsine.toml designs/stepsine.toml $(SOURCES) | $(INSTALL)
+	$(PYTHON) -m eisdrive schematic designs/stepsine.toml --record build/sizing/stepsine.toml --out build/views
 
 commit-views: views sizing
-	cp $(VIEWS) views/
-	mkdir -p views/sizing && cp build/sizing/stepsine.toml views/sizing/
+	cp $(VIEWS) $(SCHEMATICS) views/
+	mkdir -p views/sizing && cp build/sizing/stepsine.toml build/sizing/cells.toml views/sizing/
 
 # ---------------------------------------------------------------- layout
 
@@ -51,7 +57,9 @@ build/gds/%.gds: build/views/%.tcl
 
 # ---------------------------------------------------------------- netlists
 
-spice: $(foreach cell,$(CELLS),build/spice/$(cell).spice)
+spice: $(foreach cell,$(CELLS) stepsine,build/spice/$(cell).spice)
+
+build/spice/stepsine.spice: $(SCHEMATICS) $(VIEWS)
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder
 build/spice/%.spice: build/views/%.sch
@@ -77,8 +85,16 @@ SIZING_INPUTS := designs/stepsine.toml designs/characterisation.toml signoff/ste
 
 sizing: build/sizing/stepsine.toml
 
-build/sizing/stepsine.toml: $(SIZING_INPUTS) | $(INSTALL)
+build/sizing/stepsine.toml build/sizing/cells.toml &: $(SIZING_INPUTS) | $(INSTALL)
 	$(PYTHON) -m eisdrive size designs/stepsine.toml --out build/sizing --jobs $(JOBS)
+
+# ---------------------------------------------------------------- one period
+
+# Not part of CI: one period of the top schematic at tt, its load current
+# drawn to build/period/load.svg.
+period: build/spice/stepsine.spice
+	mkdir -p build/period
+	time signoff sim signoff/stepsine.toml period --corner tt --schematic
 
 # ---------------------------------------------------------------- checks
 

@@ -76,26 +76,33 @@ VDD   n-well taps                            Metal2
 4 Sizes
 =======
 
-The starting sizes of ``designs/cells.toml`` give the figures in the next table. Cell sizes
-are the bounding boxes that signoff reports (``signoff run signoff/stepsine.toml``, run of
-2026-12-22), and the pitch is the writer's.
+The cells are drawn at the sizes that the sizing stage writes into ``build/sizing/cells.toml``
+(committed as ``views/sizing/cells.toml``): the unit at the record's mirror and cascode, and the
+switch cell at the size of the largest branch's switch. They give the figures in the next table.
+Cell sizes are the bounding boxes that signoff reports (``signoff run signoff/stepsine.toml``,
+run of 2026-12-22), and the pitch is the writer's.
 
-===============  ===================  ==================  ============  ==================
-cell             devices (W/L, um)    bounding box (um)   area (um2)    array pitch (um)
-===============  ===================  ==================  ============  ==================
-stepsine_unit    0.5/1 and 0.5/0.5    1.88 x 3.01         5.66          1.57 x 2.09
-stepsine_switch  3 x 0.5/0.13         2.45 x 2.44         5.98          not arrayed
-stepsine_tile    8 units              4.02 x 9.28         37.31         not arrayed
-===============  ===================  ==================  ============  ==================
+===============  ======================  ==================  ============  ==================
+cell             devices (W/L, um)       bounding box (um)   area (um2)    array pitch (um)
+===============  ======================  ==================  ============  ==================
+stepsine_unit    0.3/1.05 and 0.3/0.4    1.68 x 2.98         5.01          1.37 x 2.06
+stepsine_switch  3 x 0.32/0.13           2.45 x 2.26         5.54          not arrayed
+stepsine_tile    8 units                 3.69 x 9.16         33.80         not arrayed
+===============  ======================  ==================  ============  ==================
+
+The architecture's starting sizes (0.5/1 and 0.5/0.5 um units, 0.5/0.13 um switches) are kept
+as ``tests/cases/cells_starting.toml``, and the writer's tests draw them too. Drawn at those
+sizes the unit was 1.88 x 3.01 um with a pitch of 1.57 x 2.09 um, the switch cell 2.45 x 2.44 um
+and the tile 4.02 x 9.28 um (runs of 2026-12-22).
 
 The horizontal pitch is set by the spacing of the next unit's PMOS from the n-well tap
 (pSD.i with pSD.d1), and the vertical pitch by the shared contact rows. The tile is drawn at
-this pitch and passes drc, lvs and pex under ``signoff run`` (16 devices, 5 ports, 11.3 fF of
+this pitch and passes drc, lvs and pex under ``signoff run`` (16 devices, 5 ports, 11.0 fF of
 wiring). The least sizes of ``tests/cases/cells_least.toml`` and the larger ones of
 ``tests/cases/cells_other.toml`` gave clean tiles too, in scratch copies of the project run on
 2026-12-22.
 
-The same scratch runs drew the tile 5 nm tighter on each axis. Magic's rules in the layout
+Scratch runs drew the tile of the starting sizes 5 nm tighter on each axis. Magic's rules in the layout
 script refuse both (pFET spacing to tap, pSD.i + pSD.d1, in x, and Gat.d in y). With that stop
 removed, the kit's KLayout deck under signoff reported Gat.d for the tighter y pitch and no
 violation for the tighter x pitch, because Magic's GDS output of the flat tile draws pSD clear

@@ -71,7 +71,8 @@ The record predicts the figures in the next table at each corner. The table mode
 staircase of the load current step by step with the output voltage it causes, from the tables.
 The transient is one period of the analog part on the drawn topology (each unit its own pair of
 devices, each branch its switch pair and dummy) with ideal control edges of 100 ps, the dummy's
-edge 150 ps after the switch's, and default step control at reltol 1e-3. Supply current is
+edge 150 ps after the switch's, and default step control at reltol 1e-3 and trtol 1
+(``doc/schematic.rst``, section 2). Supply current is
 taken at VDD = 1.2 V at every corner, as the row asks.
 
 =============================  ==========  ==========  ==========
@@ -81,9 +82,9 @@ amplitude, tables              20.03 uA    20.15 uA    19.85 uA
 amplitude, transient           20.09 uA    20.16 uA    19.86 uA
 HD2..HD9, tables               -51.3 dBc   -54.8 dBc   -50.8 dBc
 HD2..HD9, transient            -54.1 dBc   -54.8 dBc   -51.4 dBc
-glitch, transient              6.6 fC      9.0 fC      7.0 fC
-glitch against the bare edge   19.2 fC     21.3 fC     17.3 fC
-latency                        3.25 ns     3.15 ns     3.06 ns
+glitch, transient              7.4 fC      9.3 fC      6.6 fC
+glitch against the bare edge   20.0 fC     21.2 fC     18.2 fC
+latency                        3.24 ns     3.08 ns     3.05 ns
 supply current at 1.2 V        49.5 uA     49.9 uA     49.0 uA
 supply to output               1.25 uA/V   0.73 uA/V   0.81 uA/V
 feed term (2A / I_ref) g_ds    0.61 uA/V   1.01 uA/V   0.44 uA/V
@@ -109,7 +110,7 @@ of the two staircases at any corner.
 figure                     share         prediction    row limit
 =========================  ============  ============  ============
 HD2..HD9                   -45.2 dBc     -46.2 dBc     -40 dBc
-glitch, schematic at ss    14 fC         9.0 fC        20 fC
+glitch, schematic at ss    14 fC         9.3 fC        20 fC
 supply to output           2 uA/V        1.25 uA/V     4 uA/V
 supply current             49 uA         49.9 uA       60 uA
 area (estimate)            16,000 um2    7,448 um2     20,000 um2
@@ -155,4 +156,5 @@ reversed) fails it under ``signoff run``.
 
 ``make sizing`` took 2 min 9 s on 8 cores with the tables present: about 75 s for the design
 steps on one thread, 35 s for the table predictions and 17 s for each of the three transients,
-which run in parallel.
+which run in parallel. The figures of the transient in section 3 are from the record made with
+the truncation tolerance of 1 that every simulation now uses.

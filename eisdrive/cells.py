@@ -63,6 +63,23 @@ class Device:
     bulk: str
     w: int
     l: int
+    fingers: int = 1
+
+    def pins(self):
+        """Symbol pin offsets and nets: the NMOS symbol has its drain on top."""
+        drain = 30 if self.model == "sg13_lv_pmos" else -30
+        return [("d", 20, drain, self.drain), ("g", -20, 0, self.gate), ("s", 20, -drain, self.source),
+                ("b", 20, 0, self.bulk)]
+
+
+@dataclass
+class Capacitor:
+    name: str
+    plus: str
+    minus: str
+    w: int
+    l: int
+    model: str = "cap_cmim"
 
 
 @dataclass
@@ -79,6 +96,7 @@ class Cell:
     ports: list
     devices: list
     instances: list = field(default_factory=list)
+    capacitors: list = field(default_factory=list)
     shapes: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     pitch: tuple = None
@@ -97,7 +115,17 @@ class Cell:
         return own + sum(instance.cell.gate_area_um2() for instance in self.instances)
 
     def device_count(self):
-        return len(self.devices) + sum(instance.cell.device_count() for instance in self.instances)
+        own = len(self.devices) + len(self.capacitors)
+        return own + sum(instance.cell.device_count() for instance in self.instances)
+
+    def cells(self):
+        """This cell and every cell below it, each once, lowest first."""
+        found = {}
+        for instance in self.instances:
+            for cell in instance.cell.cells():
+                found.setdefault(cell.name, cell)
+        found.setdefault(self.name, self)
+        return list(found.values())
 
 
 # ---------------------------------------------------------------- record
@@ -397,13 +425,15 @@ def um(value):
     return "0" if text == "-0" else text
 
 
-def render(cell, source):
-    context = dict(cell=cell, source=source, um=um)
-    return {
+def render(cell, source, stage="cells", layout=True):
+    context = dict(cell=cell, source=source, um=um, stage=stage)
+    files = {
         f"{cell.name}.sch": TEMPLATES.get_template("cell.sch.j2").render(context),
         f"{cell.name}.sym": TEMPLATES.get_template("cell.sym.j2").render(context),
-        f"{cell.name}.tcl": TEMPLATES.get_template("cell.tcl.j2").render(context),
     }
+    if layout:
+        files[f"{cell.name}.tcl"] = TEMPLATES.get_template("cell.tcl.j2").render(context)
+    return files
 
 
 def build(record_path):

@@ -5,8 +5,10 @@
 import argparse
 import json
 import sys
+from pathlib import Path
 
-from eisdrive import cells, generator, lookup, mismatch, plan, sizing, spec, spice, tables
+from eisdrive import (cells, generator, lookup, mismatch, plan, schematic, sizing, sizing_record, spec, spice,
+                      tables)
 from eisdrive.record import RecordError
 
 
@@ -42,11 +44,25 @@ def run_size(arguments):
     print(path)
 
 
+def run_schematic(arguments):
+    generator_spec = spec.read(arguments.spec)
+    sizes, widths, decoupling, data = sizing_record.read(arguments.record)
+    top = schematic.top(sizes, widths, decoupling, data["floorplan"]["dummy_units"], generator_spec.gates)
+    drawn = {"stepsine_unit", "stepsine_switch", "stepsine_tile"}
+    files = {}
+    for cell in top.cells():
+        if cell.name not in drawn:
+            files.update(cells.render(cell, Path(arguments.record).as_posix(), "schematic", layout=False))
+    cells.write(files, arguments.out)
+    print(f"schematic: {top.device_count()} devices in {len(top.cells())} cells", file=sys.stderr)
+
+
 STAGES = {
-    "cells": (run_cells, "designs/cells.toml", "build/views"),
+    "cells": (run_cells, "build/sizing/cells.toml", "build/views"),
     "tables": (run_tables, "designs/characterisation.toml", "build/tables"),
     "mismatch": (run_mismatch, "designs/characterisation.toml", "build/tables"),
     "size": (run_size, "designs/stepsine.toml", "build/sizing"),
+    "schematic": (run_schematic, "designs/stepsine.toml", "build/views"),
 }
 
 
@@ -58,6 +74,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=1, help="parallel simulator runs")
     parser.add_argument("--runs", default="build/runs", help="folder of the simulator runs")
     parser.add_argument("--tables", default="build/tables", help="folder of the device tables")
+    parser.add_argument("--record", default="build/sizing/stepsine.toml", help="sizing record (schematic stage)")
     arguments = parser.parse_args(argv)
 
     action, spec, out = STAGES[arguments.stage]

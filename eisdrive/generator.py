@@ -7,21 +7,19 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
-from eisdrive import cells, circuit, floorplan, glitch, netlist, predict, sizing_record
+from eisdrive import circuit, floorplan, glitch, predict, schematic, sizing_record
 from eisdrive.circuit import NMOS, PMOS
 from eisdrive.sizing import SizingError, conditions, design, note
 
 
-def devices(spec, sizes, widths, plan):
-    """Devices of the generator: counted for the drawn analog part, estimated for the rest."""
-    branches = len(sizes.counts)
-    parts = spec.parts
-    analog = netlist.device_count(sizes, widths, spec.decoupling_pf)
-    counted = dict(analog=analog, dummies=2 * plan.dummy_units)
-    estimated = dict(flipflops=branches * parts["flipflop_devices"], drivers=branches * parts["driver_devices"],
-                     detector=parts["detector_devices"])
-    return dict(**counted, **{f"{key}_estimate": value for key, value in estimated.items()},
-                total=sum(counted.values()) + sum(estimated.values()))
+def devices(top):
+    """Devices of the generator by part, counted from its cells."""
+    parts = {instance.name: instance.cell.device_count() for instance in top.instances}
+    drivers = sum(count for name, count in parts.items() if name.startswith("xdrive"))
+    core = next(instance.cell for instance in top.instances if instance.name == "xcore")
+    dummies = sum(instance.cell.device_count() for instance in core.instances if instance.name.startswith("xdummy"))
+    return dict(analog=parts["xcore"] - dummies, dummies=dummies, drivers=drivers, sequencer=parts["xsequencer"],
+                total=top.device_count())
 
 
 def check_budgets(plan, area_um2, count, budget):
@@ -74,6 +72,16 @@ def build(spec, tables, fits, out, runs, jobs=1, log=None):
     point = circuit.bias(sizes, conditions(spec, tables, "tt"))
     sizes = replace(sizes, unit_current=point["reference_current"] / sizes.reference_fingers)
 
+    unit = schematic.unit(sizes, widths)
+    gate_area = (sizes.reference_fingers * widths[PMOS] * (sizes.mirror_l + sizes.cascode_l)
+                 + sizes.input_fingers * widths[NMOS] * sizes.nmos_l
+                 + (sizes.feed_fingers + sizes.sink_fingers) * widths[NMOS] * (sizes.nmos_l + sizes.nmos_cascode_l))
+    plan = floorplan.estimate(sum(sizes.counts), (unit.pitch[0] / 1000, unit.pitch[1] / 1000),
+                              floorplan.SWITCH_UM, len(sizes.counts), gate_area, spec.decoupling_pf)
+    count = devices(schematic.top(sizes, widths, spec.decoupling_pf, plan.dummy_units, spec.gates))
+    check_budgets(plan, spec.budget["area_um2"], count, spec.budget["devices"])
+    note(log, f"floorplan {plan.width_um:.1f} x {plan.height_um:.1f} um, {count['total']} devices")
+
     figures = {}
     for name in ("tt", "ss", "ff"):
         figures[name] = predict.corner_figures(spec, tables, fits, sizes, name)
@@ -83,23 +91,12 @@ def build(spec, tables, fits, out, runs, jobs=1, log=None):
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         runs_by_corner = dict(zip(("tt", "ss", "ff"), pool.map(
-            lambda name: glitch.simulate(spec, sizes, widths, spec.corners[name], runs), ("tt", "ss", "ff"))))
+            lambda name: glitch.simulate(spec, sizes, widths, spec.corners[name], runs, plan.dummy_units),
+            ("tt", "ss", "ff"))))
     for name, result in runs_by_corner.items():
         figures[name].update(result)
         note(log, f"{name}: glitch {result['glitch_fc']:.2f} fC, transient amplitude "
                   f"{result['tran_amplitude_ua']:.3f} uA")
-
-    unit = cells.unit_cell(cells.Sizes("", round(widths[PMOS] * 1000), round(sizes.mirror_l * 1000),
-                                       round(widths[PMOS] * 1000), round(sizes.cascode_l * 1000),
-                                       round(widths[PMOS] * 1000), 130))
-    gate_area = (sizes.reference_fingers * widths[PMOS] * (sizes.mirror_l + sizes.cascode_l)
-                 + sizes.input_fingers * widths[NMOS] * sizes.nmos_l
-                 + (sizes.feed_fingers + sizes.sink_fingers) * widths[NMOS] * (sizes.nmos_l + sizes.nmos_cascode_l))
-    plan = floorplan.estimate(sum(sizes.counts), (unit.pitch[0] / 1000, unit.pitch[1] / 1000),
-                              floorplan.SWITCH_UM, len(sizes.counts), gate_area, spec.decoupling_pf)
-    count = devices(spec, sizes, widths, plan)
-    check_budgets(plan, spec.budget["area_um2"], count, spec.budget["devices"])
-    note(log, f"floorplan {plan.width_um:.1f} x {plan.height_um:.1f} um, {count['total']} devices")
 
     shares = budget_table(spec, figures, plan, count)
     for name, entry in shares.items():
@@ -109,4 +106,28 @@ def build(spec, tables, fits, out, runs, jobs=1, log=None):
         spec.path, sizes, widths, spec.decoupling_pf, choices, figures, plan, count, shares))
     path = Path(out) / "stepsine.toml"
     sizing_record.write(path, content)
+    sizing_record.write(Path(out) / "cells.toml", cells_record(spec, sizes, widths))
     return path
+
+
+def cells_record(spec, sizes, widths):
+    """The drawn cells' record: the unit at its sizes, and the switch of the largest branch."""
+    largest = sizes.switches[sizes.counts.index(max(sizes.counts))]
+    return "\n".join([
+        f"# Generated by eisdrive size from {spec.path}; change the specification, not this file",
+        "",
+        'kit = "ihp-sg13g2"',
+        "",
+        "[unit]",
+        'device    = "sg13_lv_pmos"',
+        f"mirror_w  = {widths[PMOS]:g}",
+        f"mirror_l  = {sizes.mirror_l:g}",
+        f"cascode_w = {widths[PMOS]:g}",
+        f"cascode_l = {sizes.cascode_l:g}",
+        "",
+        "[switch]",
+        'device = "sg13_lv_pmos"',
+        f"w      = {largest.width_um:g}",
+        f"l      = {largest.length_um:g}",
+        "",
+    ])

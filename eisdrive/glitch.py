@@ -4,7 +4,7 @@
 
 from pathlib import Path
 
-from eisdrive import measure, netlist, spice
+from eisdrive import measure, netlist, schematic, spice
 
 EDGE_S = 100e-12
 DUMMY_LAG_S = 150e-12
@@ -38,7 +38,7 @@ def controls(branches, clock_period, vdd, steps):
     return lines
 
 
-def deck(spec, sizes, widths, corner, source_net_ff):
+def deck(spec, sizes, widths, corner, dummy_units):
     branches = len(sizes.counts)
     clock = 1 / (spec.frequency_hz * spec.steps)
     steps = LEAD_STEPS + 2 * branches + 1
@@ -48,9 +48,9 @@ def deck(spec, sizes, widths, corner, source_net_ff):
         f".lib cornerMOSlv.lib mos_{corner.process}",
         f".lib cornerCAP.lib cap_{corner.cap}",
         f".temp {corner.temp:g}",
-        ".options reltol=1e-3",
+        ".options reltol=1e-3 trtol=1",
         "",
-        netlist.core(sizes, widths, spec.decoupling_pf, source_net_ff),
+        netlist.spice(schematic.core(sizes, widths, spec.decoupling_pf, dummy_units)),
         "",
         f"XCORE VDD 0 IREF OUT {names} stepsine_core",
         f"VDD VDD 0 {corner.vdd:g}",
@@ -72,9 +72,9 @@ def deck(spec, sizes, widths, corner, source_net_ff):
     return "\n".join(lines), clock
 
 
-def simulate(spec, sizes, widths, corner, runs, source_net_ff=0.0):
+def simulate(spec, sizes, widths, corner, runs, dummy_units):
     """Glitch, amplitude and HD2..HD9 of the staircase from one transient run."""
-    text, clock = deck(spec, sizes, widths, corner, source_net_ff)
+    text, clock = deck(spec, sizes, widths, corner, dummy_units)
     raw = spice.run(text, Path(runs) / f"staircase_{corner.name}", "staircase")
     vectors = spice.read(raw)
     time = vectors.get("time")

@@ -59,7 +59,7 @@ def supply_current(sizes, corner, spec):
                              for value in load])
     array_mean = float(np.mean(load + sink_current))
     bias = point["reference_current"] + point["gc_current"] + point["gcn_input_current"] + point["gcn_current"]
-    total = array_mean + bias + spec.parts["logic_ua"] * 1e-6
+    total = array_mean + bias + spec.logic_ua * 1e-6
     return total, array_mean, point
 
 

@@ -9,7 +9,7 @@ from dataclasses import replace
 import numpy as np
 from scipy.optimize import brentq
 
-from eisdrive import cells, chooser, circuit, floorplan, netlist
+from eisdrive import cells, chooser, circuit, floorplan, schematic
 from eisdrive.circuit import NMOS, PMOS, Conditions, Sizes, Switch
 from eisdrive.stack import Device
 
@@ -51,12 +51,10 @@ def conditions(spec, tables, name):
 # ---------------------------------------------------------------- unit count
 
 def other_devices(spec, units, pitch_um, switch_um):
-    """Devices of every part but the units: switches, drivers, sequencer, bias and dummies."""
+    """Devices of every part but the units: switches, bias, dummies, drivers and sequencer."""
     branches = len(chooser.weights())
-    parts = spec.parts
     plan = floorplan.estimate(units, pitch_um, switch_um, branches, 0.0, 0.0)
-    return (3 * branches + branches * parts["driver_devices"] + branches * parts["flipflop_devices"]
-            + parts["detector_devices"] + netlist.FIXED_DEVICES + 2 * plan.dummy_units)
+    return schematic.device_estimate(0, plan.dummy_units, branches, spec.gates, spec.decoupling_pf > 0)
 
 
 def unit_budget(spec, pitch_um, switch_um):

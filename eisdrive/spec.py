@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from eisdrive import plan, record
+from eisdrive import logic, plan, record
 
 
 @dataclass(frozen=True)
@@ -44,7 +44,8 @@ class Spec:
     nmos_finger_ua: float
     cascode_bias_ua: float
     budget: dict
-    parts: dict
+    gates: logic.Gates
+    logic_ua: float
 
     def table_corner(self, name):
         """The characterisation corner that holds this corner's process and temperature."""
@@ -55,7 +56,7 @@ class Spec:
         raise KeyError(name)
 
 
-SECTIONS = {"kit", "limits", "characterisation", "signal", "load", "bias", "budget", "parts"}
+SECTIONS = {"kit", "limits", "characterisation", "signal", "load", "bias", "budget", "logic"}
 BUDGET_ROWS = ("hd29_row", "glitch_row", "supply_to_output_row", "supply_current_row", "area_row")
 BUDGET_NUMBERS = {
     "devices": (100, 100000),
@@ -71,7 +72,6 @@ BUDGET_NUMBERS = {
     "headroom_mv": (0.0, 300.0),
     "amplitude_mismatch_pct": (0.1, 50.0),
 }
-PARTS = ("flipflop_devices", "detector_devices", "driver_devices")
 
 
 def _relative(base, name):
@@ -176,14 +176,15 @@ def read(path):
             raise record.RecordError(path, f"budget.{share}", f"{shares[share]:g} exceeds the limit "
                                      f"{row.high:g} of row {row.name!r}, which a budget share cannot do")
 
-    parts = record.section(path, data, "parts")
-    record.check_keys(path, parts, set(PARTS) | {"logic_ua"}, "parts.")
-    counts = {key: record.integer(path, parts, key, "parts.", 0, 10000) for key in PARTS}
-    counts["logic_ua"] = record.number(path, parts, "logic_ua", "parts.", 0.0, 1000.0, " uA")
+    gates = record.section(path, data, "logic")
+    record.check_keys(path, gates, {"nmos_w", "pmos_w", "length", "delay_length", "current_ua"}, "logic.")
+    sizes = {key: record.length_um(path, gates, key, "logic.", low=0.13 if "length" in key else 0.15, high=10.0)
+             for key in ("nmos_w", "pmos_w", "length", "delay_length")}
+    logic_ua = record.number(path, gates, "current_ua", "logic.", 0.0, 1000.0, " uA")
 
     spec = Spec(str(path), str(limits_path), characterisation, corners, rows, frequency, steps, amplitude,
                 (amplitude.low + amplitude.high) / 2, load_ohm, mid_supply, iref, reference, decoupling,
-                finger, cascode_bias, shares, counts)
+                finger, cascode_bias, shares, logic.Gates(**sizes), logic_ua)
     for name in corners:
         try:
             spec.table_corner(name)

@@ -37,7 +37,7 @@ def tools():
 @pytest.fixture(scope="session")
 def drawn(tools, tmp_path_factory):
     folder = tmp_path_factory.mktemp("drawn")
-    return folder, draw(DESIGNS / "cells.toml", folder)
+    return folder, draw(CASES / "cells_starting.toml", folder)
 
 
 @pytest.fixture(scope="session")

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from conftest import DESIGNS
-from eisdrive import lookup, mismatch, netlist, predict, sizing_record, spec, spice, tables
+from eisdrive import lookup, mismatch, netlist, predict, schematic, sizing_record, spec, spice, tables
 from eisdrive.circuit import PMOS
 
 ROOT = Path(__file__).parent.parent
@@ -59,19 +59,19 @@ def mirror_pairs(sizes, widths, corner, drop, folder):
     return float(np.std(relative, ddof=1) / np.sqrt(2) * 100)
 
 
-def core_sweep(sizes, widths, decoupling, generator, corner, folder):
+def core_sweep(sizes, widths, decoupling, dummies, generator, corner, folder):
     """Bias voltages and output conductance of the whole analog part with every branch on."""
     branches = len(sizes.counts)
     vdd = corner.vdd
     mid = vdd * generator.mid_supply
     names = " ".join(f"C{m} NC{m}" for m in range(1, branches + 1))
     lines = [f"* analog part, every branch on, corner {corner.name}", *header(corner), "",
-             netlist.core(sizes, widths, decoupling), "",
+             netlist.spice(schematic.core(sizes, widths, decoupling, dummies)), "",
              f"XCORE VDD 0 IREF OUT {names} stepsine_core",
              f"VDD VDD 0 {vdd:g}", f"IREF VDD IREF {generator.iref_ua:g}u", f"VOUT OUT 0 {mid:g}"]
     lines += [f"VC{m} C{m} 0 0" for m in range(1, branches + 1)]
     lines += [f"VNC{m} NC{m} 0 {vdd:g}" for m in range(1, branches + 1)]
-    probes = ["v(xcore.g)", "v(xcore.gc)", "v(xcore.gcn)", "v(iref)", "v(xcore.rs)", "i(vout)"]
+    probes = ["v(xcore.g)", "v(xcore.gc)", "v(xcore.xbias.gcn)", "v(iref)", "v(xcore.xbias.rs)", "i(vout)"]
     lines += [".control", "set num_threads=1", "set filetype=binary", "save " + " ".join(probes),
               f"dc vout {mid - 0.01:g} {mid + 0.01:g} 0.01", "write sweep.raw", ".endc", ".end", ""]
     vectors = spice.read(spice.run("\n".join(lines), folder, "sweep"))
@@ -81,9 +81,9 @@ def core_sweep(sizes, widths, decoupling, generator, corner, folder):
         "conductance_ns": abs(current[2] - current[0]) / 0.02 * 1e9,
         "g_below_vdd_v": vdd - middle["v(xcore.g)"],
         "gc_below_vdd_v": vdd - middle["v(xcore.gc)"],
-        "gcn_v": middle["v(xcore.gcn)"],
+        "gcn_v": middle["v(xcore.xbias.gcn)"],
         "vgn_v": middle["v(iref)"],
-        "vsg_reference_v": middle["v(xcore.rs)"] - middle["v(xcore.g)"],
+        "vsg_reference_v": middle["v(xcore.xbias.rs)"] - middle["v(xcore.g)"],
     }
 
 
@@ -98,8 +98,10 @@ def simulate(record_path, folder):
     for name in CORNERS:
         corner = generator.corners[name]
         drop = data["predictions"][name]["switch_drop_mv"][largest] * 1e-3
+        dummies = data["floorplan"]["dummy_units"]
         results[name] = dict(unit_sigma_pct=mirror_pairs(sizes, widths, corner, drop, folder / f"pairs_{name}"),
-                             **core_sweep(sizes, widths, decoupling, generator, corner, folder / f"core_{name}"))
+                             **core_sweep(sizes, widths, decoupling, dummies, generator, corner,
+                                          folder / f"core_{name}"))
     return results
 
 

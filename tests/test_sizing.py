@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from conftest import DESIGNS
-from eisdrive import chooser, circuit, floorplan, generator, netlist, sizing, sizing_record, spec
+from eisdrive import chooser, circuit, floorplan, generator, netlist, schematic, sizing, sizing_record, spec
 from eisdrive.circuit import Conditions, Switch
 from eisdrive.record import RecordError
 
@@ -106,16 +106,26 @@ def test_budgets_refuse_just_past_their_limit(area, devices, words):
 
 # ---------------------------------------------------------------- netlist and record
 
-def test_netlist_counts_every_device():
-    sizes, widths, decoupling, _ = sizing_record.read(RECORD)
-    text = netlist.core(sizes, widths, decoupling)
-    branches = len(sizes.counts)
-    assert text.count("\nXU") == sum(sizes.counts)
-    body = text[text.index(".subckt stepsine_core"):].splitlines()
-    others = [line for line in body if line.startswith("X") and not line.startswith(("XU", "XS", "XD"))]
-    assert len(others) == netlist.FIXED_DEVICES
-    assert netlist.device_count(sizes, widths, decoupling) == 2 * sum(sizes.counts) + 3 * branches + len(others)
-    assert " m=" not in text
+def test_cells_count_every_device():
+    sizes, widths, decoupling, data = sizing_record.read(RECORD)
+    gates = spec.read(DESIGNS / "stepsine.toml").gates
+    dummies = data["floorplan"]["dummy_units"]
+    top = schematic.top(sizes, widths, decoupling, dummies, gates)
+    branches, units = len(sizes.counts), sum(sizes.counts)
+    core = top.instances[0].cell
+    assert core.name == "stepsine_core"
+    assert len(core.instances[0].cell.devices) == 2
+    bias = next(instance.cell for instance in core.instances if instance.name == "xbias")
+    assert len(bias.devices) == schematic.BIAS_DEVICES
+    assert core.device_count() == 2 * (units + dummies) + 3 * branches + schematic.BIAS_DEVICES + 2
+    assert top.device_count() == data["devices"]["total"]
+    assert schematic.device_estimate(units, dummies, branches, gates) == top.device_count()
+    text = netlist.spice(top)
+    own = {cell.name for cell in top.cells()}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[-1] in own:
+            assert not any(word.startswith("m=") for word in words), line
 
 
 def test_committed_record_reads_back():

@@ -54,12 +54,14 @@ area_um2                  = 16000.0
 switch_drop_mv            = 20.0
 headroom_mv               = 40.0
 
-# ---------------------------------------------------------------- parts
-# Devices of the parts that are not drawn yet, as estimated for the
-# device budget, and the supply current of sequencer and drivers.
+# ---------------------------------------------------------------- logic
+# Gates of the sequencer (VDDD) and the branch drivers (VDD) in um. The
+# driver's delay inverter is longer, so that NC follows C. The supply
+# current of both is an estimate until the benches measure it.
 
-[parts]
-flipflop_devices = 26
-detector_devices = 64
-driver_devices   = 8
-logic_ua         = 2.0
+[logic]
+nmos_w       = 0.5
+pmos_w       = 1.0
+length       = 0.13
+delay_length = 1.0
+current_ua   = 2.0

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# cells.toml  Sizes of the output array's central cells
+# cells_starting.toml  The architecture's starting sizes of the central cells
 # ----------------------------------------------------------------------
 
 kit = "ihp-sg13g2"

@@ -1,0 +1,147 @@
+.. ----------------------------------------------------------------------
+.. schematic.rst  Transistor-level schematic of the stepped-sine generator
+.. ----------------------------------------------------------------------
+
+=====================================
+Stepped-sine generator: the schematic
+=====================================
+
+1 Design
+========
+
+``eisdrive schematic`` writes the whole generator as xschem schematics and symbols from the
+sizing record (``doc/sizing.rst``) and the logic sizes of ``designs/stepsine.toml``, and xschem
+netlists the top cell ``stepsine`` in batch into ``build/spice/stepsine.spice``. The same cell
+objects give the SPICE netlist of the tool's own decks, so the record's device count and the
+schematic's are one count. The generated views are committed under ``views/`` and held to the
+rebuilt ones by signoff.
+
+The top cell's ports are given in the next table.
+
+======  =========  ==================================================
+port    direction  function
+======  =========  ==================================================
+VDD     supply     analog supply: array, bias and drivers
+VDDD    supply     sequencer supply
+VSS     ground     common ground
+IREF    input      bias current into the cell, sunk by the input diode
+CLK     input      sequencer clock, 32 times the output frequency
+RST_N   input      active-low reset, all branches off
+OUT     output     sine current into the load
+======  =========  ==================================================
+
+The cells are given in the next table, with the device count of each once flattened.
+
+==================  =======================================================  =======
+cell                content                                                  devices
+==================  =======================================================  =======
+stepsine            analog part, sixteen drivers, sequencer                  1,468
+stepsine_core       312 units, 88 dummy units, branch switches and dummies,  864
+                    bias, two 2 pF MIM capacitors
+stepsine_bias       input diode, cascoded feed and sink, reference diode     14
+                    with cascode and always-on switch, cascode-gate bias
+stepsine_unit       mirror 0.3/1.05 um over cascode 0.3/0.4 um               2
+stepsine_driver     blocking inverter, two inverters to C, delay inverter    8
+                    (L = 1.0 um) to NC
+stepsine_sequencer  clock and reset buffers, sixteen stages, clear stage,    476
+                    detector
+stepsine_dff        static master-slave flip-flop with asynchronous reset    20
+stepsine_detector   two fifteen-term AND-OR-invert gates and a NOR           124
+==================  =======================================================  =======
+
+Every unit is its own instance, and no instance of an own cell carries m=. The dummy units
+have every terminal on VDD. The branch switches and their charge dummies are placed in
+``stepsine_core`` with the sizes of the record, one pair and one dummy per branch.
+
+2 Sequencer
+===========
+
+The sixteen stages form a Johnson counter: stage 1 takes the inverse of stage 16, and each
+other stage takes the one before it. A legal word is monotonic, with at most one pair of
+neighbouring stages that differ, so a word is illegal exactly when it holds a 10 pair and a 01
+pair at once. The detector computes this from both outputs of every stage. Its output is
+clocked into a clear stage, whose output holds the counter in reset until the next clock, so
+the counter restarts with all branches off. The clear stage answers to RST_N alone. Each branch
+control comes straight from a stage output, through the branch's driver.
+
+``tests/test_schematic.py`` holds the logic to the model in ``eisdrive/logic.py``. From all
+65,536 start words, with the clear stage either set or not, the model returns to the 32-word
+cycle within 2 clocks. The detector's transistors agree with the model on the 32 legal words
+and ten illegal ones at tt and ss, and the sequencer started in 0x0F0F at tt and ss clears and
+then counts as the model does.
+
+The flip-flops need a tighter truncation tolerance than ngspice's default at the benches'
+steps. With the trapezoidal rule at its default ``trtol`` and steps of 0.5 ns or more, the slave
+node of a stage rang through a falling clock edge and set the clear stage, while a run at
+0.02 ns held, and full-period runs of the schematic aborted with a time step too small. Gear
+integration held the flip-flops but read the glitch low. The runs of 2026-12-22 at ss, on the
+tool's transient deck, are given in the next table against references with a 0.25 ns step.
+
+=================================  ==========  ============
+integration                        glitch      run time
+=================================  ==========  ============
+trapezoidal, 0.25 ns step          9.38 fC     410 s
+Gear, 0.25 ns step                 9.44 fC     426 s
+trapezoidal, default tolerance     9.01 fC     21 s
+trapezoidal, ``trtol=1``           9.26 fC     26 s
+Gear, ``trtol=1``                  7.26 fC     24 s
+Gear, ``trtol=1``, 3 ns step       8.04 fC     57 s
+=================================  ==========  ============
+
+The signoff configuration therefore sets ``trtol=1`` for every simulation, and the tool's own
+transient does the same. With it the sequencer test passes at tt and ss and the whole schematic
+runs a full period.
+
+3 Driver
+========
+
+The driver runs on the analog supply. Its blocking inverter takes the stage output, two
+inverters give C and a longer delay inverter gives NC, so that at turn-off the switch gate's
+edge leads the dummy's, as architecture section 1.5 asks. The delay inverter's length was chosen
+from a sweep at tt with a branch's switches as load (2026-12-22), given in the next table as the
+delay of NC's edge after C's.
+
+==============  ==========  =========
+delay length    turn-off    turn-on
+==============  ==========  =========
+0.13 um         -33 ps      -33 ps
+0.4 um          -22 ps      +2 ps
+0.6 um          -2 ps       +32 ps
+0.8 um          +25 ps      +67 ps
+1.0 um          +57 ps      +107 ps
+1.3 um          +114 ps     +176 ps
+==============  ==========  =========
+
+At 1.0 um NC follows C at both edges. ``tests/test_schematic.py`` holds the turn-off order at
+tt, ss and ff.
+
+4 One period
+============
+
+``make period`` runs the bench ``benches/period.sp`` through ``signoff sim ... --schematic`` at
+tt: the netlist of ``build/spice/stepsine.spice`` with an ideal 2 uA into IREF, the 10 kOhm load
+to mid-supply, a 3.2 MHz clock and a reset for the first 50 ns. It writes the load current to
+``build/period/load.data`` and draws it to ``build/period/load.svg``. No row uses the bench, so
+``signoff run`` does not run it. The run of 2026-12-22 gave the figures in the next table,
+measured with ``eisdrive.measure`` over the period that starts two steps after the first clock
+edge. They are the schematic's own figures, with real drivers and sequencer, and no row is
+signed off with them.
+
+==============================  ============
+figure                          tt
+==============================  ============
+amplitude                       20.09 uA
+HD2..HD9                        -53.9 dBc
+glitch                          8.8 fC
+glitch against the bare edge    24.0 fC
+latency                         3.9 ns
+devices                         1,468
+time steps                      2,892
+wall time on one thread         2 min 26 s
+==============================  ============
+
+The glitch is 1.5 fC above the record's transient at tt (7.4 fC), which drives the switches
+with ideal edges. The device count is inside the 1,500 of architecture section 6.5, but one
+period takes about 2.4 times the 60 s that the section allows a tran bench on one thread, so the
+row benches will not fit the CI budget at this size. That stands in ``signoff/pending`` with the
+rows the benches hold.

@@ -1,0 +1,105 @@
+# ----------------------------------------------------------------------
+# schematic.py  Cells of the whole generator from its sizes
+# ----------------------------------------------------------------------
+
+import math
+
+from eisdrive import cells, logic
+from eisdrive.cells import Capacitor, Cell, Device, Instance
+
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+MIM_FF_PER_UM2 = 1.5
+PORTS = ["VDD", "VDDD", "VSS", "IREF", "CLK", "RST_N", "OUT"]
+BIAS_DEVICES = 14
+
+
+def nm(value_um):
+    return round(value_um * 1000)
+
+
+def unit(sizes, widths):
+    """The output array's unit at the record's sizes, as the layout writer draws it."""
+    width = nm(widths[PMOS])
+    return cells.unit_cell(cells.Sizes("", width, nm(sizes.mirror_l), width, nm(sizes.cascode_l), width, 130))
+
+
+def fingers(name, model, drain, gate, source, bulk, width_um, length_um, count):
+    return Device(name, model, drain, gate, source, bulk, nm(width_um) * count, nm(length_um), count)
+
+
+def bias(sizes, widths):
+    """Input diode, feed and sink with their cascodes, reference diode, and cascode-gate bias."""
+    n, p = widths[NMOS], widths[PMOS]
+    devices = [
+        fingers("MRS", PMOS, "RS", "VSS", "VDD", "VDD", sizes.reference_switch.width_um,
+                sizes.reference_switch.length_um, sizes.reference_switch_fingers),
+        fingers("MRM", PMOS, "RM", "G", "RS", "VDD", p, sizes.mirror_l, sizes.reference_fingers),
+        fingers("MRC", PMOS, "G", "GC", "RM", "VDD", p, sizes.cascode_l, sizes.reference_fingers),
+        fingers("MIN", NMOS, "IREF", "IREF", "VSS", "VSS", n, sizes.nmos_l, sizes.input_fingers),
+        fingers("MFM", NMOS, "FM", "IREF", "VSS", "VSS", n, sizes.nmos_l, sizes.feed_fingers),
+        fingers("MFC", NMOS, "G", "GCN", "FM", "VSS", n, sizes.nmos_cascode_l, sizes.feed_fingers),
+        fingers("MKM", NMOS, "KM", "IREF", "VSS", "VSS", n, sizes.nmos_l, sizes.sink_fingers),
+        fingers("MKC", NMOS, "OUT", "GCN", "KM", "VSS", n, sizes.nmos_cascode_l, sizes.sink_fingers),
+        fingers("MGS", NMOS, "GC", "IREF", "VSS", "VSS", n, sizes.nmos_l, sizes.gc_source_fingers),
+        fingers("MGD", PMOS, "GC", "GC", "VDD", "VDD", sizes.gc_diode.width_um, sizes.gc_diode.length_um, 1),
+        fingers("MNS", NMOS, "PB", "IREF", "VSS", "VSS", n, sizes.nmos_l, sizes.gcn_source_fingers),
+        fingers("MP1", PMOS, "PB", "PB", "VDD", "VDD", sizes.mirror_pmos.width_um, sizes.mirror_pmos.length_um, 1),
+        fingers("MP2", PMOS, "GCN", "PB", "VDD", "VDD", sizes.mirror_pmos.width_um, sizes.mirror_pmos.length_um, 1),
+        fingers("MND", NMOS, "GCN", "GCN", "VSS", "VSS", sizes.gcn_diode.width_um, sizes.gcn_diode.length_um, 1),
+    ]
+    return Cell("stepsine_bias", "Bias chain of the generator", ["VDD", "VSS", "IREF", "OUT", "G", "GC"], devices)
+
+
+def core(sizes, widths, decoupling_pf, dummy_units):
+    """The analog part: units, dummies, branch switches with their dummies, bias and decoupling.
+
+    Each unit is its own instance. Dummy units sit with every terminal on
+    VDD. C and NC of each branch come from outside.
+    """
+    branches = len(sizes.counts)
+    controls = [name for m in range(1, branches + 1) for name in (f"C{m}", f"NC{m}")]
+    cell = Cell("stepsine_core", "Output array, switches and bias", ["VDD", "VSS", "IREF", "OUT"] + controls, [])
+    array = unit(sizes, widths)
+    for m, count in enumerate(sizes.counts, start=1):
+        for index in range(1, count + 1):
+            cell.instances.append(Instance(f"xu{m}_{index}", array, dict(S=f"S{m}", G="G", GC="GC", D="OUT",
+                                                                         VDD="VDD")))
+    for index in range(1, dummy_units + 1):
+        cell.instances.append(Instance(f"xdummy{index}", array, dict(S="VDD", G="VDD", GC="VDD", D="VDD", VDD="VDD")))
+    for m, switch in enumerate(sizes.switches, start=1):
+        width, length = nm(switch.width_um), nm(switch.length_um)
+        for side in "AB":
+            cell.devices.append(Device(f"MS{m}{side}", PMOS, f"S{m}", f"C{m}", "VDD", "VDD", width, length))
+        cell.devices.append(Device(f"MD{m}", PMOS, f"S{m}", f"NC{m}", f"S{m}", "VDD", width, length))
+    cell.instances.append(Instance("xbias", bias(sizes, widths), dict(VDD="VDD", VSS="VSS", IREF="IREF", OUT="OUT",
+                                                                     G="G", GC="GC")))
+    if decoupling_pf:
+        side = nm(math.sqrt(decoupling_pf * 1000 / MIM_FF_PER_UM2))
+        for line in ("G", "GC"):
+            cell.capacitors.append(Capacitor(f"C{line}", line, "VDD", side, side))
+    return cell
+
+
+def top(sizes, widths, decoupling_pf, dummy_units, gates):
+    """The generator with its ports: analog part, one driver per branch and the sequencer."""
+    logic_cells = logic.cells(gates)
+    analog = core(sizes, widths, decoupling_pf, dummy_units)
+    branches = len(sizes.counts)
+    cell = Cell("stepsine", "Stepped-sine current generator", list(PORTS), [])
+    nets = {port: port for port in ("VDD", "VSS", "IREF", "OUT")}
+    nets.update({f"{kind}{m}": f"{kind}{m}" for m in range(1, branches + 1) for kind in ("C", "NC")})
+    cell.instances.append(Instance("xcore", analog, nets))
+    for m in range(1, branches + 1):
+        cell.instances.append(Instance(f"xdrive{m}", logic_cells["driver"],
+                                       dict(IN=f"Q{m}", C=f"C{m}", NC=f"NC{m}", VDD="VDD", VSS="VSS")))
+    sequence = logic_cells["sequencer"]
+    cell.instances.append(Instance("xsequencer", sequence, {port: port for port in sequence.ports}))
+    return cell
+
+
+def device_estimate(units, dummy_units, branches, gates, decoupling=True):
+    """Devices of a generator of this many units, before its sizes are known."""
+    parts = logic.cells(gates)
+    return (2 * units + 2 * dummy_units + 3 * branches + BIAS_DEVICES + (2 if decoupling else 0)
+            + branches * parts["driver"].device_count() + parts["sequencer"].device_count())

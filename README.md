@@ -6,7 +6,7 @@
 
 eisdrive turns a specification into device sizes, an xschem schematic, ngspice testbenches and a Magic layout for the excitation side of a bioimpedance front end on IHP SG13G2, using the 1.2 V devices only (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim). The first block is a stepped-sine current generator: sixteen weighted PMOS mirror branches with source switches, sequenced by a Johnson counter at 32 steps per period, drive 20 uA peak into 10 kOhm to mid-supply. The second is a 3-bit exponential current-mirror attenuator.
 
-`eisdrive size designs/stepsine.toml` sizes the generator from its specification: it chooses the branch unit counts, sizes the units, switches, reference, NMOS mirrors and cascode-gate bias from the tool's own gm/ID tables and mismatch fit, centres the amplitude, and writes a sizing record with its predictions per corner (see `doc/sizing.rst`). The output array's central cells are drawn so far. `stepsine_unit` holds the mirror PMOS over its cascode in one diffusion strip, and `stepsine_switch` holds the two parallel source switches of a branch with their half-width dummy between them. `stepsine_tile` places eight units of one branch in two columns of source-sharing pairs at the array pitch, with their nets joined. All three are written from `designs/cells.toml` by `eisdrive cells`, netlisted by xschem and drawn by Magic. What is not built yet is listed in `signoff/pending`.
+`eisdrive size designs/stepsine.toml` sizes the generator from its specification: it chooses the branch unit counts, sizes the units, switches, reference, NMOS mirrors and cascode-gate bias from the tool's own gm/ID tables and mismatch fit, centres the amplitude, and writes a sizing record with its predictions per corner (see `doc/sizing.rst`). `eisdrive schematic` writes the whole generator from that record as xschem schematics (array, switches, bias, drivers and the self-correcting sequencer), which xschem netlists into `build/spice/stepsine.spice` (see `doc/schematic.rst`). The output array's central cells are drawn so far. `stepsine_unit` holds the mirror PMOS over its cascode in one diffusion strip, and `stepsine_switch` holds the two parallel source switches of a branch with their half-width dummy between them. `stepsine_tile` places eight units of one branch in two columns of source-sharing pairs at the array pitch, with their nets joined. All three are written by `eisdrive cells` from the sizes that the sizing stage writes to `build/sizing/cells.toml`, netlisted by xschem and drawn by Magic. What is not built yet is listed in `signoff/pending`.
 
 ## 1 Set-up
 
@@ -17,7 +17,7 @@ make
 make test
 ```
 
-`make` installs the package with its test extra into the running Python when `build/install.stamp` is missing or older than `pyproject.toml`, then writes the views to `build/views/`, the GDS to `build/gds/` and the netlists to `build/spice/`. It also measures the gm/ID tables of both MOS devices at every corner of `designs/characterisation.toml` and fits their mismatch coefficients, into `build/tables/` (see `doc/characterisation.rst`). Last it sizes the generator into `build/sizing/stepsine.toml`, which takes about two minutes. `JOBS` sets how many ngspice runs go at once, one thread each. `make test` builds everything from source, runs the unit tests (the prediction tests read the record just built), runs `signoff run signoff/stepsine.toml` and prints `signoff/pending`.
+`make` installs the package with its test extra into the running Python when `build/install.stamp` is missing or older than `pyproject.toml`, then writes the views to `build/views/`, the GDS to `build/gds/` and the netlists to `build/spice/`. It also measures the gm/ID tables of both MOS devices at every corner of `designs/characterisation.toml` and fits their mismatch coefficients, into `build/tables/` (see `doc/characterisation.rst`). It sizes the generator into `build/sizing/stepsine.toml` before it draws the cells and writes the schematic, and the sizing takes about two minutes. `make period` runs one period of the schematic at tt through `signoff sim` and draws its load current to `build/period/load.svg`; it takes about three minutes and is not part of CI. `JOBS` sets how many ngspice runs go at once, one thread each. `make test` builds everything from source, runs the unit tests (the prediction tests read the record just built), runs `signoff run signoff/stepsine.toml` and prints `signoff/pending`.
 
 ## 2 Sign-off
 

@@ -2,9 +2,11 @@
 # netlist.py  SPICE subcircuits of cells, for the tool's own decks
 # ----------------------------------------------------------------------
 
+from eisdrive import cells
+
 
 def um(value_nm):
-    return f"{value_nm / 1000:.3f}".rstrip("0").rstrip(".") + "u"
+    return cells.um(value_nm) + "u"
 
 
 def subckt(cell):

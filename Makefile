@@ -18,7 +18,7 @@ SCHEMATICS := $(foreach cell,$(PARTS),build/views/$(cell).sch build/views/$(cell
 SOURCES  := $(wildcard eisdrive/*.py eisdrive/templates/*.j2)
 INSTALL  := build/install.stamp
 
-.PHONY: all views gds spice tables mismatch sizing period test unit signoff pending commit-views lock clean
+.PHONY: all views gds spice tables mismatch sizing period figures test unit signoff pending commit-views lock clean
 .DELETE_ON_ERROR:
 
 all: gds spice tables mismatch sizing
@@ -95,6 +95,11 @@ build/sizing/stepsine.toml build/sizing/cells.toml &: $(SIZING_INPUTS) | $(INSTA
 period: build/spice/stepsine.spice
 	mkdir -p build/period
 	time signoff sim signoff/stepsine.toml period --corner tt --schematic
+
+# Not part of CI: the load current and spectrum of the tt run of the last
+# signoff run, drawn for doc/benches.rst.
+figures:
+	$(PYTHON) -m eisdrive.plot build/signoff/stepsine/spec/tran/tt --out doc/figures
 
 # ---------------------------------------------------------------- checks
 

@@ -18,10 +18,12 @@ operation, limits and mode changes, and budgets. Each case was worked out
 analytically and with short ngspice decks on the ihp-sg13g2 models, and the plan was changed
 where a case failed.
 
-The repository holds only the foundation so far (package skeleton, the array cells
-stepsine_unit and stepsine_switch and the unit tile stepsine_tile with their xschem
-schematics and Magic layouts, signoff configuration, unit tests of the cell writer). None of the findings below is covered by a
-test of the signed-off block yet, and each row names the test or run that will cover it.
+The repository holds the sizing stage, the whole-generator schematic with its own logic cells,
+the drawn array cells stepsine_unit, stepsine_switch and stepsine_tile, and the row benches of
+the generator, which ``signoff run`` measures on the schematic (``doc/benches.rst``). The top
+layout is not drawn, so no finding is covered on an extracted netlist yet. Each row names the
+test or run that covers it, and its last column says whether that exists: yes, partly (with
+what is missing), not yet, or study only.
 
 ----------
 2 Findings
@@ -55,7 +57,8 @@ The findings R1 to R15 of the design review and the case I1 from a second review
        every mirror.
      - psrr bench in the all-on state at tt, ss and ff with the drawn bias chain. The analytic
        figure (2A / I_ref) * g_ds,feed is compared once with the bench.
-     - not yet
+     - partly: the psrr bench on the schematic (``doc/benches.rst``); the comparison with the
+       analytic figure is not written yet
    * - R2
      - Attenuator cannot feed the generator
      - IOUT of the NMOS attenuator and IREF of the generator both sink current, so the joined
@@ -93,7 +96,8 @@ The findings R1 to R15 of the design review and the case I1 from a second review
        Circuits, section 5.4).
      - tran bench at ss on the schematic and on the extracted netlist, with the glitch
        prediction compared against it.
-     - not yet
+     - partly: the tran bench at ss on the schematic (``doc/benches.rst``); no extracted
+       netlist and no comparison yet
    * - R5
      - CI cannot finish in 60 minutes
      - A 388-unit array drawn unit by unit (1,940 devices) ran at 40 s per simulated
@@ -154,7 +158,7 @@ The findings R1 to R15 of the design review and the case I1 from a second review
        section 1.7).
      - Exhaustive check of all 2^16 start states on the counter logic, and one transistor-level
        transient started from an illegal state.
-     - not yet
+     - yes: ``tests/test_schematic.py``
    * - R10
      - Optimistic mismatch share of distortion
      - With the kit coefficients (A_VT 2.2 mV um, A_beta 0.33 % um, sigma_W 4 nm) a 0.5/1 um
@@ -235,14 +239,119 @@ The findings R1 to R15 of the design review and the case I1 from a second review
      - major
      - An always-on PMOS switch (gate at VSS) is placed in the source of the reference diode,
        scaled to the same drop as the branches, and the term is added to the supply_to_output
-       budget. It is not built yet. The bias block is drawn in the schematic issue, and the
-       rule is carried in the pending row for ``stepsine:spec:supply_to_output``.
+       budget. The switch is drawn in ``stepsine_bias`` (XMRS).
      - psrr bench at ss with all branches on and the drawn bias chain. The study deck in
        studies/ref_switch/ (``make -C studies/ref_switch``, lumped devices) confirms the case:
        10.4 uA/V at ss without the switch and 1.6 uA/V with it.
-     - study only
+     - yes, on the schematic: the psrr bench at ss (``doc/benches.rst``)
 
 I1 is rated major because the term alone can break a binding row.
+
+The measurements of the first whole-generator schematic and the review of the bench and CI
+plan that followed gave the findings R16 to R23 in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 12 30 7 26 22 6
+
+   * - ID
+     - Title
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Exists
+   * - R16
+     - The tran budget cannot hold with the real sequencer
+     - One period of the schematic takes 115 to 145 s on one thread (2,892 points), and the
+       sequencer and drivers cause 75 to 80 % of it. 35 such runs and the schematic samples take
+       about 80 minutes on 2 cores before extraction adds anything.
+     - major
+     - The 30 schematic samples leave CI once the layout exists (``make schematic-mc``,
+       recorded), and the three schematic corners stay. The levers are the simulator options
+       and then the sequencer's cost, each with a recorded run.
+     - doc/ci_budget.rst with the whole run on 2 cores.
+     - not yet
+   * - R17
+     - A transient aborts at a branch source node
+     - ff at 1.2 V, the supply row's own condition, stopped at 10.31 us with a time step too
+       small at xcore.s1, the source net of a 4-unit branch. Gear integration and a 50 ns step
+       limit stopped at the same node at tt. An aborted run voids every row it feeds.
+     - major
+     - The stops fell 0.5 to 0.9 ns after clock edges while the flip-flops switched, with the
+       steps grown to 0.2 to 0.4 ns; any small change of the deck moved them, a looser
+       truncation tolerance brought them earlier and ``trtol=0.5`` made them rarer without
+       removing them. The message names the netlist's first node, not the trouble. The clock of
+       the tran benches now carries vertices 0.2 to 1.6 ns after each edge, which ngspice makes
+       breakpoints, so the steps through the flip-flops' switching stay at most 0.2 ns. The
+       waveform is unchanged; a run takes about 68 % more points (``doc/benches.rst``,
+       section 4).
+     - The tran bench at tt, ss, ff, at 1.2 V and on the 30 samples, every run completing under
+       ``signoff run``.
+     - yes: every tran run of the signoff run of 2026-12-23 completed (``doc/benches.rst``,
+       section 6), and ``tests/test_benches.py`` holds the clock's breakpoints
+   * - R18
+     - Supply current as a mean of magnitudes reads high
+     - VDDD returns current within each period (up to +47 uA at the clock edges), so the mean
+       of abs(i(VDD)) + abs(i(VDDD)) gave 51.9 uA at tt against 50.4 uA of net charge.
+     - minor
+     - The row is the net charge drawn from VDD and VDDD over one period divided by the period
+       (architecture section 2.3).
+     - tests/test_bench.py holds the figure to a hand calculation on a supply current that
+       reverses at every clock edge.
+     - yes
+   * - R19
+     - The glitch prediction runs under the schematic
+     - The record's transient drives the switches with ideal edges and predicts 7.4, 9.3 and
+       6.6 fC at tt, ss and ff, while the schematic with its drivers gives 8.84, 9.83 and
+       8.03 fC, 19 to 22 % apart and inside the 25 % tolerance by 3 points.
+     - minor
+     - The prediction takes the drivers' edges into account.
+     - The glitch prediction against the tran bench at tt, ss and ff.
+     - not yet
+   * - R20
+     - The CI budget does not close once the layout is extracted
+     - signoff makes 36 tran runs (tt at 1.2 V is its own point), ``signoff sim --schematic``
+       6 more, the double-width faults 6, the stretch benches about 4. At 120 s a run that is
+       60 minutes on 2 cores for the benches alone.
+     - blocker
+     - Architecture section 6.5 counts every run (about 57) and holds one tran run at tt on the
+       extracted netlist to 75 s on one thread, with the simulator options and then the
+       sequencer's cost as levers. The prediction test reads signoff's figures.
+     - doc/ci_budget.rst with the whole run on 2 cores.
+     - not yet
+   * - R21
+     - The bench's settling contradicted itself
+     - A settling period of 64 steps would cost about 69 minutes of CI, while a bench from reset
+       into the all-off word starts 14 of the 16 turn-ons in its window from a source node at
+       its DC state, about 3 fC away from the periodic one.
+     - major
+     - The tran bench starts in the all-on word, so every turn-on follows 16 steps off as in the
+       periodic state, and the window is one period from the third edge. The psrr bench's
+       all-on state is the same word.
+     - The three-period comparison at tt, ss and ff in doc/benches.rst.
+     - yes: ``doc/benches.rst``, section 5
+   * - R22
+     - The schematic samples could describe a netlist that no longer exists
+     - The sequencer is redrawn after ``make schematic-mc`` has run, CI stays green and the
+       datasheet shows sample figures of the old netlist.
+     - major
+     - The recorded table carries a hash of the netlist, models and options, and a CI check
+       fails when it differs from the build or a figure misses a limit.
+     - The check with a changed netlist (fails), a figure just past a limit (fails) and the
+       recorded one (passes).
+     - not yet
+   * - R23
+     - The glitch latency jumped between edge families
+     - Up-steps arrive 4.3 to 5.3 ns after the clock and down-steps 3.1 to 3.8 ns, so the median
+       of the 32 delays falls anywhere from 3.8 to 4.3 ns, and 0.25 ns moves the row by 1 fC on
+       a 3.9 uA step.
+     - minor
+     - The latency is the mean of the delays weighted by the square of each step's change, and
+       the up-to-down skew is printed as glitch_skew_ns (architecture section 2.3).
+     - tests/test_bench.py on a staircase with two delay families and on one with four late
+       small steps, and tests/test_measure.py, each against a hand calculation.
+     - yes
 
 The sizing stage (project issue 4) found the two cases in the next table while it was
 built. They are the project's own findings, not the review's, and neither changes the

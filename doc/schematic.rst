@@ -90,7 +90,10 @@ Gear, ``trtol=1``, 3 ns step       8.04 fC     57 s
 
 The signoff configuration therefore sets ``trtol=1`` for every simulation, and the tool's own
 transient does the same. With it the sequencer test passes at tt and ss and the whole schematic
-runs a full period.
+runs a full period. The tran bench then showed that its runs at ss and on three of the 30
+samples still stopped with a time step too small shortly after a clock edge, and the clock of
+the tran benches now bounds the time steps while the flip-flops switch (``doc/benches.rst``,
+section 4; design review R17).
 
 3 Driver
 ========

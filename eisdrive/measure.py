@@ -2,9 +2,10 @@
 # measure.py  Figures of the load current waveform
 # ----------------------------------------------------------------------
 
+from dataclasses import dataclass
+
 import numpy as np
 
-POINTS_PER_STEP = 256
 HIGHEST = 9
 
 
@@ -27,41 +28,64 @@ def _check(time, values, start, stop):
     return time, values
 
 
-def resample(time, values, start, stop, points):
-    """Values on a uniform grid of `points` from start, the last point one spacing before stop."""
+def window(time, values, start, stop):
+    """The samples inside [start, stop], with the ends interpolated."""
     time, values = _check(time, values, start, stop)
-    grid = start + (stop - start) * np.arange(points) / points
-    return grid, np.interp(grid, time, values)
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    return points, np.interp(points, time, values)
 
 
-def harmonics(time, values, frequency, start, steps=32, highest=HIGHEST):
-    """Peak amplitudes of harmonics 1..highest over exactly one period from start."""
+def harmonics(time, values, frequency, start, highest=HIGHEST):
+    """Peak amplitudes of harmonics 1..highest over exactly one period from start.
+
+    Each coefficient is the exact integral of the piecewise-linear waveform,
+    so a step placed between two simulator points is not moved onto a
+    resampling grid.
+    """
     period = 1 / frequency
-    points = steps * POINTS_PER_STEP
-    _, samples = resample(time, values, start, start + period, points)
-    spectrum = np.fft.rfft(samples) / points * 2
-    return np.abs(spectrum[1:highest + 1])
+    points, samples = window(time, values, start, start + period)
+    spans = np.diff(points)
+    keep = spans > 0
+    slopes = np.diff(samples)[keep] / spans[keep]
+    result = np.empty(highest)
+    for number in range(1, highest + 1):
+        omega = 2 * np.pi * number * frequency
+        turns = np.exp(-1j * omega * (points - start))
+        ends = (samples[-1] * turns[-1] - samples[0] * turns[0]) / (-1j * omega)
+        ramps = np.sum(slopes * np.diff(turns)[keep]) / omega ** 2
+        result[number - 1] = 2 / period * abs(ends + ramps)
+    return result
 
 
-def amplitude_and_hd29(time, values, frequency, start, steps=32):
-    """Fundamental peak amplitude and HD2..HD9 in dBc.
+def hd29_dbc(amplitudes):
+    """HD2..HD9 in dBc from the peak amplitudes of harmonics 1..9.
 
     Harmonics 31 and 33 and above are the staircase's images and lie above
     the ninth, so they never enter the sum.
     """
-    amplitudes = harmonics(time, values, frequency, start, steps)
+    amplitudes = np.asarray(amplitudes, dtype=float)
     if amplitudes[0] <= 0:
         raise MeasureError("the waveform has no fundamental")
     distortion = float(np.sum(amplitudes[1:] ** 2))
-    return float(amplitudes[0]), 10 * np.log10(max(distortion, 1e-300) / amplitudes[0] ** 2)
+    return 10 * np.log10(max(distortion, 1e-300) / amplitudes[0] ** 2)
+
+
+def amplitude_and_hd29(time, values, frequency, start):
+    """Fundamental peak amplitude and HD2..HD9 in dBc."""
+    amplitudes = harmonics(time, values, frequency, start)
+    return float(amplitudes[0]), hd29_dbc(amplitudes)
 
 
 def integral(time, values, start, stop):
     """The integral of a piecewise-linear waveform from start to stop."""
-    inside = (time > start) & (time < stop)
-    points = np.concatenate(([start], time[inside], [stop]))
-    samples = np.interp(points, time, values)
+    points, samples = window(time, values, start, stop)
     return float(np.sum((samples[1:] + samples[:-1]) * np.diff(points)) / 2)
+
+
+def mean(time, values, start, stop):
+    """The mean of a piecewise-linear waveform from start to stop, its net charge over the span for a current."""
+    return integral(time, values, start, stop) / (stop - start)
 
 
 def crossing(time, values, start, stop, level, rising):
@@ -79,14 +103,26 @@ def crossing(time, values, start, stop, level, rising):
     return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
 
 
+@dataclass(frozen=True)
+class Transitions:
+    """Glitch charges of the transitions of one period, in C and s."""
+
+    charges: np.ndarray
+    bare: np.ndarray
+    latency: float
+    skew: float | None
+    delays: tuple
+
+
 def glitches(time, values, clock_period, first_edge, transitions=32):
-    """Glitch charge of each transition against the ideal staircase, in C.
+    """Glitch charge of each transition against the ideal staircase.
 
     The ideal staircase holds each step's settled level (mean of its last
-    quarter) and steps at the clock edge plus the common latency, which is
-    the median over the transitions of the 50 % crossing delay. Returns the
-    charges against that staircase, the latency, and the charges against
-    steps at the bare clock edges.
+    quarter) and steps at the clock edge plus the common latency. The
+    latency is the mean of the 50 % crossing delays weighted by the square
+    of each step's change, so it does not jump between the up-step and
+    down-step families as a median would. The skew is the mean up-step
+    delay less the mean down-step delay, or None where one family is empty.
     """
     stop = first_edge + transitions * clock_period
     time, values = _check(time, values, first_edge - clock_period, stop)
@@ -102,10 +138,14 @@ def glitches(time, values, clock_period, first_edge, transitions=32):
         edge = edges[index + 1]
         crossed = crossing(time, values, edge, edge + clock_period, (before + after) / 2, after > before)
         if crossed is not None:
-            delays.append(crossed - edge)
+            delays.append((index, crossed - edge, after - before))
     if not delays:
         raise MeasureError("no transition changes the level")
-    latency = float(np.median(delays))
+    weights = np.array([change ** 2 for _, _, change in delays])
+    latency = float(np.sum(weights * np.array([delay for _, delay, _ in delays])) / np.sum(weights))
+    rising = [delay for _, delay, change in delays if change > 0]
+    falling = [delay for _, delay, change in delays if change < 0]
+    skew = float(np.mean(rising) - np.mean(falling)) if rising and falling else None
 
     def charges(delay):
         result = np.empty(transitions)
@@ -115,10 +155,10 @@ def glitches(time, values, clock_period, first_edge, transitions=32):
             result[index] = integral(time, values, edge, edge + clock_period) - ideal
         return result
 
-    return charges(latency), latency, charges(0.0)
+    return Transitions(charges(latency), charges(0.0), latency, skew, tuple(delays))
 
 
 def glitch_fc(time, values, clock_period, first_edge, transitions=32):
     """The largest glitch charge magnitude in fC, against the bare edge too."""
-    delayed, latency, bare = glitches(time, values, clock_period, first_edge, transitions)
-    return float(np.max(np.abs(delayed)) * 1e15), float(np.max(np.abs(bare)) * 1e15), latency
+    found = glitches(time, values, clock_period, first_edge, transitions)
+    return float(np.max(np.abs(found.charges)) * 1e15), float(np.max(np.abs(found.bare)) * 1e15), found.latency

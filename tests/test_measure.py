@@ -23,8 +23,8 @@ def staircase(delay=5e-9, glitches=(), points=200001, levels=None):
     steps = np.floor((time - delay) / STEP) + 1
     values = np.where(time < delay, 0.0, steps) * 1e-6 if levels is None else levels(time)
     for transition, charge, constant in glitches:
-        edge = transition * STEP
-        inside = (time >= edge) & (time < edge + STEP)
+        edge = transition * STEP + 10e-9
+        inside = (time >= edge) & (time < edge + STEP - 10e-9)
         decay = np.exp(-np.clip(time - edge, 0.0, None) / constant)
         values = values + np.where(inside, charge / constant * decay, 0.0)
     return time, values
@@ -39,7 +39,7 @@ def test_glitch_by_hand():
     assert glitch == pytest.approx(10.0, abs=0.1)
     assert latency == pytest.approx(5e-9, abs=0.05e-9)
     # against the bare edge every 1 uA step arrives 5 ns late, -5 fC, and edge 3 adds its +10 fC
-    charges, _, bare = measure.glitches(time, values, STEP, 0.0)
+    bare = measure.glitches(time, values, STEP, 0.0).bare
     assert bare[3] == pytest.approx(5e-15, abs=0.1e-15)
     assert bare[10] == pytest.approx(-5e-15, abs=0.1e-15)
     assert edge == pytest.approx(5.0, abs=0.1)
@@ -48,30 +48,32 @@ def test_glitch_by_hand():
 @pytest.mark.parametrize("first, second", [(3, 20), (20, 3)])
 def test_largest_glitch_in_either_order(first, second):
     time, values = staircase(glitches=[(first, 12e-15, 7e-9), (second, 4e-15, 7e-9)])
-    charges, _, _ = measure.glitches(time, values, STEP, 0.0)
+    charges = measure.glitches(time, values, STEP, 0.0).charges
     assert np.argmax(np.abs(charges)) == first
     assert measure.glitch_fc(time, values, STEP, 0.0)[0] == pytest.approx(12.0, abs=0.15)
 
 
 def test_negative_glitch_counts_by_magnitude():
     time, values = staircase(glitches=[(7, -9e-15, 5e-9), (12, 6e-15, 5e-9)])
-    charges, _, _ = measure.glitches(time, values, STEP, 0.0)
+    charges = measure.glitches(time, values, STEP, 0.0).charges
     assert charges[7] == pytest.approx(-9e-15, abs=0.15e-15)
     assert measure.glitch_fc(time, values, STEP, 0.0)[0] == pytest.approx(9.0, abs=0.15)
 
 
-def test_latency_is_the_median_delay():
-    # three transitions late by 20 ns, the rest by 2 ns: the median stays at 2 ns
+def test_latency_is_the_weighted_mean_delay():
+    # three of 32 equal steps late by 20 ns, the rest by 2 ns: equal weights
+    # give (3 * 20 + 29 * 2) / 32 = 3.6875 ns, where a median would say 2 ns
     def levels(time):
         edges = np.arange(32) * STEP
         delays = np.where(np.isin(np.arange(32), [4, 9, 15]), 20e-9, 2e-9)
         return np.array([np.sum(t >= edges + delays) for t in time]) * 1e-6
 
     time, values = staircase(points=40001, levels=levels)
-    charges, latency, _ = measure.glitches(time, values, STEP, 0.0)
-    assert latency == pytest.approx(2e-9, abs=0.02e-9)
-    # a step 18 ns later than the ideal one is an 18 fC shortfall
-    assert charges[9] == pytest.approx(-18e-15, abs=0.3e-15)
+    found = measure.glitches(time, values, STEP, 0.0)
+    assert found.latency == pytest.approx(3.6875e-9, abs=0.02e-9)
+    # a step 16.3 ns later than the ideal one is a 16.3 fC shortfall
+    assert found.charges[9] == pytest.approx(-16.3125e-15, abs=0.3e-15)
+    assert found.skew is None
 
 
 # ---------------------------------------------------------------- spectrum

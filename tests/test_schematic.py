@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import DESIGNS
+from conftest import DESIGNS, spice_lines
 from eisdrive import cli, logic, sizing_record, spec, spice
 from eisdrive.record import RecordError
 
@@ -23,12 +23,7 @@ STEP = 312.5e-9
 def subcircuits(path):
     """{name: (ports, element lines)} of a SPICE file, continuation lines joined."""
     assert Path(path).is_file(), f"no netlist at {path}; the build writes it (make spice)"
-    lines = []
-    for line in Path(path).read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line)
+    lines = spice_lines(Path(path).read_text())
     found, current = {}, None
     for line in lines:
         words = line.split()

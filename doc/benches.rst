@@ -1,0 +1,269 @@
+.. ----------------------------------------------------------------------
+.. benches.rst  Row benches of the generator and their figures
+.. ----------------------------------------------------------------------
+
+=====================================
+Stepped-sine generator: row benches
+=====================================
+
+1 Design
+========
+
+Two ngspice decks measure every binding row of the generator except the area. ``signoff run``
+runs them at tt, ss and ff, at 1.2 V where a row asks for it, and on 30 fixed-seed samples at
+tt. Until the top layout exists signoff holds the schematic to each row (the items
+``ROW/schematic``), with the netlist that xschem writes to ``build/spice/stepsine.spice``. Each
+deck writes its waveforms into its run folder, and the post script ``python3 -m
+eisdrive.bench`` prints the figures from them. It prints nothing and exits with status 1 when
+a data file is missing, truncated, garbled, not finite or short of the window, so such a run
+is voided and never read as a pass.
+
+The benches share the set-up in the next table.
+
+=============  ==================================================================
+element        set-up
+=============  ==================================================================
+supplies       VDD and VDDD from ideal sources at the corner's supply
+IREF           2 uA from an ideal current source fed by its own source at VDD,
+               so that the supply current is the block's own
+load           10 kOhm from OUT to an ideal source at VDD/2, quiet at AC
+clock          ideal 3.2 MHz with 100 ps edges and breakpoints after each edge
+               (tran only, section 4)
+RST_N          high (tran), low in the all-off state (psrr)
+=============  ==================================================================
+
+2 Tran bench
+============
+
+``benches/tran.sp`` starts the generator in the all-on word. Every stage output holds a one
+and the clear stage a zero through the operating point (``.ic`` without ``uic``), so branch k
+turns off at the k-th clock edge and on 16 steps later, as it does in the periodic state. The
+rising clock edges cross half supply at 156.25 ns plus a multiple of the 312.5 ns step. The
+window is one period from the third edge, and the run stops 0.1 step after the window. The
+run writes the load current, the currents drawn from VDD and from VDDD and the clock to
+``tran.data``.
+
+The post script finds the clock edges in the clock waveform and prints the figures in the
+next table.
+
+===============  ============================================================================
+figure           definition
+===============  ============================================================================
+amp_ua           fundamental of the load current over the window, in uA peak
+hd29_dbc         harmonics 2 to 9 summed in power, over the fundamental
+glitch_fc        largest magnitude of the 32 glitch charges against the ideal staircase
+glitch_edge_fc   the same against steps at the bare clock edges (printed only)
+glitch_skew_ns   mean up-step delay less mean down-step delay (printed only)
+latency_ns       mean 50 % crossing delay weighted by the square of each step's change
+isup_ua          net charge drawn from VDD and VDDD over the window, divided by the period
+fourier_amp_ua   fundamental from ngspice's ``fourier`` of the same run (printed only)
+===============  ============================================================================
+
+The harmonics are exact integrals of the piecewise-linear waveform over the window, so a
+step that falls between two time points is not moved onto a resampling grid. Harmonics 31 and
+33 and above are the staircase's images and stay out of the sum. Each run is also held to
+ngspice's own ``fourier`` of its last period (grid of 8,192 points). The fundamentals must
+agree within 1 %, and HD2..HD9 within 1 dB and each harmonic within 2 dB wherever either
+route puts it above -80 dBc, else the post script fails the run.
+
+3 Supply rejection bench
+========================
+
+``benches/psrr.sp`` stops the clock and adds a 10 mV, 100 kHz sine to VDD and VDDD together.
+In the first run RST_N holds the all-off word. In the second ``alterparam`` releases the reset
+and sets the all-on word through the operating point, as in the tran bench. Each run lasts two
+ripple periods, and the figure is the 100 kHz load current over the second, per volt of
+ripple. The post script checks that every stage output stays in its state throughout, and
+``gy_uav`` is the larger of ``gy_off_uav`` and ``gy_on_uav``. The whole bias chain is the drawn
+one.
+
+4 Time steps through the flip-flops and the aborted runs
+========================================================
+
+Every simulation of the project runs the trapezoidal rule at ``trtol=1`` (the ``[spice]``
+options of ``signoff/stepsine.toml``); at the default of 7 the rule rings on the flip-flops'
+nodes (``doc/schematic.rst``, section 2). With a plain pulse clock, the tran runs at ss and on
+samples 3, 8 and 13 still stopped with "timestep too small" and voided every row they fed
+(design review R17). ngspice named ``xdut.xcore.s1``, the source net of the 4-unit branch 1,
+as the trouble. The runs below were made on 2026-12-22 on the decks that ``signoff sim`` wrote
+for the tran bench, one thread each. They are not kept. The ss deck is the corner at 1.08 V
+and 85 degC; samples 3, 8, 11 and 13 are the mismatch samples of those seeds at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - deck and change
+     - result
+   * - ss, ``trtol=1``
+     - stops at 8.28216 us, twice
+   * - ss, ``itl4`` 20 or 50
+     - stops
+   * - ss, ``reltol=5e-4``
+     - stops at 8.91 us
+   * - ss, ``xmu=0.4``
+     - stops at 7.03 us
+   * - ss, ``xmu=0.45``, ``trtol`` 2 or 7, Gear
+     - completes
+   * - ss, ``rshunt`` 1e12 or 1e15, ``gmin=1e-11``, ``abstol=1e-10``, KLU
+     - completes
+   * - ss, branch 1 without its dummy, with a shorter switch, or the core's lines in reverse order
+     - completes
+   * - ss, branch 1's dummy behind 1 Ohm
+     - stops at 6.41 us
+   * - sample 3, ``trtol=1``
+     - stops at 7.18798 us
+   * - sample 3, KLU
+     - stops at 7.18798 us
+   * - sample 3, ``rshunt=1e12``
+     - stops at 9.68821 us
+   * - sample 3, the core's nets renamed
+     - stops at 7.18798 us, naming the renamed net
+   * - sample 3, the flip-flops' internal S1 renamed
+     - stops at 7.18798 us, naming xdut.xcore.s1
+   * - sample 3, ``vntol=1e-5``, ``abstol=1e-11``, Gear, or without dummies
+     - completes
+   * - samples 8 and 13, ``trtol=1``
+     - stop at 6.87549 and 7.18799 us
+   * - samples 8 and 13, ``vntol=1e-5`` or ``abstol=1e-11``
+     - stop at the same times
+   * - samples 3 and 8, ``trtol=7``
+     - stop at 3.28 and 1.72 us
+   * - ss, samples 3, 8 and 13, ``trtol=0.5``
+     - complete, 3,100 to 3,165 points
+   * - ss, samples 3, 8 and 13, ``chgtol=1e-15``
+     - complete, about 4,400 points
+   * - ss, samples 3, 8 and 13, ``reltol=1e-4``
+     - complete, about 4,800 points
+   * - the 6 points and 30 samples, ``trtol=0.5`` (``signoff run``, stopped after 27 runs)
+     - sample 11 stops at 5.31323 us, 26 complete
+   * - ss, samples 3, 8 and 13, and sample 11 at ``trtol=0.5``, with Gear
+     - complete, glitch about 1.5 fC low (samples 3 and 8)
+   * - ss, samples 3, 8 and 13, and sample 11 at ``trtol=0.5``, with breakpoints 0.2 to 1.6 ns
+       after each edge from two extra sources
+     - complete, about 4,700 points
+   * - ss, samples 3, 8, 11 and 13, the clock with those vertices (the fix)
+     - complete, 4,590 to 4,709 points
+
+At ``trtol=1`` the decks that complete take about 2,800 points. Every stop falls 0.5 to 0.9 ns
+after a rising or falling clock edge, where the flip-flops switch: in the ss deck the
+sequencer's buffered clock was half-way through its swing, in sample 3 the master node of
+stage 8 was rising. Branch 1 was on and static in both, and its source net is joined to the
+sequencer only through the ideal supplies. The steps before each stop doubled from a few
+picoseconds to 0.2 to 0.4 ns into that switching, and then fell to the minimum without
+recovering, after 1,212 iterations at the last point in sample 11. ngspice's ``where`` found no
+unconverged node after the stop, and ``xdut.xcore.s1`` is the first node of the netlist, so the
+name in the message does not locate the trouble; renaming the net moved the name with it. Any
+small change of the deck moves or removes a stop, a looser truncation tolerance brings it
+earlier and a tighter one makes it rarer but did not remove it (sample 11 at ``trtol=0.5``).
+The cause is taken to be the step control through the flip-flops' transitions, not a fault of
+branch 1.
+
+The fix bounds the steps there. The clock of the tran benches (``tran.sp``, ``tran3.sp`` and
+``period.sp``) is a piecewise-linear source with the same 100 ps edges as before and vertices
+on its flat parts 0.2 to 1.6 ns after each edge, in 0.2 ns steps. ngspice makes every vertex a
+breakpoint, so the steps there stay at most 0.2 ns and restart at first order. The waveform is
+the pulse's to within 1.3 pV (checked on 2 us). ``tests/test_benches.py`` runs each bench's
+clock alone for 100 clock periods and holds it to the pulse within 1 nV, with a time point at
+every vertex after each of the 199 edges, and shows that a plain pulse has none. It found that
+with the repeat starting exactly on the half step, as ``period.sp`` first had it, ngspice drops
+the vertices of every later period; all three benches now start the clock 50 ps before the
+half step. With it all five decks that had stopped
+complete, at about 4,700 points, 68 % more than before. The psrr bench has no running clock,
+and the tool's staircase transient drives the switches with piecewise-linear edges and no
+flip-flops; neither has stopped.
+
+On samples 3, 8 and 13 the settings that completed agree on amplitude and HD2..HD9 within
+0.02 dB. The glitch reads 7.91, 7.80 and 7.90 fC with the breakpoints, 7.96, 7.85 and
+7.98 fC at ``trtol=0.5``, 7.98, 7.81 and 7.99 fC at ``chgtol=1e-15`` and 8.21, 8.10 and
+8.21 fC at ``reltol=1e-4``, and Gear reads it about 1.5 fC lower (6.49 and 6.25 fC on samples
+3 and 8). At tt the signoff run of section 6, with the breakpoints, gave 20.09 uA,
+-53.98 dBc and 7.79 fC; ``signoff sim`` of the same netlist with the pulse clock at
+``trtol=1`` had given 20.09 uA, -53.98 dBc and 7.80 fC on 2026-12-22.
+
+5 The all-on start
+==================
+
+``benches/tran3.sp`` is the tran bench run for three periods, and its post script measures the
+third, from edge 67. By then every branch has turned on and off twice from the state that the
+counter itself left, so it is the periodic state. ``signoff sim signoff/stepsine.toml tran3
+--schematic --samples 0`` ran it at tt, ss and ff on 2026-12-23 (17 min 34 s for the three
+runs at once, about 13,500 points each), and the next table holds it against the first period
+of the tran runs of the ``signoff run`` of section 6. Architecture section 2.3 and design review
+R21 allow 0.1 % of amplitude, 0.5 dB of HD2..HD9 and 0.3 fC of glitch.
+
+==========  =========================  ===========================  ==========================
+corner      amplitude, first / third   HD2..HD9, first / third      glitch, first / third
+==========  =========================  ===========================  ==========================
+tt          20.0918 / 20.0918 uA       -53.9792 / -53.9791 dBc      7.7911 / 7.7917 fC
+ss          20.1561 / 20.1561 uA       -54.8541 / -54.8539 dBc      9.2199 / 9.2200 fC
+ff          19.8586 / 19.8586 uA       -51.2339 / -51.2342 dBc      6.8803 / 6.8766 fC
+==========  =========================  ===========================  ==========================
+
+The largest differences are 0.0 % of amplitude, 0.0003 dB of HD2..HD9 and 0.004 fC of glitch,
+so the all-on start needs no settling period. ``tran3`` has no row and is not part of CI.
+
+6 Figures on the schematic
+==========================
+
+``signoff run signoff/stepsine.toml`` of 2026-12-23 (report in
+``build/signoff/stepsine/report.json``, 32 min 48 s on 8 cores, SIGNOFF OPEN) measured every
+binding row on the schematic. Every one of its 69 runs completed: 36 of the tran bench (tt,
+ss and ff, the three corners at 1.2 V, 30 samples at tt) and 33 of the psrr bench. Each
+``ROW/schematic`` item passed, and each row stays open because the top layout is missing. The
+next table gives the figures at every point; tt at 1.2 V is the tt point.
+
+===========  ==========  ===========  ===========  ===========  ===========
+point        amplitude   HD2..HD9     glitch       supply       psrr
+===========  ==========  ===========  ===========  ===========  ===========
+tt           20.09 uA    -53.98 dBc   7.79 fC      48.36 uA     0.97 uA/V
+ss           20.16 uA    -54.85 dBc   9.22 fC      48.22 uA     1.46 uA/V
+ff           19.86 uA    -51.23 dBc   6.88 fC      48.19 uA     0.76 uA/V
+ss, 1.2 V    20.26 uA    -54.53 dBc   8.64 fC      48.63 uA
+ff, 1.2 V    19.79 uA    -51.77 dBc   6.72 fC      47.82 uA
+limit        18 to 22    -40 at most  20 at most   60 at most   4 at most
+===========  ==========  ===========  ===========  ===========  ===========
+
+The supply row is held at 1.2 V only, and the others at the corners' own supplies, so the
+1.2 V rows of amplitude, distortion and glitch are printed but judge nothing. The psrr figure
+is the larger state; the all-off state gave 0.39, 0.52 and 0.32 uA/V at tt, ss and ff. The
+printed-only figures at tt, ss and ff were: glitch against the bare clock edges 22.27, 26.40
+and 19.03 fC; up-step less down-step delay 0.81, 0.92 and 0.49 ns; weighted latency 3.73, 4.45
+and 3.16 ns.
+
+Two figures were also taken by a second route. ngspice's ``fourier`` of the same tt run gave
+20.0918 uA and -53.98 dBc, the post script's integral 20.0918 uA and -53.98 dBc (every run is
+held to this, section 2). An AC analysis of the all-off state at tt, with the same netlist and
+models and 1 V on both supplies, gave 0.392 uA/V against the psrr bench's 0.3915 uA/V.
+
+7 The 30 samples
+================
+
+The same run gave the next table over the 30 mismatch samples at tt (fixed seeds 1 to 30).
+
+==================  =========  =========  =========  ============  ===========
+row                 minimum    median     maximum    limit         worst sample
+==================  =========  =========  =========  ============  ===========
+amplitude           19.27 uA   20.30 uA   21.58 uA   18 to 22      10
+HD2..HD9            -56.55     -51.65     -48.44     -40 at most   17
+glitch              7.68 fC    7.85 fC    8.17 fC    20 at most    14
+supply current      46.53 uA   48.66 uA   51.98 uA   60 at most    10
+psrr                0.80 uA/V  0.91 uA/V  1.20 uA/V  4 at most     26
+==================  =========  =========  =========  ============  ===========
+
+The amplitude row has the least margin, 0.42 uA at sample 10. The same sample draws the most
+supply current, 6.3 % and 6.8 % over the medians, as a larger bias of the whole array would
+give; which device of the bias chain sets it was not looked into. It is the first figure to
+watch when the layout is extracted.
+
+8 Load current and spectrum
+===========================
+
+The two charts below were drawn by ``make figures`` (``python3 -m eisdrive.plot``, no plotting
+library) from the tt run of the signoff run above. The first shows the load current over the
+measured period, from the third clock edge; the second the harmonics 2 to 40 against the
+fundamental, with the staircase images 31 and 33 in grey.
+
+.. image:: figures/load.svg
+
+.. image:: figures/spectrum.svg

@@ -18,7 +18,8 @@ SCHEMATICS := $(foreach cell,$(PARTS),build/views/$(cell).sch build/views/$(cell
 SOURCES  := $(wildcard eisdrive/*.py eisdrive/templates/*.j2)
 INSTALL  := build/install.stamp
 
-.PHONY: all views gds spice tables mismatch sizing period figures test unit signoff pending commit-views lock clean
+.PHONY: all views gds spice tables mismatch sizing period figures schematic-mc check-schematic-mc test unit signoff \
+        pending commit-views lock clean
 .DELETE_ON_ERROR:
 
 all: gds spice tables mismatch sizing
@@ -101,12 +102,26 @@ period: build/spice/stepsine.spice
 figures:
 	$(PYTHON) -m eisdrive.plot build/signoff/stepsine/spec/tran/tt --out doc/figures
 
+# ---------------------------------------------------------------- schematic samples
+
+# Not part of CI: the 30 samples at tt on the schematic, recorded with the
+# hashes of the netlist, decks, options and models they ran on. The record
+# is committed; check-schematic-mc fails until it matches the build.
+schematic-mc: build/spice/stepsine.spice | $(INSTALL)
+	time signoff sim signoff/stepsine.toml tran psrr --schematic --corner tt --samples 30 -j $(JOBS) \
+	    --out build/schematic-mc
+	$(PYTHON) -m eisdrive.schematic_mc record build/schematic-mc --out records/schematic_mc.toml
+
+check-schematic-mc: | $(INSTALL)
+	$(PYTHON) -m eisdrive.schematic_mc check records/schematic_mc.toml
+
 # ---------------------------------------------------------------- checks
 
 # The prediction tests read the record that the build writes.
 test: $(INSTALL)
 	time $(MAKE) --no-print-directory all
 	time $(MAKE) --no-print-directory unit
+	time $(MAKE) --no-print-directory check-schematic-mc
 	time $(MAKE) --no-print-directory signoff
 
 unit: $(INSTALL)

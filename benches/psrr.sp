@@ -23,7 +23,6 @@ VCLK  CLK   0 0
 .ic v(xdut.q5)={hold * vdd}  v(xdut.q6)={hold * vdd}  v(xdut.q7)={hold * vdd}  v(xdut.q8)={hold * vdd}
 .ic v(xdut.q9)={hold * vdd}  v(xdut.q10)={hold * vdd} v(xdut.q11)={hold * vdd} v(xdut.q12)={hold * vdd}
 .ic v(xdut.q13)={hold * vdd} v(xdut.q14)={hold * vdd} v(xdut.q15)={hold * vdd} v(xdut.q16)={hold * vdd}
-.ic v(xdut.xsequencer.clr)=0
 
 * ---------------------------------------------------------------- run
 * Two periods of the ripple in each state; the figure is taken from the

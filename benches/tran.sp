@@ -31,17 +31,19 @@ VCLK  CLK   0 PWL(0 0 100p {vdd} 250p {vdd} 450p {vdd} 650p {vdd} 850p {vdd} 105
 + {step / 2 + 1250p} 0 {step / 2 + 1450p} 0 {step / 2 + 1650p} 0 {step} 0) r=0 td={first - 50p}
 
 * ---------------------------------------------------------------- all-on word
-* Every stage holds a one and the clear stage a zero at the operating
-* point; .ic without uic releases them at the first time step.
+* Every stage holds a one at the operating point; .ic without uic
+* releases them at the first time step.
 
 .ic v(xdut.q1)={vdd}  v(xdut.q2)={vdd}  v(xdut.q3)={vdd}  v(xdut.q4)={vdd}
 .ic v(xdut.q5)={vdd}  v(xdut.q6)={vdd}  v(xdut.q7)={vdd}  v(xdut.q8)={vdd}
 .ic v(xdut.q9)={vdd}  v(xdut.q10)={vdd} v(xdut.q11)={vdd} v(xdut.q12)={vdd}
 .ic v(xdut.q13)={vdd} v(xdut.q14)={vdd} v(xdut.q15)={vdd} v(xdut.q16)={vdd}
-.ic v(xdut.xsequencer.clr)=0
 
 * ---------------------------------------------------------------- run
+* KLU takes about 8 % off a run with the figures unchanged
+* (doc/ci_budget.rst, section 3).
 
+.options klu
 .tran 15n {stop}
 
 .control

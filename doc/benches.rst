@@ -36,7 +36,7 @@ RST_N          high (tran), low in the all-off state (psrr)
 ============
 
 ``benches/tran.sp`` starts the generator in the all-on word. Every stage output holds a one
-and the clear stage a zero through the operating point (``.ic`` without ``uic``), so branch k
+through the operating point (``.ic`` without ``uic``), so branch k
 turns off at the k-th clock edge and on 16 steps later, as it does in the periodic state. The
 rising clock edges cross half supply at 156.25 ns plus a multiple of the 312.5 ns step. The
 window is one period from the third edge, and the run stops 0.1 step after the window. The
@@ -180,6 +180,13 @@ On samples 3, 8 and 13 the settings that completed agree on amplitude and HD2..H
 3 and 8). At tt the signoff run of section 6, with the breakpoints, gave 20.09 uA,
 -53.98 dBc and 7.79 fC; ``signoff sim`` of the same netlist with the pulse clock at
 ``trtol=1`` had given 20.09 uA, -53.98 dBc and 7.80 fC on 2026-12-22.
+
+On 2026-12-23 a clock with fewer vertices was tried, because every breakpoint restarts the
+step at a tenth of the distance to the next one and the eight vertices cost about 45 of the
+140 points of each step (``doc/ci_budget.rst``, section 3). With one vertex, or with none
+after the falling edges, the tt run stopped again half a nanosecond after a falling edge. With
+two, 0.4 and 1.6 ns after the middle of each edge, the whole signoff run stopped at ss and on
+sample 5, 1.1 and 0.8 ns after an edge, so the benches keep the eight vertices.
 
 5 The all-on start
 ==================

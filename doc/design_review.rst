@@ -154,8 +154,10 @@ The findings R1 to R15 of the design review and the case I1 from a second review
        32-state cycle. After VDDD ramps with RST_N high into 0x0F0F, the fundamental falls to
        41 %.
      - minor
-     - A self-correcting counter clears on a second differing adjacent pair (architecture
-       section 1.7).
+     - A self-correcting counter (architecture section 1.7). The first schematic cleared the
+       counter on a second differing adjacent pair; since project issue 14 a detector on stages
+       1 to 7 loads a zero into stage 7 while they hold both a 10 and a 01, and every start word
+       returns within 41 clocks (``doc/schematic.rst``, section 2; review of section 3).
      - Exhaustive check of all 2^16 start states on the counter logic, and one transistor-level
        transient started from an illegal state.
      - yes: ``tests/test_schematic.py``
@@ -271,7 +273,8 @@ plan that followed gave the findings R16 to R23 in the next table.
        recorded), and the three schematic corners stay. The levers are the simulator options
        and then the sequencer's cost, each with a recorded run.
      - doc/ci_budget.rst with the whole run on 2 cores.
-     - not yet
+     - partly: the levers and their runs are in ``doc/ci_budget.rst``, section 3 (92 s at tt),
+       and ``make schematic-mc`` exists; the samples stay in CI until the layout exists
    * - R17
      - A transient aborts at a branch source node
      - ff at 1.2 V, the supply row's own condition, stopped at 10.31 us with a time step too
@@ -282,10 +285,11 @@ plan that followed gave the findings R16 to R23 in the next table.
        steps grown to 0.2 to 0.4 ns; any small change of the deck moved them, a looser
        truncation tolerance brought them earlier and ``trtol=0.5`` made them rarer without
        removing them. The message names the netlist's first node, not the trouble. The clock of
-       the tran benches now carries vertices 0.2 to 1.6 ns after each edge, which ngspice makes
-       breakpoints, so the steps through the flip-flops' switching stay at most 0.2 ns. The
-       waveform is unchanged; a run takes about 68 % more points (``doc/benches.rst``,
-       section 4).
+       the tran benches now carries vertices after each edge, which ngspice makes breakpoints,
+       so the steps restart short through the flip-flops' switching. The waveform is
+       unchanged. Eight vertices, 0.2 to 1.6 ns after each edge, cost about 68 % more points.
+       Two vertices, at 0.4 and 1.6 ns, stopped again at ss and on sample 5
+       (``doc/benches.rst``, section 4).
      - The tran bench at tt, ss, ff, at 1.2 V and on the 30 samples, every run completing under
        ``signoff run``.
      - yes: every tran run of the signoff run of 2026-12-23 completed (``doc/benches.rst``,
@@ -319,7 +323,8 @@ plan that followed gave the findings R16 to R23 in the next table.
        extracted netlist to 75 s on one thread, with the simulator options and then the
        sequencer's cost as levers. The prediction test reads signoff's figures.
      - doc/ci_budget.rst with the whole run on 2 cores.
-     - not yet
+     - partly: the whole run is measured on 2 and 8 cores, but on the schematic; no extracted
+       netlist exists
    * - R21
      - The bench's settling contradicted itself
      - A settling period of 64 steps would cost about 69 minutes of CI, while a bench from reset
@@ -395,8 +400,103 @@ architecture.
      - tests/test_tables.py compares table points with a two-finger device.
      - yes
 
+-----------------------------------------
+3 Review of the windowed self-correction
+-----------------------------------------
+
+Project issue 14 replaced the sequencer's clearing detector, which saw all fifteen pairs and
+cleared the counter through a seventeenth flip-flop, by a detector on stages 1 to 7 that loads
+a zero into stage 7 (``doc/schematic.rst``, section 2). Because that changes architecture
+section 1.7, one reviewer who had not worked on the change reviewed it on 2026-12-23. The
+reviewer read the logic module, its tests, the benches and the sequencer's netlist in full,
+derived the counter's behaviour again with an own model, and ran short ngspice decks of the
+sequencer and detector at ss and ff. The findings are given in the next table, with the ID
+prefix Q.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 12 30 7 26 22 6
+
+   * - ID
+     - Title
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Exists
+   * - Q1
+     - An illegal word now takes up to 41 clocks to return
+     - 113 start words need exactly 41 clocks (the least is 0x0140), 12.8 us at 100 kHz,
+       against 2 clocks before. One flipped bit of a legal word returns within 1 to 32 clocks
+       (mean 11.6), so one upset can spoil a period. A runt clock pulse can also leave an
+       illegal word, since CK lags CKN by 0.24 ns at ff and 0.59 ns at ss.
+     - minor
+     - No row measures the return. ``doc/schematic.rst`` states that RST_N must be held low
+       until VDDD and CLK are stable and gives the bound of 41 clocks, taken from the model.
+     - ``test_every_start_returns_to_the_cycle`` holds the bound to the model, and
+       ``test_datasheet_gives_the_drawn_return_bound`` the document to the model.
+     - yes
+   * - Q2
+     - Texts still describe the clear stage
+     - Architecture sections 1.7 and 6.5 and finding R9 of the shared review, the tran bench
+       document and the sequencer's pending row still describe a counter that clears. A
+       Verilog view written from that text would clear the counter, and a behavioural test of
+       the legal cycle alone would not see it.
+     - minor
+     - The project's documents and pending rows now describe the gated stage 7. The shared
+       architecture and review are outside the project and stand on the pending list.
+     - Once the Verilog view exists, a d_cosim run from 0x1FE1 must give the nine words of
+       the transistor-level recovery test.
+     - partly: the shared texts are listed in ``signoff/pending``
+   * - Q3
+     - The transistor tests missed ff and most detector patterns
+     - The sequencer transient ran at tt and ss only, while the master-slave race is tightest
+       at ff, where Q16 falls through half supply 355 ps after CLK and CK crosses only at
+       468 ps. The detector test drove 44 words, 22 of the 128 patterns of stages 1 to 7.
+     - minor
+     - The sequencer transient also runs at ff, and the detector test drives all 128 patterns
+       of stages 1 to 7, each followed by its complement, at tt, ss and ff.
+     - ``tests/test_schematic.py``
+     - yes
+   * - Q4
+     - RST_N loads the pin with every flip-flop
+     - RST_N drives the sixteen master NAND gates and the reset inverter directly and drew
+       39.8 fC (about 37 fF) at a release at ss, against 5.3 fC with the old internal gates.
+     - minor
+     - The pin load is stated in ``doc/schematic.rst``; the LEF, when it is written, carries
+       it. A release that races the first clock edge leaves 0x0000 or 0x0001, both legal.
+     - ``test_reset_release_near_a_clock_edge_leaves_a_legal_word`` at ss and ff, with the
+       release 0.5 ns before, at and 0.5 ns after an edge.
+     - yes
+   * - Q5
+     - A single gate corrects the counter with 46 devices fewer
+     - A four-input OR-AND-invert gate and an inverter giving D7 = Q6 and (Q8 or (Q2 and Q5))
+       keep the legal cycle and return every start word within 87 clocks; the tran bench took
+       9 % less time with it (81.5 against 89.5 s, run side by side).
+     - minor
+     - Not taken: the return bound would double, and ``logic.search()`` only tries windows
+       from stage 1. It stands as the next lever of ``ci_budget:tran``.
+     - ``doc/ci_budget.rst``, section 3
+     - not yet
+   * - Q6
+     - The floorplan estimate had no place for the detector
+     - The estimate sized the sequencer as two columns of eight flip-flops and left out the
+       56-device detector and the clock and reset buffers, about three flip-flop footprints.
+     - minor
+     - The estimate adds a ninth row to the sequencer's columns.
+     - ``test_sequencer_column_sets_the_height_of_a_short_array`` in ``tests/test_sizing.py``
+     - yes
+
+The reviewer found every one of the 65,536 start words returning within 41 clocks with the
+own model, the legal cycle unchanged, and a window of six stages leaving 24,320 words outside
+the cycle. The netlist matched D7 = Q6 and not (a 10 and a 01 in stages 1 to 7). At
+transistor level the sequencer followed the model from 0x0F0F at ss and from 0x0140 at ss and
+ff, D7 settled within 2.06 ns of the clock at ss, and stage 7 had at least the hold margin of
+the other stages. Not checked: an extracted netlist, mismatch samples, a supply ramp at
+transistor level, metastability at the reset release and the crossing corners.
+
 --------------------------
-3 Readings and issue sizes
+4 Readings and issue sizes
 --------------------------
 
 The fault list's "one output unit" is read as one of the sixteen weighted branches

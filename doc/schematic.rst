@@ -26,7 +26,7 @@ VDDD    supply     sequencer supply
 VSS     ground     common ground
 IREF    input      bias current into the cell, sunk by the input diode
 CLK     input      sequencer clock, 32 times the output frequency
-RST_N   input      active-low reset, all branches off
+RST_N   input      active-low reset, all branches off (see below)
 OUT     output     sine current into the load
 ======  =========  ==================================================
 
@@ -35,7 +35,7 @@ The cells are given in the next table, with the device count of each once flatte
 ==================  =======================================================  =======
 cell                content                                                  devices
 ==================  =======================================================  =======
-stepsine            analog part, sixteen drivers, sequencer                  1,468
+stepsine            analog part, sixteen drivers, sequencer                  1,374
 stepsine_core       312 units, 88 dummy units, branch switches and dummies,  864
                     bias, two 2 pF MIM capacitors
 stepsine_bias       input diode, cascoded feed and sink, reference diode     14
@@ -43,11 +43,16 @@ stepsine_bias       input diode, cascoded feed and sink, reference diode     14
 stepsine_unit       mirror 0.3/1.05 um over cascode 0.3/0.4 um               2
 stepsine_driver     blocking inverter, two inverters to C, delay inverter    8
                     (L = 1.0 um) to NC
-stepsine_sequencer  clock and reset buffers, sixteen stages, clear stage,    476
-                    detector
+stepsine_sequencer  clock and reset buffers, sixteen stages, detector        382
 stepsine_dff        static master-slave flip-flop with asynchronous reset    20
-stepsine_detector   two fifteen-term AND-OR-invert gates and a NOR           124
+stepsine_detector   two six-term AND-OR-invert gates, an OR-AND-invert gate  56
+                    and an inverter
 ==================  =======================================================  =======
+
+RST_N must be held low until VDDD and CLK are stable. A counter that starts in an illegal
+word, as after a supply ramp with RST_N high, returns to the sine within 41 clocks (section 2).
+RST_N drives the reset inputs of all sixteen flip-flops and one inverter with no buffer; the
+review run of 2026-12-23 measured 39.8 fC drawn from it at a release at ss, about 37 fF.
 
 Every unit is its own instance, and no instance of an own cell carries m=. The dummy units
 have every terminal on VDD. The branch switches and their charge dummies are placed in
@@ -58,21 +63,35 @@ have every terminal on VDD. The branch switches and their charge dummies are pla
 
 The sixteen stages form a Johnson counter: stage 1 takes the inverse of stage 16, and each
 other stage takes the one before it. A legal word is monotonic, with at most one pair of
-neighbouring stages that differ, so a word is illegal exactly when it holds a 10 pair and a 01
-pair at once. The detector computes this from both outputs of every stage. Its output is
-clocked into a clear stage, whose output holds the counter in reset until the next clock, so
-the counter restarts with all branches off. The clear stage answers to RST_N alone. Each branch
-control comes straight from a stage output, through the branch's driver.
+neighbouring stages that differ, so a legal word never holds a 10 pair and a 01 pair at once.
+The detector looks at the six pairs of stages 1 to 7 only, and while they hold both kinds it
+loads a zero into stage 7 at the next clock in place of stage 6's output. A legal word never
+meets that condition, so the legal cycle is untouched. Every illegal word passes through the
+window as the counter shifts, and the zeros it loads merge the runs of ones until the word is
+legal. RST_N clears every stage at once. Each branch control comes straight from a stage
+output, through the branch's driver.
 
-``tests/test_schematic.py`` holds the logic to the model in ``eisdrive/logic.py``. From all
-65,536 start words, with the clear stage either set or not, the model returns to the 32-word
-cycle within 2 clocks. The detector's transistors agree with the model on the 32 legal words
-and ten illegal ones at tt and ss, and the sequencer started in 0x0F0F at tt and ss clears and
-then counts as the model does.
+The window and the gated stage were found by ``logic.search()``, which tries the narrowest
+window first and, for each, every gated stage, and keeps the one that brings every start word
+back in the fewest clocks. A window of six stages leaves words that never return (0x0020 is the
+least), and a window of seven with stage 7 gated returns every one of the 65,536 start words
+within 41 clocks. The detector that it replaces saw all fifteen pairs and cleared the whole
+counter through a seventeenth flip-flop, so it returned within 2 clocks, with 94 devices more
+(476 against 382) that every time step of a tran run evaluates (``doc/ci_budget.rst``). No row
+depends on how soon an illegal word returns, because the counter only meets one after the
+digital supply ramps with RST_N high.
+
+``tests/test_schematic.py`` holds the logic to the model in ``eisdrive/logic.py``. The
+exhaustive check runs all 65,536 start words on the model, and the model's word-by-word step
+agrees with the array form that the check uses. The detector's transistors agree with the model
+on the 32 legal words and twelve illegal ones at tt and ss, and the sequencer started in 0x1FE1
+at tt and ss counts as the model does for nine clocks, through six gated loads, into the legal
+word 0x8000. 0x1FE1 is where 0x0F0F, the word of a supply ramp, first shows both pairs in the
+window, nine clocks after it starts.
 
 The flip-flops need a tighter truncation tolerance than ngspice's default at the benches'
 steps. With the trapezoidal rule at its default ``trtol`` and steps of 0.5 ns or more, the slave
-node of a stage rang through a falling clock edge and set the clear stage, while a run at
+node of a stage rang through a falling clock edge and set the old detector's clear stage, while a run at
 0.02 ns held, and full-period runs of the schematic aborted with a time step too small. Gear
 integration held the flip-flops but read the glitch low. The runs of 2026-12-22 at ss, on the
 tool's transient deck, are given in the next table against references with a 0.25 ns step.
@@ -143,8 +162,10 @@ time steps                      2,892
 wall time on one thread         2 min 26 s
 ==============================  ============
 
-The glitch is 1.5 fC above the record's transient at tt (7.4 fC), which drives the switches
-with ideal edges. The device count is inside the 1,500 of architecture section 6.5, but one
+These figures are of the 1,468-device netlist with the clearing detector, and the bench
+has not been run again since; the tran bench's figures of the current netlist are in
+``doc/benches.rst``. The glitch is 1.5 fC above the record's transient at tt (7.4 fC), which
+drives the switches with ideal edges. The device count is inside the 1,500 of architecture section 6.5, but one
 period takes about 2.4 times the 60 s that the section allows a tran bench on one thread, so the
 row benches will not fit the CI budget at this size. That stands in ``signoff/pending`` with the
 rows the benches hold.

@@ -4,11 +4,19 @@
 
 from dataclasses import dataclass
 
+import numpy as np
+
 from eisdrive.cells import Cell, Device, Instance
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 STAGES = 16
+# The detector watches stages 1 to WINDOW and gates the input of stage GATED;
+# logic.search() finds them and check_correction() gives WORST, the most clocks
+# from any start word back to the legal cycle (tests/test_schematic.py).
+WINDOW = 7
+GATED = 7
+WORST = 41
 
 
 @dataclass(frozen=True)
@@ -79,55 +87,65 @@ def flipflop(gates):
 
 
 def detector(gates):
-    """ILLEGAL is high when the word holds both a 10 and a 01 between neighbours.
+    """The gated input D of stage GATED: Q of the stage before it, unless the window is illegal.
 
-    A legal Johnson word is monotonic, with at most one neighbouring pair
-    that differs. Each AND-OR-invert gate takes all fifteen pairs of one
-    kind: its pull-down has a series pair per term, its pull-up a series
-    chain of fifteen parallel pairs, which is slow but settles well within a
-    clock step.
+    A legal Johnson word has one neighbouring pair that differs at most, so
+    stages 1 to WINDOW never hold both a 10 and a 01 in a legal word. Each
+    AND-OR-invert gate takes the WINDOW - 1 pairs of one kind: its pull-down
+    has a series pair per term, its pull-up a series chain of parallel
+    pairs. The OR-AND-invert gate and its inverter give
+    D = Q(GATED - 1) and (N10 or N01).
     """
     build = Builder(gates, "VDDD", "VSS")
     for out, first, second in (("N10", "Q", "QB"), ("N01", "QB", "Q")):
-        for stage in range(1, STAGES):
+        for stage in range(1, WINDOW):
             a, b = f"{first}{stage}", f"{second}{stage + 1}"
             build.mos(NMOS, out, a, f"{out}_D{stage}")
             build.mos(NMOS, f"{out}_D{stage}", b, "VSS")
             upper = "VDDD" if stage == 1 else f"{out}_U{stage - 1}"
-            lower = out if stage == STAGES - 1 else f"{out}_U{stage}"
+            lower = out if stage == WINDOW - 1 else f"{out}_U{stage}"
             build.mos(PMOS, lower, a, upper)
             build.mos(PMOS, lower, b, upper)
-    build.nor2("N10", "N01", "ILLEGAL", "NI")
-    ports = [f"Q{stage}" for stage in range(1, STAGES + 1)] + [f"QB{stage}" for stage in range(1, STAGES + 1)]
-    return Cell("stepsine_detector", "Detector of an illegal Johnson word", ports + ["ILLEGAL", "VDDD", "VSS"],
-                build.devices)
+    before = f"Q{GATED - 1}"
+    build.mos(NMOS, "DN", before, "DS")
+    build.mos(NMOS, "DS", "N10", "VSS")
+    build.mos(NMOS, "DS", "N01", "VSS")
+    build.mos(PMOS, "DN", before, "VDDD")
+    build.mos(PMOS, "DN", "N10", "DP")
+    build.mos(PMOS, "DP", "N01", "VDDD")
+    build.inverter("DN", "D")
+    ports = [f"Q{stage}" for stage in range(1, WINDOW + 1)] + [f"QB{stage}" for stage in range(1, WINDOW + 1)]
+    return Cell("stepsine_detector", f"Input of stage {GATED}, cleared on an illegal word in stages 1 to {WINDOW}",
+                ports + ["D", "VDDD", "VSS"], build.devices)
 
 
 def sequencer(gates, dff, detect):
-    """Self-correcting Johnson counter: sixteen stages, a detector and a clear stage.
+    """Self-correcting Johnson counter: sixteen stages and the detector on the input of stage GATED.
 
-    A word the detector calls illegal is clocked into the clear stage, whose
-    output holds the counter in reset until the next clock, so the counter
-    restarts from all branches off. The clear stage itself answers to RST_N
-    alone.
+    A word whose first WINDOW stages hold both a 10 and a 01 loads a zero
+    into stage GATED at the next clock. Every illegal word returns to the
+    legal cycle within WORST clocks (logic.check_correction), and RST_N
+    clears every stage at once, all branches off.
     """
     build = Builder(gates, "VDDD", "VSS")
     build.inverter("CLK", "CKN")
     build.inverter("CKN", "CK")
     build.inverter("RST_N", "RST")
-    build.nor2("RST", "CLR", "RNI", "RNN")
-    build.inverter("RNI", "RSTI")
     cell = Cell("stepsine_sequencer", "Self-correcting Johnson counter",
                 ["CLK", "RST_N"] + [f"Q{stage}" for stage in range(1, STAGES + 1)] + ["VDDD", "VSS"],
                 build.devices)
     for stage in range(1, STAGES + 1):
-        source = f"QB{STAGES}" if stage == 1 else f"Q{stage - 1}"
+        if stage == 1:
+            source = f"QB{STAGES}"
+        elif stage == GATED:
+            source = f"D{GATED}"
+        else:
+            source = f"Q{stage - 1}"
         cell.instances.append(Instance(f"xff{stage}", dff, dict(
-            D=source, CK="CK", CKN="CKN", RN="RNI", RST="RSTI", Q=f"Q{stage}", QB=f"QB{stage}", VDDD="VDDD",
+            D=source, CK="CK", CKN="CKN", RN="RST_N", RST="RST", Q=f"Q{stage}", QB=f"QB{stage}", VDDD="VDDD",
             VSS="VSS")))
-    cell.instances.append(Instance("xclear", dff, dict(D="ILLEGAL", CK="CK", CKN="CKN", RN="RST_N", RST="RST",
-                                                       Q="CLR", QB="CLRB", VDDD="VDDD", VSS="VSS")))
     nets = {port: port for port in detect.ports}
+    nets["D"] = f"D{GATED}"
     cell.instances.append(Instance("xdetect", detect, nets))
     return cell
 
@@ -156,9 +174,9 @@ def cells(gates):
 
 # ---------------------------------------------------------------- model
 
-def illegal(word, stages=STAGES):
-    """The detector: a 10 and a 01 between neighbouring stages at once (bit k - 1 is stage k)."""
-    inner = (1 << (stages - 1)) - 1
+def illegal(word, window=WINDOW):
+    """The detector: a 10 and a 01 between neighbouring stages within stages 1 to window (bit k - 1 is stage k)."""
+    inner = (1 << (window - 1)) - 1
     falls = word & ~(word >> 1) & inner
     rises = ~word & (word >> 1) & inner
     return bool(falls) and bool(rises)
@@ -170,14 +188,80 @@ def shift(word, stages=STAGES):
     return ((word << 1) & ((1 << stages) - 1)) | (1 - last)
 
 
-def step(word, clear, stages=STAGES):
-    """Word and clear stage after one clock edge.
+def step(word, window=WINDOW, gated=GATED, stages=STAGES):
+    """The word after one clock edge: the shift, with stage `gated` loading 0 on an illegal window."""
+    following = shift(word, stages)
+    if illegal(word, window):
+        following &= ~(1 << (gated - 1))
+    return following
 
-    The clear stage samples the detector; while it is set at an edge, the
-    counter stays in reset through that edge, and once it sets, the reset
-    clears the counter right after the edge.
+
+class CorrectionError(ValueError):
+    """A self-correction that leaves some start word outside the legal cycle."""
+
+
+def legal_words(stages=STAGES):
+    """The 2 * stages words of the Johnson cycle from all branches off."""
+    words, word = [], 0
+    for _ in range(2 * stages):
+        words.append(word)
+        word = shift(word, stages)
+    return words
+
+
+def following_words(window, gated, stages=STAGES):
+    """The word after one clock edge for every word at once, as an array indexed by word."""
+    words = np.arange(1 << stages, dtype=np.int64)
+    bits = [(words >> k) & 1 for k in range(stages)]
+    falls = np.zeros(words.shape, bool)
+    rises = np.zeros(words.shape, bool)
+    for k in range(window - 1):
+        falls |= (bits[k] == 1) & (bits[k + 1] == 0)
+        rises |= (bits[k] == 0) & (bits[k + 1] == 1)
+    following = ((words << 1) & ((1 << stages) - 1)) | (1 - bits[stages - 1])
+    return np.where(falls & rises, following & ~(1 << (gated - 1)), following)
+
+
+def check_correction(window, gated, stages=STAGES):
+    """Clocks within which every start word reaches the legal cycle, by an exhaustive run of all 2^stages.
+
+    A legal word never shows both pairs, so the legal cycle is kept. Raises
+    CorrectionError when some start word never reaches it, naming the least
+    such word.
     """
-    if clear:
-        return 0, illegal(0, stages)
-    cleared = illegal(word, stages)
-    return (0 if cleared else shift(word, stages)), cleared
+    if not 2 <= window <= stages or not 2 <= gated <= stages:
+        raise CorrectionError(f"window {window} and gated stage {gated} must lie within stages 2 to {stages}")
+    following = following_words(window, gated, stages)
+    legal = np.zeros(following.shape, bool)
+    legal[legal_words(stages)] = True
+
+    # after 2^(stages + 1) clocks every word that ever reaches the cycle is in it
+    far = following
+    for _ in range(stages + 1):
+        far = far[far]
+    if not legal[far].all():
+        raise CorrectionError(f"window {window} with gated stage {gated} leaves start word "
+                              f"{int(np.argmin(legal[far])):#06x} outside the legal cycle")
+    current, clocks = np.arange(following.size), 0
+    while not legal[current].all():
+        current = following[current]
+        clocks += 1
+    return clocks
+
+
+def search(stages=STAGES):
+    """The narrowest window, then the gated stage of fewest clocks, that corrects every start word.
+
+    Returns (window, gated, clocks); the detector's devices grow with the window.
+    """
+    for window in range(2, stages + 1):
+        found = []
+        for gated in range(2, stages + 1):
+            try:
+                found.append((check_correction(window, gated, stages), gated))
+            except CorrectionError:
+                continue
+        if found:
+            clocks, gated = min(found)
+            return window, gated, clocks
+    raise CorrectionError(f"no window of stages 1 to k corrects a {stages}-stage counter")

@@ -94,16 +94,16 @@ def test_bad_record_is_refused(name, field, words, tmp_path, capsys):
 # ---------------------------------------------------------------- counter logic
 
 def legal_cycle():
-    word, clear, words = 0, False, []
+    word, words = 0, []
     for _ in range(32):
         words.append(word)
-        word, clear = logic.step(word, clear)
-    return words, (word, clear)
+        word = logic.step(word)
+    return words, word
 
 
 def test_legal_cycle_is_the_johnson_sequence():
     words, back = legal_cycle()
-    assert back == (0, False) and len(set(words)) == 32
+    assert back == 0 and len(set(words)) == 32 and words == logic.legal_words()
     # step j turns on branches 1..j, then turns them off in the same order
     for j, word in enumerate(words):
         on = {stage for stage in range(1, 17) if word >> (stage - 1) & 1}
@@ -112,24 +112,45 @@ def test_legal_cycle_is_the_johnson_sequence():
 
 
 def test_every_start_returns_to_the_cycle():
-    legal = set(legal_cycle()[0])
-    worst = 0
-    for start in range(1 << 16):
-        for clear in (False, True):
-            word, held, clocks = start, clear, 0
-            while held or word not in legal:
-                word, held = logic.step(word, held)
-                clocks += 1
-                assert clocks <= 4, f"start {start:04x} does not return within 4 clocks"
-            worst = max(worst, clocks)
-    assert worst == 2
+    assert logic.check_correction(logic.WINDOW, logic.GATED) == logic.WORST
+
+
+def test_exhaustive_check_follows_the_word_model():
+    following = logic.following_words(logic.WINDOW, logic.GATED)
+    assert all(int(following[word]) == logic.step(word) for word in range(1 << 16))
+
+
+def test_slow_start_returns_by_hand():
+    # 0x0F0F, as after a supply ramp with RST_N high, first shows both pairs
+    # in the window after nine clocks
+    word, clocks = 0x0F0F, 0
+    while word not in logic.legal_words():
+        word, clocks = logic.step(word), clocks + 1
+    assert (word, clocks) == (0x8000, 18)
+
+
+def test_search_finds_the_drawn_correction():
+    assert logic.search() == (logic.WINDOW, logic.GATED, logic.WORST)
+
+
+@pytest.mark.parametrize("window, gated, words", [
+    (6, 7, "leaves start word 0x0020"),
+    (7, 17, "within stages 2 to 16"),
+    (1, 7, "within stages 2 to 16"),
+])
+def test_correction_with_an_illegal_start_left_is_refused(window, gated, words):
+    with pytest.raises(logic.CorrectionError) as caught:
+        logic.check_correction(window, gated)
+    assert words in str(caught.value)
 
 
 @pytest.mark.parametrize("word, expected", [
     (0x0000, False), (0xFFFF, False), (0x00FF, False), (0xFF00, False), (0x0001, False), (0x7FFF, False),
-    (0x0F0F, True), (0x0002, True), (0xFFFD, True), (0x8001, True), (0x0110, True), (0x5555, True),
+    (0x0F0F, False), (0x8001, False), (0x0040, False), (0x0060, False),
+    (0x0002, True), (0xFFFD, True), (0x0110, True), (0x5555, True), (0x0020, True), (0x0041, True),
 ])
 def test_detector_model_by_hand(word, expected):
+    # the window ends at stage 7: a one in stage 6 shows both pairs, one in stage 7 only a rise
     assert logic.illegal(word) == expected
 
 
@@ -139,40 +160,55 @@ def header(corner):
     return [f".lib cornerMOSlv.lib mos_{corner.process}", f".temp {corner.temp:g}", f".include {NETLIST}"]
 
 
-WORDS = legal_cycle()[0] + [0x0F0F, 0x0002, 0xFFFD, 0x8001, 0x0110, 0x5555, 0x4000, 0x3FFE, 0x1248, 0xF00F]
+def counter_word(vectors, vdd, time):
+    """The sixteen stage outputs at a time, read as a word (bit k - 1 is stage k)."""
+    bits = [np.interp(time, vectors["time"], vectors[f"v(q{stage})"]) > vdd / 2 for stage in range(1, 17)]
+    return sum(int(bit) << index for index, bit in enumerate(bits))
 
 
-@pytest.mark.parametrize("name", ["tt", "ss"])
+# every pattern of stages 1 to 7, each followed by its complement, so that every
+# pull-up and pull-down path of the detector switches
+WINDOW_MASK = (1 << logic.WINDOW) - 1
+WORDS = [word for pattern in range(1 << logic.WINDOW) for word in (pattern, pattern ^ WINDOW_MASK)]
+
+
+def gated_input(word):
+    return bool(word >> (logic.GATED - 2) & 1) and not logic.illegal(word)
+
+
+@pytest.mark.parametrize("name", ["tt", "ss", "ff"])
 def test_detector_transistors_match_the_model(name, tmp_path):
     corner = spec.read(DESIGNS / "stepsine.toml").corners[name]
-    vdd, slot = corner.vdd, 20e-9
+    vdd, slot = corner.vdd, 10e-9
     sources = []
-    for stage in range(1, 17):
+    for stage in range(1, logic.WINDOW + 1):
         for port, invert in ((f"Q{stage}", False), (f"QB{stage}", True)):
             points = []
             for index, word in enumerate(WORDS):
                 level = ((word >> (stage - 1)) & 1) ^ invert
                 points += [f"{index * slot + 0.1e-9:.4g} {level * vdd:g}", f"{(index + 1) * slot:.4g} {level * vdd:g}"]
             sources.append(f"V{port} {port} 0 PWL({' '.join(points)})")
-    ports = " ".join(f"Q{stage}" for stage in range(1, 17)) + " " + " ".join(f"QB{stage}" for stage in range(1, 17))
+    window = range(1, logic.WINDOW + 1)
+    ports = " ".join(f"Q{stage}" for stage in window) + " " + " ".join(f"QB{stage}" for stage in window)
     deck = "\n".join([f"* detector against its model, corner {name}", *header(corner),
-                      f"XDET {ports} ILLEGAL VDDD 0 stepsine_detector", f"VDDD VDDD 0 {vdd:g}", *sources,
-                      ".control", "set num_threads=1", "set filetype=binary", "save v(illegal)",
-                      f"tran 0.1n {len(WORDS) * slot:.4g}", "write detector.raw", ".endc", ".end", ""])
+                      f"XDET {ports} D VDDD 0 stepsine_detector", f"VDDD VDDD 0 {vdd:g}", *sources,
+                      ".control", "set num_threads=1", "set filetype=binary", "save v(d)",
+                      f"tran 0.5n {len(WORDS) * slot:.4g}", "write detector.raw", ".endc", ".end", ""])
     vectors = spice.read(spice.run(deck, tmp_path, "detector"))
     for index, word in enumerate(WORDS):
-        level = np.interp((index + 0.9) * slot, vectors["time"], vectors["v(illegal)"])
-        assert (level > vdd / 2) == logic.illegal(word), f"word {word:04x}: ILLEGAL at {level:.3f} V"
-        assert min(level, vdd - level) < 0.1 * vdd, f"word {word:04x}: ILLEGAL at {level:.3f} V is no logic level"
+        level = np.interp((index + 0.9) * slot, vectors["time"], vectors["v(d)"])
+        assert (level > vdd / 2) == gated_input(word), f"word {word:04x}: D at {level:.3f} V"
+        assert min(level, vdd - level) < 0.1 * vdd, f"word {word:04x}: D at {level:.3f} V is no logic level"
 
 
-@pytest.mark.parametrize("name", ["tt", "ss"])
+@pytest.mark.parametrize("name", ["tt", "ss", "ff"])
 def test_sequencer_recovers_from_an_illegal_word(name, tmp_path):
-    # the counter comes up in 0x0F0F, as after a supply ramp with RST_N high; the run
-    # steps as the benches do, with their tighter truncation tolerance, without which
-    # the trapezoidal rule rings on the flip-flops' nodes at such steps
+    # 0x1FE1 is the word that 0x0F0F, as after a supply ramp with RST_N high, reaches
+    # after nine clocks; the detector acts on six of the next nine. The run steps as
+    # the benches do, with their tighter truncation tolerance, without which the
+    # trapezoidal rule rings on the flip-flops' nodes at such steps
     corner = spec.read(DESIGNS / "stepsine.toml").corners[name]
-    vdd, start = corner.vdd, 0x0F0F
+    vdd, start = corner.vdd, 0x1FE1
     # with the clock low each slave holds its stage and each master follows its input
     conditions = []
 
@@ -181,12 +217,10 @@ def test_sequencer_recovers_from_an_illegal_word(name, tmp_path):
         for node, level in (("m1", following), ("m2", 1 - following), ("m3", following), ("s1", 1 - held)):
             conditions.append(f"v(xseq.{instance}.{node})={level * vdd:g}")
 
+    following = logic.step(start)
     for stage in range(1, 17):
-        bit = (start >> (stage - 1)) & 1
-        source = 1 - (start >> 15) & 1 if stage == 1 else (start >> (stage - 2)) & 1
-        stage_nodes(f"xff{stage}", bit, source)
-    stage_nodes("xclear", 0, int(logic.illegal(start)))
-    clocks = 6
+        stage_nodes(f"xff{stage}", (start >> (stage - 1)) & 1, (following >> (stage - 1)) & 1)
+    clocks = 9
     outputs = " ".join(f"Q{stage}" for stage in range(1, 17))
     deck = "\n".join([
         "* sequencer from an illegal word", *header(corner),
@@ -200,17 +234,53 @@ def test_sequencer_recovers_from_an_illegal_word(name, tmp_path):
     vectors = spice.read(spice.run(deck, tmp_path, "sequencer"))
 
     def word_at(time):
-        bits = [np.interp(time, vectors["time"], vectors[f"v(q{stage})"]) > vdd / 2 for stage in range(1, 17)]
-        return sum(int(bit) << index for index, bit in enumerate(bits))
+        return counter_word(vectors, vdd, time)
 
-    expected, word, clear = [], start, False
+    expected, word = [], start
     for _ in range(clocks):
-        word, clear = logic.step(word, clear)
+        word = logic.step(word)
         expected.append(word)
     # sample each step a quarter step before the next rising edge
     sampled = [word_at((index + 1.25) * STEP) for index in range(clocks)]
     assert word_at(STEP / 4) == start
     assert sampled == expected, [f"{value:04x}" for value in sampled]
+    assert sum(logic.illegal(word) for word in [start] + expected[:-1]) == 6 and sampled[-1] in logic.legal_words()
+
+
+@pytest.mark.parametrize("name", ["ss", "ff"])
+@pytest.mark.parametrize("offset", [-0.5e-9, 0.0, 0.5e-9])
+def test_reset_release_near_a_clock_edge_leaves_a_legal_word(name, offset, tmp_path):
+    # while RST_N is low only stage 1 sees a one (QB16), so a release that races the
+    # first edge leaves 0x0000 or 0x0001, and the counter then follows the model
+    corner = spec.read(DESIGNS / "stepsine.toml").corners[name]
+    vdd, edge, clocks = corner.vdd, 1.5 * STEP, 4
+    release = edge + offset
+    outputs = " ".join(f"Q{stage}" for stage in range(1, 17))
+    deck = "\n".join([
+        "* reset release near a clock edge", *header(corner),
+        f"XSEQ CLK RST_N {outputs} VDDD 0 stepsine_sequencer", f"VDDD VDDD 0 {vdd:g}",
+        f"VRST RST_N 0 PWL(0 0 {release - 50e-12:.6g} 0 {release + 50e-12:.6g} {vdd:g})",
+        f"VCLK CLK 0 PULSE(0 {vdd:g} {STEP / 2 - 50e-12:.6g} 100p 100p {STEP / 2 - 100e-12:.6g} {STEP:.6g})",
+        ".options trtol=1", ".control", "set num_threads=1", "set filetype=binary",
+        "save " + " ".join(f"v(q{stage})" for stage in range(1, 17)),
+        f"tran 15n {edge + (clocks + 0.5) * STEP:.6g}", "write release.raw", ".endc", ".end", ""])
+    vectors = spice.read(spice.run(deck, tmp_path, "release"))
+
+    def word_at(time):
+        return counter_word(vectors, vdd, time)
+
+    first = word_at(edge + STEP / 4)
+    assert first in (0x0000, 0x0001), f"{first:04x} after the release at {offset * 1e9:+.1f} ns"
+    expected, word = [], first
+    for _ in range(clocks):
+        word = logic.step(word)
+        expected.append(word)
+    assert [word_at(edge + (index + 1.25) * STEP) for index in range(clocks)] == expected
+
+
+def test_datasheet_gives_the_drawn_return_bound():
+    text = (ROOT / "doc" / "schematic.rst").read_text()
+    assert f"within {logic.WORST} clocks" in text
 
 
 @pytest.mark.parametrize("name", ["tt", "ss", "ff"])

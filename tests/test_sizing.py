@@ -87,6 +87,14 @@ def test_array_shape_has_odd_pair_rows():
         assert rows % 2 == 1 and rows * columns >= pairs > rows * (columns - 1)
 
 
+def test_sequencer_column_sets_the_height_of_a_short_array():
+    # 32 units give three pair rows, far shorter than nine flip-flop rows with rings
+    plan = floorplan.estimate(32, (1.57, 2.09), floorplan.SWITCH_UM, 16, 10.0, 0.0)
+    column = 9 * floorplan.FLIPFLOP_UM[1] + 2 * floorplan.RING_UM
+    assert plan.array_um[1] < column and plan.sequencer_um[1] == pytest.approx(column)
+    assert plan.height_um == pytest.approx(column + plan.switch_row_um[1] + plan.bias_um[1] + 2 * floorplan.RING_UM)
+
+
 class Plan:
     width_um, height_um = 100.0, 160.0
     area_um2 = 16000.0

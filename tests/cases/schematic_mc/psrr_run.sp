@@ -1,0 +1,19 @@
+* run at tt, 1.2 V, 27 C
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
+.option seed=1 trtol=1
+.temp 27
+.param vdd=1.2
+.include cells.spice
+XDUT VDD VDDD 0 IREF CLK RST_N OUT stepsine
+VDD   VDD   0 SIN({vdd} 10m 100k)
+VDDD  VDDD  0 SIN({vdd} 10m 100k)
+IREF  VDD   IREF 2u
+RL    OUT   0 10k
+VRST  RST_N 0 0
+VCLK  CLK   0 0
+.control
+set num_threads=1
+tran 50n 20u
+wrdata psrr_off.data v(out)
+.endc
+.end

@@ -177,7 +177,7 @@ On samples 3, 8 and 13 the settings that completed agree on amplitude and HD2..H
 0.02 dB. The glitch reads 7.91, 7.80 and 7.90 fC with the breakpoints, 7.96, 7.85 and
 7.98 fC at ``trtol=0.5``, 7.98, 7.81 and 7.99 fC at ``chgtol=1e-15`` and 8.21, 8.10 and
 8.21 fC at ``reltol=1e-4``, and Gear reads it about 1.5 fC lower (6.49 and 6.25 fC on samples
-3 and 8). At tt the signoff run of section 6, with the breakpoints, gave 20.09 uA,
+3 and 8). At tt the signoff run of the 1,468-device netlist, with the breakpoints, gave 20.09 uA,
 -53.98 dBc and 7.79 fC; ``signoff sim`` of the same netlist with the pulse clock at
 ``trtol=1`` had given 20.09 uA, -53.98 dBc and 7.80 fC on 2026-12-22.
 
@@ -196,7 +196,7 @@ third, from edge 67. By then every branch has turned on and off twice from the s
 counter itself left, so it is the periodic state. ``signoff sim signoff/stepsine.toml tran3
 --schematic --samples 0`` ran it at tt, ss and ff on 2026-12-23 (17 min 34 s for the three
 runs at once, about 13,500 points each), and the next table holds it against the first period
-of the tran runs of the ``signoff run`` of section 6. Architecture section 2.3 and design review
+of the tran runs of the ``signoff run`` of the 1,468-device netlist on 2026-12-23. Architecture section 2.3 and design review
 R21 allow 0.1 % of amplitude, 0.5 dB of HD2..HD9 and 0.3 fC of glitch.
 
 ==========  =========================  ===========================  ==========================
@@ -208,66 +208,75 @@ ff          19.8586 / 19.8586 uA       -51.2339 / -51.2342 dBc      6.8803 / 6.8
 ==========  =========================  ===========================  ==========================
 
 The largest differences are 0.0 % of amplitude, 0.0003 dB of HD2..HD9 and 0.004 fC of glitch,
-so the all-on start needs no settling period. ``tran3`` has no row and is not part of CI.
+so the all-on start needs no settling period. ``tran3`` has no row and is not part of CI. The
+check was made on the netlist with the clearing detector and was not repeated after the
+sequencer changed (``doc/schematic.rst``, section 2); the all-on word is legal, so the new
+detector passes stage 6 through and the start is unchanged.
 
 6 Figures on the schematic
 ==========================
 
-``signoff run signoff/stepsine.toml`` of 2026-12-23 (report in
-``build/signoff/stepsine/report.json``, 32 min 48 s on 8 cores, SIGNOFF OPEN) measured every
-binding row on the schematic. Every one of its 69 runs completed: 36 of the tran bench (tt,
-ss and ff, the three corners at 1.2 V, 30 samples at tt) and 33 of the psrr bench. Each
-``ROW/schematic`` item passed, and each row stays open because the top layout is missing. The
-next table gives the figures at every point; tt at 1.2 V is the tt point.
+``signoff run signoff/stepsine.toml`` of 2026-12-23 05:47 (14 min 12 s on six cores beside a
+CI run on the other two, SIGNOFF OPEN) measured every binding row on the schematic of 1,374
+devices with the sequencer of ``doc/schematic.rst``, section 2. Every one of its 69 runs
+completed: 36 of the tran bench (tt, ss and ff, the three corners at 1.2 V, 30 samples at tt)
+and 33 of the psrr bench. Each ``ROW/schematic`` item passed, and each row stays open because
+the top layout is missing. The next table gives the figures at every point; tt at 1.2 V is the
+tt point.
 
 ===========  ==========  ===========  ===========  ===========  ===========
 point        amplitude   HD2..HD9     glitch       supply       psrr
 ===========  ==========  ===========  ===========  ===========  ===========
-tt           20.09 uA    -53.98 dBc   7.79 fC      48.36 uA     0.97 uA/V
-ss           20.16 uA    -54.85 dBc   9.22 fC      48.22 uA     1.46 uA/V
-ff           19.86 uA    -51.23 dBc   6.88 fC      48.19 uA     0.76 uA/V
-ss, 1.2 V    20.26 uA    -54.53 dBc   8.64 fC      48.63 uA
-ff, 1.2 V    19.79 uA    -51.77 dBc   6.72 fC      47.82 uA
+tt           20.09 uA    -53.97 dBc   7.74 fC      48.31 uA     0.97 uA/V
+ss           20.16 uA    -54.86 dBc   9.12 fC      48.18 uA     1.46 uA/V
+ff           19.86 uA    -51.23 dBc   6.89 fC      48.13 uA     0.76 uA/V
+ss, 1.2 V    20.26 uA    -54.53 dBc   8.58 fC      48.58 uA
+ff, 1.2 V    19.79 uA    -51.76 dBc   6.80 fC      47.76 uA
 limit        18 to 22    -40 at most  20 at most   60 at most   4 at most
 ===========  ==========  ===========  ===========  ===========  ===========
 
 The supply row is held at 1.2 V only, and the others at the corners' own supplies, so the
 1.2 V rows of amplitude, distortion and glitch are printed but judge nothing. The psrr figure
 is the larger state; the all-off state gave 0.39, 0.52 and 0.32 uA/V at tt, ss and ff. The
-printed-only figures at tt, ss and ff were: glitch against the bare clock edges 22.27, 26.40
-and 19.03 fC; up-step less down-step delay 0.81, 0.92 and 0.49 ns; weighted latency 3.73, 4.45
-and 3.16 ns.
+printed-only figures at tt, ss and ff were: glitch against the bare clock edges 21.96, 25.81
+and 18.92 fC; up-step less down-step delay 0.78, 0.85 and 0.51 ns; weighted latency 3.66, 4.33
+and 3.13 ns. Against the run of the 1,468-device netlist earlier that day, the glitch moved by
+-0.10 to +0.08 fC and the supply current by -0.04 to -0.06 uA, and the other figures
+by at most 0.01 dB, 0.01 uA and 0.01 uA/V.
 
-Two figures were also taken by a second route. ngspice's ``fourier`` of the same tt run gave
-20.0918 uA and -53.98 dBc, the post script's integral 20.0918 uA and -53.98 dBc (every run is
-held to this, section 2). An AC analysis of the all-off state at tt, with the same netlist and
-models and 1 V on both supplies, gave 0.392 uA/V against the psrr bench's 0.3915 uA/V.
+Two figures were also taken by a second route on the 1,468-device netlist. ngspice's
+``fourier`` of the tt run gave 20.0918 uA and -53.98 dBc, the post script's integral
+20.0918 uA and -53.98 dBc (every run is held to this, section 2). An AC analysis of the all-off
+state at tt, with the same netlist and models and 1 V on both supplies, gave 0.392 uA/V
+against the psrr bench's 0.3915 uA/V.
 
 7 The 30 samples
 ================
 
 The same run gave the next table over the 30 mismatch samples at tt (fixed seeds 1 to 30).
+``make schematic-mc`` of 05:36 the same day, on the same netlist, recorded every figure of
+every sample in ``records/schematic_mc.toml``; its rows agree with this table.
 
 ==================  =========  =========  =========  ============  ===========
 row                 minimum    median     maximum    limit         worst sample
 ==================  =========  =========  =========  ============  ===========
 amplitude           19.27 uA   20.30 uA   21.58 uA   18 to 22      10
-HD2..HD9            -56.55     -51.65     -48.44     -40 at most   17
-glitch              7.68 fC    7.85 fC    8.17 fC    20 at most    14
-supply current      46.53 uA   48.66 uA   51.98 uA   60 at most    10
+HD2..HD9            -56.54     -51.63     -48.44     -40 at most   17
+glitch              7.63 fC    7.81 fC    8.05 fC    20 at most    10
+supply current      46.48 uA   48.61 uA   51.93 uA   60 at most    10
 psrr                0.80 uA/V  0.91 uA/V  1.20 uA/V  4 at most     26
 ==================  =========  =========  =========  ============  ===========
 
 The amplitude row has the least margin, 0.42 uA at sample 10. The same sample draws the most
-supply current, 6.3 % and 6.8 % over the medians, as a larger bias of the whole array would
-give; which device of the bias chain sets it was not looked into. It is the first figure to
-watch when the layout is extracted.
+supply current, 6.8 % over the median, and has the largest glitch, as a larger bias of the
+whole array would give; which device of the bias chain sets it was not looked into. It is the
+first figure to watch when the layout is extracted.
 
 8 Load current and spectrum
 ===========================
 
 The two charts below were drawn by ``make figures`` (``python3 -m eisdrive.plot``, no plotting
-library) from the tt run of the signoff run above. The first shows the load current over the
+library) from the tt run of the signoff run of section 6. The first shows the load current over the
 measured period, from the third clock edge; the second the harmonics 2 to 40 against the
 fundamental, with the staircase images 31 and 33 in grey.
 

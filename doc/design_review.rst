@@ -345,7 +345,8 @@ plan that followed gave the findings R16 to R23 in the next table.
        fails when it differs from the build or a figure misses a limit.
      - The check with a changed netlist (fails), a figure just past a limit (fails) and the
        recorded one (passes).
-     - not yet
+     - yes: ``make schematic-mc`` writes ``records/schematic_mc.toml``, ``make test`` runs
+       ``make check-schematic-mc``, and ``tests/test_schematic_mc.py`` holds the cases
    * - R23
      - The glitch latency jumped between edge families
      - Up-steps arrive 4.3 to 5.3 ns after the clock and down-steps 3.1 to 3.8 ns, so the median

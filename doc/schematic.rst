@@ -78,21 +78,24 @@ least), and a window of seven with stage 7 gated returns every one of the 65,536
 within 41 clocks. The detector that it replaces saw all fifteen pairs and cleared the whole
 counter through a seventeenth flip-flop, so it returned within 2 clocks, with 94 devices more
 (476 against 382) that every time step of a tran run evaluates (``doc/ci_budget.rst``). No row
-depends on how soon an illegal word returns, because the counter only meets one after the
-digital supply ramps with RST_N high.
+depends on how soon an illegal word returns, because the counter meets one only after the
+digital supply ramps with RST_N high or after a runt clock pulse (``doc/design_review.rst``,
+Q1).
 
 ``tests/test_schematic.py`` holds the logic to the model in ``eisdrive/logic.py``. The
 exhaustive check runs all 65,536 start words on the model, and the model's word-by-word step
-agrees with the array form that the check uses. The detector's transistors agree with the model
-on the 32 legal words and twelve illegal ones at tt and ss, and the sequencer started in 0x1FE1
-at tt and ss counts as the model does for nine clocks, through six gated loads, into the legal
-word 0x8000. 0x1FE1 is where 0x0F0F, the word of a supply ramp, first shows both pairs in the
-window, nine clocks after it starts.
+agrees with the array form that the check uses. The detector's transistors agree with the
+model on every pattern of stages 1 to 7, each followed by its complement, at tt, ss and ff.
+The sequencer started in 0x1FE1 at tt, ss and ff counts as the model does for nine clocks,
+through six gated loads, into the legal word 0x8000. 0x1FE1 is where 0x0F0F, the word of a
+supply ramp, first shows both pairs in the window, nine clocks after it starts. A reset
+released 0.5 ns before, at or 0.5 ns after a clock edge at ss and ff leaves 0x0000 or 0x0001,
+from which the counter follows the model.
 
 The flip-flops need a tighter truncation tolerance than ngspice's default at the benches'
 steps. With the trapezoidal rule at its default ``trtol`` and steps of 0.5 ns or more, the slave
-node of a stage rang through a falling clock edge and set the old detector's clear stage, while a run at
-0.02 ns held, and full-period runs of the schematic aborted with a time step too small. Gear
+node of a stage rang through a falling clock edge and set the clear stage of the first
+sequencer, while a run at 0.02 ns held, and full-period runs of the schematic aborted with a time step too small. Gear
 integration held the flip-flops but read the glitch low. The runs of 2026-12-22 at ss, on the
 tool's transient deck, are given in the next table against references with a 0.25 ns step.
 

@@ -134,8 +134,10 @@ signoff:
 # ---------------------------------------------------------------- lock
 
 # Not part of CI: signoff run compares the copies with the lock itself.
+# LOCK is the folder of the shared lock, given on the command line.
 lock:
-	rsync -rl --exclude pending ../shared/lock/ .
+	test -n "$(LOCK)" || { echo "give the folder of the shared lock: make lock LOCK=..."; exit 2; }
+	rsync -rl --exclude pending "$(LOCK)"/ .
 
 clean:
 	rm -rf build

@@ -408,7 +408,7 @@ architecture.
 Project issue 14 replaced the sequencer's clearing detector, which saw all fifteen pairs and
 cleared the counter through a seventeenth flip-flop, by a detector on stages 1 to 7 that loads
 a zero into stage 7 (``doc/schematic.rst``, section 2). Because that changes architecture
-section 1.7, one reviewer who had not worked on the change reviewed it on 2026-12-23. The
+section 1.7, one reviewer who had not worked on the change went through it on 2026-12-23. The
 reviewer read the logic module, its tests, the benches and the sequencer's netlist in full,
 derived the counter's behaviour again with an own model, and ran short ngspice decks of the
 sequencer and detector at ss and ff. The findings are given in the next table, with the ID

@@ -175,11 +175,14 @@ def cells(gates):
 # ---------------------------------------------------------------- model
 
 def illegal(word, window=WINDOW):
-    """The detector: a 10 and a 01 between neighbouring stages within stages 1 to window (bit k - 1 is stage k)."""
+    """The detector: a 10 and a 01 between neighbouring stages within stages 1 to window (bit k - 1 is stage k).
+
+    Takes a word or an array of words.
+    """
     inner = (1 << (window - 1)) - 1
     falls = word & ~(word >> 1) & inner
     rises = ~word & (word >> 1) & inner
-    return bool(falls) and bool(rises)
+    return (falls != 0) & (rises != 0)
 
 
 def shift(word, stages=STAGES):
@@ -189,11 +192,13 @@ def shift(word, stages=STAGES):
 
 
 def step(word, window=WINDOW, gated=GATED, stages=STAGES):
-    """The word after one clock edge: the shift, with stage `gated` loading 0 on an illegal window."""
+    """The word after one clock edge: the shift, with stage `gated` loading 0 on an illegal window.
+
+    Takes a word or an array of words.
+    """
     following = shift(word, stages)
-    if illegal(word, window):
-        following &= ~(1 << (gated - 1))
-    return following
+    following = np.where(illegal(word, window), following & ~(1 << (gated - 1)), following)
+    return int(following) if following.ndim == 0 else following
 
 
 class CorrectionError(ValueError):
@@ -209,19 +214,6 @@ def legal_words(stages=STAGES):
     return words
 
 
-def following_words(window, gated, stages=STAGES):
-    """The word after one clock edge for every word at once, as an array indexed by word."""
-    words = np.arange(1 << stages, dtype=np.int64)
-    bits = [(words >> k) & 1 for k in range(stages)]
-    falls = np.zeros(words.shape, bool)
-    rises = np.zeros(words.shape, bool)
-    for k in range(window - 1):
-        falls |= (bits[k] == 1) & (bits[k + 1] == 0)
-        rises |= (bits[k] == 0) & (bits[k + 1] == 1)
-    following = ((words << 1) & ((1 << stages) - 1)) | (1 - bits[stages - 1])
-    return np.where(falls & rises, following & ~(1 << (gated - 1)), following)
-
-
 def check_correction(window, gated, stages=STAGES):
     """Clocks within which every start word reaches the legal cycle, by an exhaustive run of all 2^stages.
 
@@ -231,7 +223,7 @@ def check_correction(window, gated, stages=STAGES):
     """
     if not 2 <= window <= stages or not 2 <= gated <= stages:
         raise CorrectionError(f"window {window} and gated stage {gated} must lie within stages 2 to {stages}")
-    following = following_words(window, gated, stages)
+    following = step(np.arange(1 << stages, dtype=np.int64), window, gated, stages)
     legal = np.zeros(following.shape, bool)
     legal[legal_words(stages)] = True
 

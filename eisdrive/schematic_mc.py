@@ -14,6 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from eisdrive import kit, record, sizing_record
+from eisdrive.spice import statements
 from eisdrive.record import RecordError
 
 CONFIG = Path("signoff/stepsine.toml")
@@ -53,17 +54,6 @@ class Row:
 
 
 # ---------------------------------------------------------------- SPICE text
-
-def statements(text):
-    """Statements with continuation lines joined, comments and blanks left out, spaces collapsed."""
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            joined.append(line)
-    return [" ".join(statement.split()) for statement in joined]
-
 
 def subcircuits(text):
     blocks, outside, name, body = {}, [], None, []

@@ -27,6 +27,17 @@ class SimulationError(Exception):
         super().__init__(f"ngspice run in {self.folder}: {message}{tail}")
 
 
+def statements(text):
+    """Statements of SPICE text with continuation lines joined, comments and blanks left out, spaces collapsed."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line)
+    return [" ".join(statement.split()) for statement in joined]
+
+
 def environment():
     env = dict(os.environ)
     env.update(PDK_ROOT=str(kit.pdk_root()), PDK=kit.KIT, OMP_NUM_THREADS="1")

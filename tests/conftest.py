@@ -14,17 +14,6 @@ CASES = Path(__file__).parent / "cases"
 DESIGNS = Path(__file__).parent.parent / "designs"
 
 
-def spice_lines(text):
-    """The lines of a SPICE file with continuation lines joined, comments and blanks left out."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line)
-    return lines
-
-
 def draw(record, folder):
     """Write the views of a record and run Magic on each layout script."""
     built, files = cells.build(record)

@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import spice_lines
 from eisdrive import spice
+from eisdrive.spice import statements
 
 ROOT = Path(__file__).parent.parent
 VDD = 1.2
@@ -24,7 +24,7 @@ BENCHES = {"tran.sp": STEP / 2 - 50e-12, "tran3.sp": STEP / 2 - 50e-12, "period.
 
 def clock_deck(bench):
     """The bench's .param lines and clock source into a resistor, for PERIODS clock periods."""
-    lines = spice_lines((ROOT / "benches" / bench).read_text())
+    lines = statements((ROOT / "benches" / bench).read_text())
     params = [line for line in lines if line.lower().startswith(".param")]
     clocks = [line for line in lines if line.startswith("VCLK")]
     assert len(clocks) == 1, f"benches/{bench}: expected one VCLK source, found {len(clocks)}"

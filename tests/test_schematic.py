@@ -7,9 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import DESIGNS, spice_lines
+from conftest import DESIGNS
 from eisdrive import cli, logic, sizing_record, spec, spice
 from eisdrive.record import RecordError
+from eisdrive.spice import statements
 
 ROOT = Path(__file__).parent.parent
 NETLIST = ROOT / "build" / "spice" / "stepsine.spice"
@@ -23,7 +24,7 @@ STEP = 312.5e-9
 def subcircuits(path):
     """{name: (ports, element lines)} of a SPICE file, continuation lines joined."""
     assert Path(path).is_file(), f"no netlist at {path}; the build writes it (make spice)"
-    lines = spice_lines(Path(path).read_text())
+    lines = statements(Path(path).read_text())
     found, current = {}, None
     for line in lines:
         words = line.split()
@@ -116,7 +117,7 @@ def test_every_start_returns_to_the_cycle():
 
 
 def test_exhaustive_check_follows_the_word_model():
-    following = logic.following_words(logic.WINDOW, logic.GATED)
+    following = logic.step(np.arange(1 << 16, dtype=np.int64))
     assert all(int(following[word]) == logic.step(word) for word in range(1 << 16))
 
 
@@ -233,16 +234,13 @@ def test_sequencer_recovers_from_an_illegal_word(name, tmp_path):
         f"tran 15n {(clocks + 0.5) * STEP:.6g}", "write sequencer.raw", ".endc", ".end", ""])
     vectors = spice.read(spice.run(deck, tmp_path, "sequencer"))
 
-    def word_at(time):
-        return counter_word(vectors, vdd, time)
-
     expected, word = [], start
     for _ in range(clocks):
         word = logic.step(word)
         expected.append(word)
     # sample each step a quarter step before the next rising edge
-    sampled = [word_at((index + 1.25) * STEP) for index in range(clocks)]
-    assert word_at(STEP / 4) == start
+    sampled = [counter_word(vectors, vdd, (index + 1.25) * STEP) for index in range(clocks)]
+    assert counter_word(vectors, vdd, STEP / 4) == start
     assert sampled == expected, [f"{value:04x}" for value in sampled]
     assert sum(logic.illegal(word) for word in [start] + expected[:-1]) == 6 and sampled[-1] in logic.legal_words()
 
@@ -266,16 +264,13 @@ def test_reset_release_near_a_clock_edge_leaves_a_legal_word(name, offset, tmp_p
         f"tran 15n {edge + (clocks + 0.5) * STEP:.6g}", "write release.raw", ".endc", ".end", ""])
     vectors = spice.read(spice.run(deck, tmp_path, "release"))
 
-    def word_at(time):
-        return counter_word(vectors, vdd, time)
-
-    first = word_at(edge + STEP / 4)
+    first = counter_word(vectors, vdd, edge + STEP / 4)
     assert first in (0x0000, 0x0001), f"{first:04x} after the release at {offset * 1e9:+.1f} ns"
     expected, word = [], first
     for _ in range(clocks):
         word = logic.step(word)
         expected.append(word)
-    assert [word_at(edge + (index + 1.25) * STEP) for index in range(clocks)] == expected
+    assert [counter_word(vectors, vdd, edge + (index + 1.25) * STEP) for index in range(clocks)] == expected
 
 
 def test_datasheet_gives_the_drawn_return_bound():

@@ -23,7 +23,7 @@ The rows of the generator are measured by two benches (see `doc/benches.rst`). `
 
 ## 2 Sign-off
 
-The project signs off with the installed `signoff` command, which the project needs but does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list. The locked specification in `signoff/*.limits.toml` is copied from the shared lock with `make lock` and is never edited here.
+The project signs off with the installed `signoff` command, which the project needs but does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list. The locked specification in `signoff/*.limits.toml` is copied from the shared lock with `make lock LOCK=<folder of the lock>` and is never edited here.
 
 Once the top layout exists, signoff judges only the extracted netlist, so the 30 samples at tt on the schematic are run by hand. `make schematic-mc` runs them through `signoff sim` into `build/schematic-mc` on all cores and writes every figure of every sample to `records/schematic_mc.toml`, together with the date of the run and sha256 hashes of the netlist, the tran and psrr decks, the `[spice]` options and the kit's ngspice models. The record is committed. `make check-schematic-mc`, which `make test` runs before signoff, is the project's own check and not part of signoff. It fails when any of the four hashes differs from the current build's or a recorded figure misses the limit of its row, so the samples must be recorded again after every change to what they ran on.
 

@@ -13,12 +13,15 @@ Stepped-sine generator: sizing record
 specification, the locked limits it names, the gm/ID tables and the mismatch fit
 (``doc/characterisation.rst``). It writes ``build/sizing/stepsine.toml``, which is committed
 as ``views/sizing/stepsine.toml`` and held to the rebuilt one by signoff. Every figure below is
-from that record, made by ``make sizing`` on 2026-12-22, unless a test run is named.
+from that record, made by ``make JOBS=4 sizing views spice`` on 2026-12-23, unless a test run is
+named. The record's ``[conditions]`` table holds what it was sized for: 100 kHz, 32 steps,
+10 kOhm to a mid-supply of 0.5 VDD, IREF of 2 uA, an amplitude of 20 uA, and the supply and
+temperature of each corner.
 
 The steps are these, in order.
 
-- The unit count is the largest that the device budget of 1,500 allows once the switches,
-  drivers, flip-flops, detector, bias and dummy ring are counted (334 units), and within it the
+- The unit count is the largest that the device budget of 1,400 allows once the switches,
+  drivers, flip-flops, detector, bias and dummy ring are counted (332 units), and within it the
   chooser keeps the even counts with the least rounding distortion.
 - The unit current follows from the amplitude, 20.0 uA at the centre of the amplitude row, and
   the staircase's fundamental per unit.
@@ -82,9 +85,9 @@ amplitude, tables              20.03 uA    20.15 uA    19.85 uA
 amplitude, transient           20.09 uA    20.16 uA    19.86 uA
 HD2..HD9, tables               -51.3 dBc   -54.8 dBc   -50.8 dBc
 HD2..HD9, transient            -54.1 dBc   -54.8 dBc   -51.4 dBc
-glitch, transient              7.4 fC      9.3 fC      6.6 fC
+glitch, transient              7.9 fC      8.9 fC      7.1 fC
 glitch against the bare edge   20.0 fC     21.2 fC     18.2 fC
-latency                        3.24 ns     3.08 ns     3.05 ns
+latency                        3.12 ns     3.17 ns     2.92 ns
 supply current at 1.2 V        49.5 uA     49.9 uA     49.0 uA
 supply to output               1.25 uA/V   0.73 uA/V   0.81 uA/V
 feed term (2A / I_ref) g_ds    0.61 uA/V   1.01 uA/V   0.44 uA/V
@@ -98,6 +101,29 @@ At tt the mismatch share of HD2..HD9 is -48.0 dBc at the 99.7 % point and -54.9 
 median. The transient includes the bias-line coupling and no mismatch, and the glitch has no
 routing capacitance on the branch source nets yet.
 
+Each harmonic is recorded per corner (``harmonics_dbc`` from the tables and
+``tran_harmonics_dbc`` from the transient), and their power sum is the HD2..HD9 figure above.
+They are given in the next table in dBc (tables / transient). A harmonic below -200 dBc would be
+recorded as -200 dBc.
+
+=========  ===============  ===============  ===============
+harmonic   tt               ss               ff
+=========  ===============  ===============  ===============
+HD2        -71.1 / -70.9    -72.3 / -70.4    -81.3 / -70.7
+HD3        -53.6 / -60.0    -67.5 / -75.6    -52.8 / -53.7
+HD4        -101.1 / -89.7   -88.6 / -78.5    -112.7 / -87.0
+HD5        -56.3 / -57.3    -56.8 / -56.8    -56.5 / -56.8
+HD6        -100.1 / -90.4   -95.4 / -85.4    -107.6 / -87.9
+HD7        -62.2 / -61.0    -60.8 / -60.5    -61.1 / -61.1
+HD8        -111.0 / -94.1   -107.0 / -94.4   -120.7 / -92.2
+HD9        -68.3 / -68.5    -68.3 / -67.8    -68.5 / -68.8
+=========  ===============  ===============  ===============
+
+The odd harmonics dominate. The third follows the output conductance, which bends the
+staircase symmetrically about mid-supply, and it is smallest at ss, the corner at which the
+cascode lengths were chosen. The fifth, seventh and ninth change little with the corner, as the
+rounding of the counts (-55.6 dBc in all) sets them.
+
 4 Budgets
 =========
 
@@ -110,19 +136,20 @@ of the two staircases at any corner.
 figure                     share         prediction    row limit
 =========================  ============  ============  ============
 HD2..HD9                   -45.2 dBc     -46.2 dBc     -40 dBc
-glitch, schematic at ss    14 fC         9.3 fC        20 fC
+glitch, schematic at ss    14 fC         8.9 fC        20 fC
 supply to output           2 uA/V        1.25 uA/V     4 uA/V
 supply current             49 uA         49.9 uA       60 uA
-area (estimate)            16,000 um2    7,448 um2     20,000 um2
-devices                    1,500         1,472         1,500
+area (estimate)            16,000 um2    7,534 um2     20,000 um2
+devices                    1,400         1,374         1,400
 =========================  ============  ============  ============
 
 The supply current lies 0.9 uA over its share, because the three cascode-gate bias branches
 draw 1 uA each beside the 24 uA reference, and the stage says so when it runs. The area is the
 floorplan estimate of 69 x 108 um from the unit pitch, the switch cell, an estimate of the
-flip-flop and driver cells and 2 pF of MIM on each of two lines. Of the 1,472 devices, 688 are
-the drawn analog part and 176 the dummy ring; the flip-flops, drivers and detector are
-estimates until they are drawn.
+flip-flop and driver cells and 2 pF of MIM on each of two lines. Of the 1,374 devices, 688 are
+the analog part, 176 the dummy ring, 128 the sixteen drivers and 382 the sequencer. The device
+limit of 1,500 is architecture section 6.5's, and the budget is held at 1,400 so that the
+devices the smaller sequencer freed do not become units.
 
 5 Predictions against ngspice
 =============================
@@ -151,10 +178,38 @@ simulation, so that a record with ss and ff swapped fails, which
 as they are read now, and the fault ``wrong_l_axis`` (a lookup that reads the length axis
 reversed) fails it under ``signoff run``.
 
-6 Run time
+6 Refusals
 ==========
 
-``make sizing`` took 2 min 9 s on 8 cores with the tables present: about 75 s for the design
-steps on one thread, 35 s for the table predictions and 17 s for each of the three transients,
-which run in parallel. The figures of the transient in section 3 are from the record made with
-the truncation tolerance of 1 that every simulation now uses.
+A specification that cannot be sized stops the stage with exit status 2 and a message that
+names the file and the field to change, and nothing is written. The unit count is settled from
+the specification alone, before any table is measured. The best rounding within a total only
+improves as the total grows, so the least device budget that meets the rounding share is found
+by bisection. With the design's other fields, a device budget of 1,079 is refused and 1,080
+(188 units) passes this check (``tests/test_sizing.py``). The next table gives the refusals and the value each names.
+
+==============================  =====================================================
+field                           refused when, and the value named
+==============================  =====================================================
+budget.devices                  fewer than 32 units are left, or their rounding misses
+                                the rounding share; the least budget that meets it
+budget.hd29_rounding_dbc        no unit count up to 20,000 meets the share
+budget.hd29_mismatch_dbc        the longest mirror (10 um) misses the share; the
+                                tightest share it meets
+budget.amplitude_mismatch_pct   the longest NMOS mirror misses the share; the least
+                                share it meets
+load.resistance_kohm            no cascode length gives a working bias at ss over the
+                                output swing
+budget.area_um2                 the floorplan estimate exceeds it; the estimate
+budget.devices                  the counted devices exceed it; the count
+==============================  =====================================================
+
+A prediction over its budget share but within the row's limit is reported with the field's
+name and kept in the record, as the supply current is today.
+
+7 Run time
+==========
+
+``make JOBS=4 sizing views spice`` took 2 min 13 s on 2026-12-23 with the tables present. The
+run of 2026-12-22 on 8 cores spent about 75 s on the design steps on one thread, 35 s on the
+table predictions and 17 s on each of the three transients, which run in parallel.

@@ -36,6 +36,7 @@ def run_mismatch(arguments):
 
 def run_size(arguments):
     generator_spec = spec.read(arguments.spec)
+    sizing.unit_count(generator_spec)
     characterisation = generator_spec.characterisation
     paths = tables.build(characterisation, arguments.tables, arguments.runs, arguments.jobs)
     fit = json.loads(mismatch.build(characterisation, arguments.tables, arguments.runs, arguments.jobs).read_text())
@@ -57,37 +58,61 @@ def run_schematic(arguments):
     print(f"schematic: {top.device_count()} devices in {len(top.cells())} cells", file=sys.stderr)
 
 
+# ---------------------------------------------------------------- stages
+
+def jobs(text):
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"must be at least 1, not {value}")
+    return value
+
+
+def simulator_options(parser):
+    parser.add_argument("--jobs", type=jobs, default=1, help="parallel simulator runs")
+    parser.add_argument("--runs", default="build/runs", help="folder of the simulator runs")
+
+
 STAGES = {
-    "cells": (run_cells, "build/sizing/cells.toml", "build/views"),
-    "tables": (run_tables, "designs/characterisation.toml", "build/tables"),
-    "mismatch": (run_mismatch, "designs/characterisation.toml", "build/tables"),
-    "size": (run_size, "designs/stepsine.toml", "build/sizing"),
-    "schematic": (run_schematic, "designs/stepsine.toml", "build/views"),
+    "cells": (run_cells, "draws the output unit, branch switch and array tile from a cells record",
+              "cells record (TOML), as eisdrive size writes it", "build/views"),
+    "tables": (run_tables, "measures the device tables of a characterisation plan with ngspice",
+               "characterisation plan (TOML)", "build/tables"),
+    "mismatch": (run_mismatch, "fits the Pelgrom coefficients of a characterisation plan",
+                 "characterisation plan (TOML)", "build/tables"),
+    "size": (run_size, "sizes the stepped-sine generator and writes its record and cells record",
+             "generator specification (TOML)", "build/sizing"),
+    "schematic": (run_schematic, "writes the xschem schematics and symbols of the whole generator",
+                  "generator specification (TOML)", "build/views"),
 }
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="eisdrive", description="Sizes and draws the eisdrive blocks.")
-    parser.add_argument("stage", choices=sorted(STAGES))
-    parser.add_argument("spec", nargs="?", help="specification or parameter record (TOML)")
-    parser.add_argument("--out", help="output folder")
-    parser.add_argument("--jobs", type=int, default=1, help="parallel simulator runs")
-    parser.add_argument("--runs", default="build/runs", help="folder of the simulator runs")
-    parser.add_argument("--tables", default="build/tables", help="folder of the device tables")
-    parser.add_argument("--record", default="build/sizing/stepsine.toml", help="sizing record (schematic stage)")
-    arguments = parser.parse_args(argv)
+def parser():
+    top = argparse.ArgumentParser(prog="eisdrive", description="Sizes and draws the eisdrive blocks.")
+    stages = top.add_subparsers(dest="stage", required=True, metavar="stage")
+    for name, (action, summary, spec_help, out) in STAGES.items():
+        stage = stages.add_parser(name, help=summary, description=f"{summary[0].upper()}{summary[1:]}.",
+                                  formatter_class=argparse.ArgumentDefaultsHelpFormatter)
+        stage.set_defaults(action=action)
+        stage.add_argument("spec", metavar="file", help=spec_help)
+        stage.add_argument("--out", default=out, help="output folder")
+        if name in ("tables", "mismatch", "size"):
+            simulator_options(stage)
+        if name == "size":
+            stage.add_argument("--tables", default="build/tables", help="folder of the device tables")
+        if name == "schematic":
+            stage.add_argument("--record", default="build/sizing/stepsine.toml",
+                               help="sizing record that eisdrive size wrote")
+    return top
 
-    action, spec, out = STAGES[arguments.stage]
-    arguments.spec = arguments.spec or spec
-    arguments.out = arguments.out or out
-    if arguments.jobs < 1:
-        parser.error("--jobs must be at least 1")
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
     try:
-        action(arguments)
-    except RecordError as error:
+        arguments.action(arguments)
+    except (RecordError, sizing.SizingError) as error:
         print(f"eisdrive {arguments.stage}: error: {error}", file=sys.stderr)
         return 2
-    except (spice.SimulationError, tables.TableError, mismatch.MismatchError, sizing.SizingError) as error:
+    except (spice.SimulationError, tables.TableError, mismatch.MismatchError) as error:
         print(f"eisdrive {arguments.stage}: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -41,6 +41,8 @@ class Plan:
 
 def array_shape(pairs, pitch_um):
     """Odd pair rows and columns for the pairs, as square as the pitch allows."""
+    if pairs < 1:
+        raise ValueError(f"an array needs at least one pair of units, not {pairs}")
     pitch_x, pitch_y = pitch_um
     best = None
     for rows in range(1, 2 * pairs + 2, 2):

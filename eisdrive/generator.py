@@ -22,13 +22,15 @@ def devices(top):
                 total=top.device_count())
 
 
-def check_budgets(plan, area_um2, count, budget):
+def check_budgets(plan, area_um2, count, budget, path=None):
     """Refuse a floorplan over the area budget or a device count over the device budget."""
     if plan.area_um2 > area_um2:
         raise SizingError(f"the floorplan estimate is {plan.width_um:.1f} x {plan.height_um:.1f} um "
-                          f"({plan.area_um2:.0f} um2), above the area budget of {area_um2:g} um2")
+                          f"({plan.area_um2:.0f} um2), above the area budget of {area_um2:g} um2; the least "
+                          f"that serves is {math.ceil(plan.area_um2):d}", path, "budget.area_um2")
     if count["total"] > budget:
-        raise SizingError(f"{count['total']} devices, above the budget of {budget}")
+        raise SizingError(f"{count['total']} devices, above the budget of {budget}; the least that serves is "
+                          f"{count['total']}", path, "budget.devices")
 
 
 def power_sum(values_dbc):
@@ -79,7 +81,7 @@ def build(spec, tables, fits, out, runs, jobs=1, log=None):
     plan = floorplan.estimate(sum(sizes.counts), (unit.pitch[0] / 1000, unit.pitch[1] / 1000),
                               floorplan.SWITCH_UM, len(sizes.counts), gate_area, spec.decoupling_pf)
     count = devices(schematic.top(sizes, widths, spec.decoupling_pf, plan.dummy_units, spec.gates))
-    check_budgets(plan, spec.budget["area_um2"], count, spec.budget["devices"])
+    check_budgets(plan, spec.budget["area_um2"], count, spec.budget["devices"], spec.path)
     note(log, f"floorplan {plan.width_um:.1f} x {plan.height_um:.1f} um, {count['total']} devices")
 
     figures = {}
@@ -101,9 +103,12 @@ def build(spec, tables, fits, out, runs, jobs=1, log=None):
     shares = budget_table(spec, figures, plan, count)
     for name, entry in shares.items():
         if entry[1] > entry[0]:
-            note(log, f"{name} {entry[1]:.4g} is over its budget share of {entry[0]:g} (row limit {entry[2]:g})")
+            field = "budget.hd29_*_dbc (summed)" if name == "hd29_dbc" else f"budget.{name}"
+            limit = "within" if entry[1] <= entry[2] else "over"
+            note(log, f"{spec.path}: {field}: the prediction {entry[1]:.4g} is over the share of {entry[0]:g}, "
+                      f"{limit} the row limit of {entry[2]:g}")
     content = sizing_record.text(spec.path, sizing_record.sections(
-        spec.path, sizes, widths, spec.decoupling_pf, choices, figures, plan, count, shares))
+        spec, sizes, widths, spec.decoupling_pf, choices, figures, plan, count, shares))
     path = Path(out) / "stepsine.toml"
     sizing_record.write(path, content)
     sizing_record.write(Path(out) / "cells.toml", cells_record(spec, sizes, widths))

@@ -84,6 +84,7 @@ def simulate(spec, sizes, widths, corner, runs, dummy_units):
     load = (out - corner.vdd * spec.mid_supply) / spec.load_ohm
     first = LEAD_STEPS * clock
     glitch, edge, latency = measure.glitch_fc(time, load, clock, first, 2 * len(sizes.counts))
-    amplitude, hd = measure.amplitude_and_hd29(time, load, spec.frequency_hz, first)
+    amplitudes = measure.harmonics(time, load, spec.frequency_hz, first)
     return {"glitch_fc": glitch, "glitch_edge_fc": edge, "latency_ns": latency * 1e9,
-            "tran_amplitude_ua": amplitude * 1e6, "tran_hd29_dbc": hd}
+            "tran_amplitude_ua": float(amplitudes[0]) * 1e6, "tran_hd29_dbc": measure.hd29_dbc(amplitudes),
+            "tran_harmonics_dbc": measure.harmonics_dbc(amplitudes)}

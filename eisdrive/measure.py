@@ -7,6 +7,8 @@ from dataclasses import dataclass
 import numpy as np
 
 HIGHEST = 9
+# Harmonics below this are recorded at it, so that a zero harmonic stays a number
+FLOOR_DBC = -200.0
 
 
 class MeasureError(ValueError):
@@ -69,6 +71,15 @@ def hd29_dbc(amplitudes):
         raise MeasureError("the waveform has no fundamental")
     distortion = float(np.sum(amplitudes[1:] ** 2))
     return 10 * np.log10(max(distortion, 1e-300) / amplitudes[0] ** 2)
+
+
+def harmonics_dbc(amplitudes, floor_dbc=FLOOR_DBC):
+    """Each harmonic from the second on in dBc, held at the floor where it is zero."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if amplitudes[0] <= 0:
+        raise MeasureError("the waveform has no fundamental")
+    ratios = np.maximum(amplitudes[1:] / amplitudes[0], 10 ** (floor_dbc / 20))
+    return [float(value) for value in 20 * np.log10(ratios)]
 
 
 def amplitude_and_hd29(time, values, frequency, start):

@@ -7,7 +7,7 @@ from dataclasses import replace
 
 import numpy as np
 
-from eisdrive import circuit, sizing
+from eisdrive import chooser, circuit, measure, sizing
 
 SUPPLY_STEP = 0.01
 
@@ -99,13 +99,15 @@ def operating_figures(spec, tables, fits, sizes, name):
 def corner_figures(spec, tables, fits, sizes, name):
     corner = sizing.conditions(spec, tables, name)
     point = circuit.bias(sizes, corner)
-    amplitude, hd = circuit.spectrum(circuit.staircase(sizes, corner, point))
+    load = circuit.staircase(sizes, corner, point)
+    amplitude, hd = circuit.spectrum(load)
     all_on = range(len(sizes.counts))
     at_nominal = replace(corner, vdd=spec.corners["tt"].vdd)
     current, array_mean, current_point = supply_current(sizes, at_nominal, spec)
     figures = {
         "amplitude_ua": amplitude * 1e6,
         "hd29_dbc": hd,
+        "harmonics_dbc": measure.harmonics_dbc(chooser.level_harmonics(load)),
         **operating_figures(spec, tables, fits, sizes, name),
         "supply_to_output_on_uav": supply_to_output(sizes, corner, all_on) * 1e6,
         "supply_to_output_off_uav": supply_to_output(sizes, corner, []) * 1e6,

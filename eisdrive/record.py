@@ -100,6 +100,8 @@ def number(path, table, key, prefix="", low=None, high=None, unit=""):
     value = table[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise RecordError(path, field, f"must be a number, got {value!r}")
+    if low is not None and low == high and value != low:
+        raise RecordError(path, field, f"{value}{unit} is not allowed; {low}{unit} is the only value allowed")
     if low is not None and value < low:
         raise RecordError(path, field, f"{value}{unit} is below the least allowed {low}{unit}")
     if high is not None and value > high:
@@ -112,6 +114,8 @@ def integer(path, table, key, prefix="", low=None, high=None):
     value = table[key]
     if isinstance(value, bool) or not isinstance(value, int):
         raise RecordError(path, field, f"must be a whole number, got {value!r}")
+    if low is not None and low == high and value != low:
+        raise RecordError(path, field, f"{value} is not allowed; {low} is the only value allowed")
     if low is not None and value < low:
         raise RecordError(path, field, f"{value} is below the least allowed {low}")
     if high is not None and value > high:

@@ -21,10 +21,20 @@ MISMATCH_SEED = 1
 CASCODE_LENGTHS = (0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.8)
 NMOS_CASCODE_LENGTHS = (0.25, 0.35, 0.5, 0.7, 1.0)
 THERMAL_VOLTAGE = 0.02585
+# Sixteen branches of two units at least, and the most units a refusal searches for its least budget
+LEAST_UNITS = 32
+MOST_UNITS = 20000
 
 
 class SizingError(Exception):
-    """A specification that the sizing cannot meet, with the figure that stops it."""
+    """A specification that the sizing cannot meet, with the figure that stops it and the field to change."""
+
+    def __init__(self, message, path=None, field=None):
+        self.path = None if path is None else str(path)
+        self.field = field
+        self.message = message
+        where = ": ".join(part for part in (self.path, field) if part)
+        super().__init__(f"{where}: {message}" if where else message)
 
 
 def up(value, grid=GRID_UM):
@@ -53,23 +63,93 @@ def conditions(spec, tables, name):
 def other_devices(spec, units, pitch_um, switch_um):
     """Devices of every part but the units: switches, bias, dummies, drivers and sequencer."""
     branches = len(chooser.weights())
-    plan = floorplan.estimate(units, pitch_um, switch_um, branches, 0.0, 0.0)
+    plan = floorplan.estimate(max(units, LEAST_UNITS), pitch_um, switch_um, branches, 0.0, 0.0)
     return schematic.device_estimate(0, plan.dummy_units, branches, spec.gates, spec.decoupling_pf > 0)
 
 
-def unit_budget(spec, pitch_um, switch_um):
-    """The most units that fit the device budget with every other part counted."""
-    devices = spec.budget["devices"]
+def units_within(spec, devices, pitch_um, switch_um):
+    """The most units that a device budget leaves with every other part counted; below LEAST_UNITS it stops."""
     units = devices // 2
     for _ in range(20):
         allowed = (devices - other_devices(spec, units, pitch_um, switch_um)) // 2
         allowed -= allowed % 2
-        if allowed == units:
-            break
+        if allowed == units or allowed < LEAST_UNITS:
+            return allowed
         units = allowed
-    if units < 32:
-        raise SizingError(f"the device budget of {devices} leaves {units} units, fewer than 32")
     return units
+
+
+def least_units(share_dbc, most=MOST_UNITS):
+    """The fewest units whose rounding meets the share, or None up to `most`.
+
+    The best rounding within a total can only improve as the total grows,
+    since every smaller total's candidates stay allowed, so a bisection finds
+    the least.
+    """
+    if chooser.choose(most).hd29_dbc > share_dbc:
+        return None
+    low, high = LEAST_UNITS - 2, most
+    while high - low > 2:
+        middle = (low + high) // 4 * 2
+        if chooser.choose(middle).hd29_dbc <= share_dbc:
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def least_devices(spec, units, pitch_um, switch_um):
+    """The least device budget that leaves `units` units."""
+    devices = 2 * units + other_devices(spec, units, pitch_um, switch_um)
+    while units_within(spec, devices, pitch_um, switch_um) < units:
+        devices += 1
+    while devices > 1 and units_within(spec, devices - 1, pitch_um, switch_um) >= units:
+        devices -= 1
+    return devices
+
+
+def unit_pitch(finger_um):
+    """Pitch in um of the unit at the table width, which the unit's length does not change."""
+    width = round(finger_um * 1000)
+    first = cells.unit_cell(cells.Sizes("", width, 1000, width, 500, width, 130))
+    return first.pitch[0] / 1000, first.pitch[1] / 1000
+
+
+def unit_count(spec):
+    """The units within the device budget and their counts, from the specification alone.
+
+    Runs before any table is measured, so that a budget that cannot serve
+    is refused at once, with the least device budget that would.
+    """
+    grid = spec.characterisation.grid
+    index = grid.devices.index(PMOS)
+    finger = grid.widths_um[index]
+    if finger < cells.STRIP_MIN_UM:
+        raise SizingError(f"the PMOS table width {finger:g} um is below the least unit strip of "
+                          f"{cells.STRIP_MIN_UM:g} um", spec.characterisation.path, f"tables.widths[{index}]")
+    pitch = unit_pitch(finger)
+    devices = spec.budget["devices"]
+    share = spec.budget["hd29_rounding_dbc"]
+    units = units_within(spec, devices, pitch, floorplan.SWITCH_UM)
+    choice = chooser.choose(units) if units >= LEAST_UNITS else None
+    if choice is not None and choice.hd29_dbc <= share:
+        return units, choice
+
+    if choice is None:
+        reason = (f"{devices} devices leave {max(units, 0)} units for the output array once the switches, "
+                  f"dummies, drivers and sequencer are counted, fewer than the {LEAST_UNITS} of sixteen "
+                  f"branches of two")
+    else:
+        reason = (f"{devices} devices leave {units} units, whose rounding gives {choice.hd29_dbc:.1f} dBc "
+                  f"against the budget.hd29_rounding_dbc share of {share:g} dBc")
+    needed = least_units(share)
+    if needed is None:
+        raise SizingError(f"{reason}; no unit count up to {MOST_UNITS} meets the budget.hd29_rounding_dbc "
+                          f"share of {share:g} dBc, so that share must be raised", spec.path,
+                          "budget.hd29_rounding_dbc")
+    least = least_devices(spec, needed, pitch, floorplan.SWITCH_UM)
+    raise SizingError(f"{reason}; the least device budget that meets the budget.hd29_rounding_dbc share of "
+                      f"{share:g} dBc is {least} ({needed} units)", spec.path, "budget.devices")
 
 
 # ---------------------------------------------------------------- mismatch
@@ -90,9 +170,13 @@ def mismatch_hd(counts, sigma, draws=MISMATCH_DRAWS, seed=MISMATCH_SEED, point=9
     return float(np.percentile(values, point))
 
 
-def unit_sigma_limit(counts, share_dbc):
-    """The largest per-unit current sigma whose mismatch share meets the budget."""
-    return brentq(lambda sigma: mismatch_hd(counts, sigma) - share_dbc, 0.001, 0.5, xtol=1e-5)
+def unit_sigma_limit(counts, share_dbc, low=0.001, high=0.5):
+    """The largest per-unit current sigma whose mismatch share meets the budget, at most `high`."""
+    if mismatch_hd(counts, high) <= share_dbc:
+        return high
+    if mismatch_hd(counts, low) > share_dbc:
+        return None
+    return brentq(lambda sigma: mismatch_hd(counts, sigma) - share_dbc, low, high, xtol=1e-5)
 
 
 def unit_sigma(table, fit, length, current, drop, vsd=0.15):
@@ -255,8 +339,10 @@ def nmos_length(spec, corner, fit, input_fingers, feed_fingers, finger_current_a
 
     length = shortest_length(lambda value: sigma(value) <= limit)
     if length is None:
-        raise SizingError(f"no NMOS length up to {L_MAX_UM} um holds the feed ratio to "
-                          f"{limit * 100:.2f} % sigma")
+        least = math.ceil(3 * sigma(L_MAX_UM) * 1e4) / 100
+        raise SizingError(f"no NMOS length up to {L_MAX_UM:g} um holds the feed ratio to {limit * 100:.2f} % "
+                          f"sigma; the least share that the longest gives is {least:g} %", spec.path,
+                          "budget.amplitude_mismatch_pct")
     return length, sigma(length)
 
 
@@ -275,27 +361,27 @@ def design(spec, tables, fits, log=None):
     pmos_fit, nmos_fit = fits["sg13_lv_pmos"], fits["sg13_lv_nmos"]
     drop = spec.budget["switch_drop_mv"] * 1e-3
     finger = tt.pmos.w_um
-    if finger < cells.STRIP_MIN_UM:
-        raise SizingError(f"the PMOS table width {finger} um is below the least strip {cells.STRIP_MIN_UM} um")
 
     # unit count within the device budget
-    first = cells.unit_cell(cells.Sizes("", round(finger * 1000), 1000, round(finger * 1000), 500,
-                                        round(finger * 1000), 130))
-    budget = unit_budget(spec, (first.pitch[0] / 1000, first.pitch[1] / 1000), floorplan.SWITCH_UM)
-    choice = chooser.choose(budget)
-    if choice.hd29_dbc > spec.budget["hd29_rounding_dbc"]:
-        raise SizingError(f"rounding gives {choice.hd29_dbc:.1f} dBc within {budget} units, above the "
-                          f"{spec.budget['hd29_rounding_dbc']:g} dBc share")
+    budget, choice = unit_count(spec)
     unit_current = spec.amplitude_ua * 1e-6 / choice.fundamental
     choices.update(unit_budget=budget, units=choice.units, rounding_dbc=choice.hd29_dbc)
     note(log, f"{choice.units} units within a budget of {budget}, rounding {choice.hd29_dbc:.2f} dBc")
 
     # mirror length from the mismatch share
-    sigma_limit = unit_sigma_limit(choice.counts, spec.budget["hd29_mismatch_dbc"])
+    share = spec.budget["hd29_mismatch_dbc"]
+    sigma_limit = unit_sigma_limit(choice.counts, share)
+    if sigma_limit is None:
+        raise SizingError(f"{share:g} dBc would need a unit sigma below 0.1 % with {choice.units} units",
+                          spec.path, "budget.hd29_mismatch_dbc")
     mirror_l = shortest_length(lambda length: unit_sigma(tt.pmos, pmos_fit, length, unit_current, drop)[0]
                                <= sigma_limit)
     if mirror_l is None:
-        raise SizingError(f"no mirror length holds the unit sigma to {sigma_limit * 100:.2f} %")
+        longest = unit_sigma(tt.pmos, pmos_fit, L_MAX_UM, unit_current, drop)[0]
+        raise SizingError(f"the {share:g} dBc share needs a unit sigma of {sigma_limit * 100:.2f} %, and the "
+                          f"longest mirror ({L_MAX_UM:g} um) gives {longest * 100:.2f} %; the tightest share "
+                          f"that {choice.units} units can meet is {mismatch_hd(choice.counts, longest):.1f} dBc",
+                          spec.path, "budget.hd29_mismatch_dbc")
     choices.update(unit_sigma_limit_pct=sigma_limit * 100)
     note(log, f"unit sigma at most {sigma_limit * 100:.2f} %, mirror {finger}/{mirror_l} um")
 
@@ -344,7 +430,9 @@ def design(spec, tables, fits, log=None):
             if best is None or hd < best[0] - 0.05:
                 best = (hd, trial)
         if best is None:
-            raise SizingError(f"no {field} gives a working bias at ss")
+            raise SizingError(f"no {field} gives a working bias at ss for the output swing from "
+                              f"{bottom:.3f} to {top:.3f} V; a smaller load or a mid-supply nearer 0.5 leaves "
+                              f"more headroom", spec.path, "load.resistance_kohm")
     sizes = best[1]
     choices.update(output_hd_ss_dbc=best[0])
     note(log, f"cascodes {finger}/{sizes.cascode_l} and {tt.nmos.w_um}/{sizes.nmos_cascode_l} um, "

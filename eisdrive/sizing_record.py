@@ -48,10 +48,24 @@ def table_text(name, values):
     return "\n".join(lines)
 
 
-def sections(spec_path, sizes, widths, decoupling_pf, choices, figures, plan, devices, shares):
-    """The record as ordered tables; each budget entry is [share, prediction, row limit]."""
+def conditions(spec):
+    """What the record was sized for, so that a record read alone says it."""
+    corners = [spec.corners[name] for name in CORNERS]
+    return dict(frequency_khz=spec.frequency_hz / 1e3, steps=spec.steps, load_kohm=spec.load_ohm / 1e3,
+                mid_supply=spec.mid_supply, iref_ua=spec.iref_ua, amplitude_ua=spec.amplitude_ua,
+                corners=list(CORNERS), vdd_v=[corner.vdd for corner in corners],
+                temp_c=[corner.temp for corner in corners])
+
+
+def sections(spec, sizes, widths, decoupling_pf, choices, figures, plan, devices, shares):
+    """The record as ordered tables; each budget entry is [share, prediction, row limit].
+
+    Each corner's harmonics_dbc holds HD2 to HD9 of the staircase model, and
+    tran_harmonics_dbc those of its transient, in dBc.
+    """
     switches = sizes.switches
     return {
+        "conditions": conditions(spec),
         "counts": dict(branches=list(sizes.counts), units=sum(sizes.counts),
                        unit_budget=choices["unit_budget"], rounding_hd29_dbc=choices["rounding_dbc"]),
         "unit": dict(width_um=widths["sg13_lv_pmos"], mirror_l_um=sizes.mirror_l, cascode_l_um=sizes.cascode_l,
@@ -110,7 +124,7 @@ def _fingers(path, table, key, prefix):
 def read(path):
     """The sizes of a record, checked field by field."""
     data = record.load(path)
-    known = set(SECTIONS) | {"spec", "floorplan", "devices", "budget", "choices", "predictions"}
+    known = set(SECTIONS) | {"spec", "conditions", "floorplan", "devices", "budget", "choices", "predictions"}
     for key in data:
         if key not in known:
             raise record.RecordError(path, key, f"unknown key; expected one of {', '.join(sorted(known))}")

@@ -116,3 +116,13 @@ def test_flat_waveform_has_no_transition():
         measure.glitch_fc(time, np.full_like(time, 1e-6), STEP, 0.0)
     with pytest.raises(measure.MeasureError, match="no fundamental"):
         measure.amplitude_and_hd29(time, np.zeros_like(time), FREQUENCY, 0.0)
+
+
+def test_harmonics_in_dbc_by_hand():
+    # a square wave's third is a third of its fundamental; a zero harmonic sits at the floor
+    square = [4 / np.pi, 0.0, 4 / (3 * np.pi)]
+    values = measure.harmonics_dbc(square)
+    assert values[0] == measure.FLOOR_DBC
+    assert values[1] == pytest.approx(-9.542, abs=0.001)
+    with pytest.raises(measure.MeasureError):
+        measure.harmonics_dbc([0.0, 1.0])

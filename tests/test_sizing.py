@@ -100,16 +100,53 @@ class Plan:
     area_um2 = 16000.0
 
 
-@pytest.mark.parametrize("area, devices, words", [
-    (16000.0, 1500, None), (15999.0, 1500, "above the area budget"), (16000.0, 1499, "above the budget of 1499"),
+@pytest.mark.parametrize("area, devices, field, words", [
+    (16000.0, 1500, None, None),
+    (15999.0, 1500, "budget.area_um2", "above the area budget of 15999 um2; the least that serves is 16000"),
+    (16000.0, 1499, "budget.devices", "above the budget of 1499; the least that serves is 1500"),
 ])
-def test_budgets_refuse_just_past_their_limit(area, devices, words):
+def test_budgets_refuse_just_past_their_limit(area, devices, field, words):
     count = {"total": 1500}
     if words is None:
-        generator.check_budgets(Plan, area, count, devices)
+        generator.check_budgets(Plan, area, count, devices, "spec.toml")
     else:
-        with pytest.raises(sizing.SizingError, match=words):
-            generator.check_budgets(Plan, area, count, devices)
+        with pytest.raises(sizing.SizingError) as caught:
+            generator.check_budgets(Plan, area, count, devices, "spec.toml")
+        assert (caught.value.path, caught.value.field) == ("spec.toml", field)
+        assert words in caught.value.message and str(caught.value).startswith(f"spec.toml: {field}: ")
+
+
+def test_array_of_no_pairs_is_refused():
+    for pairs in (0, -3):
+        with pytest.raises(ValueError, match="at least one pair"):
+            floorplan.array_shape(pairs, (1.57, 2.09))
+
+
+# ---------------------------------------------------------------- unit count
+
+def test_least_units_by_a_linear_search():
+    # the bisection against every even total from the least up
+    for share in (-45.0, -53.0):
+        linear = next(units for units in range(32, 400, 2) if chooser.choose(units).hd29_dbc <= share)
+        assert sizing.least_units(share) == linear
+    assert sizing.least_units(-53.0) == 188
+    assert sizing.least_units(-300.0, most=400) is None
+
+
+def test_least_device_budget_is_exact():
+    generator_spec = spec.read(DESIGNS / "stepsine.toml")
+    pitch = sizing.unit_pitch(0.3)
+    least = sizing.least_devices(generator_spec, 188, pitch, floorplan.SWITCH_UM)
+    assert sizing.units_within(generator_spec, least, pitch, floorplan.SWITCH_UM) >= 188
+    assert sizing.units_within(generator_spec, least - 1, pitch, floorplan.SWITCH_UM) < 188
+
+
+def test_unit_sigma_limit_at_its_ends():
+    counts = chooser.choose(188).counts
+    assert sizing.unit_sigma_limit(counts, -120.0) is None
+    assert sizing.unit_sigma_limit(counts, -1.0) == 0.5
+    limit = sizing.unit_sigma_limit(counts, -48.0)
+    assert sizing.mismatch_hd(counts, limit) == pytest.approx(-48.0, abs=0.01)
 
 
 # ---------------------------------------------------------------- netlist and record
@@ -153,6 +190,26 @@ def test_record_figures_by_a_second_route():
         # array mean is half the units at the unit current; bias adds reference, 3 branches of 1 uA, logic 2 uA
         hand = units / 2 * figures["unit_current_na"] * 1e-3 + figures["reference_ua"] + 3 * 1.0 + 2.0
         assert figures["supply_current_ua"] == pytest.approx(hand, rel=0.03)
+
+
+def test_record_holds_its_conditions():
+    _, _, _, data = sizing_record.read(RECORD)
+    conditions = data["conditions"]
+    assert (conditions["frequency_khz"], conditions["steps"], conditions["load_kohm"]) == (100.0, 32, 10.0)
+    assert (conditions["mid_supply"], conditions["iref_ua"], conditions["amplitude_ua"]) == (0.5, 2.0, 20.0)
+    assert conditions["corners"] == ["tt", "ss", "ff"] and conditions["vdd_v"] == [1.2, 1.08, 1.32]
+
+
+def test_recorded_harmonics_sum_to_the_distortion():
+    # each harmonic list against its own HD2..HD9, for the tables and the transient
+    _, _, _, data = sizing_record.read(RECORD)
+    for name in ("tt", "ss", "ff"):
+        figures = data["predictions"][name]
+        for prefix in ("", "tran_"):
+            harmonics = np.array(figures[f"{prefix}harmonics_dbc"])
+            assert len(harmonics) == 8
+            total = 10 * np.log10(np.sum(10 ** (harmonics / 10)))
+            assert total == pytest.approx(figures[f"{prefix}hd29_dbc"], abs=0.01)
 
 
 @pytest.mark.parametrize("change, field, words", [

@@ -5,7 +5,7 @@
 import pytest
 
 from conftest import CASES, DESIGNS
-from eisdrive import cli, spec
+from eisdrive import cli, sizing, spec
 from eisdrive.record import RecordError
 
 
@@ -35,7 +35,9 @@ BAD = [
      "exceeds the limit 20"),
     ("stepsine_missing_limits.toml", "stepsine_missing_limits.toml", "limits", "is not a file"),
     ("stepsine_text_frequency.toml", "stepsine_text_frequency.toml", "signal.frequency_khz", "must be a number"),
-    ("stepsine_sixteen_steps.toml", "stepsine_sixteen_steps.toml", "signal.steps", "below the least allowed 32"),
+    ("stepsine_sixteen_steps.toml", "stepsine_sixteen_steps.toml", "signal.steps", "32 is the only value allowed"),
+    ("stepsine_sixty_four_steps.toml", "stepsine_sixty_four_steps.toml", "signal.steps",
+     "32 is the only value allowed"),
     ("stepsine_large_decoupling.toml", "stepsine_large_decoupling.toml", "bias.decoupling_pf",
      "above the largest allowed 2"),
     ("stepsine_no_slow_corner.toml", "characterisation_no_slow_corner.toml", "corners",
@@ -62,3 +64,55 @@ def test_bad_specification_writes_no_record(name, file, field, words, tmp_path, 
     message = capsys.readouterr().err
     assert file in message and (field is None or field in message)
     assert not out.exists() and not (tmp_path / "runs").exists()
+
+
+# ---------------------------------------------------------------- device budget
+
+@pytest.mark.parametrize("name, words", [
+    ("stepsine_800_devices.toml", "800 devices leave 12 units for the output array"),
+    ("stepsine_1000_devices.toml", "1000 devices leave 156 units, whose rounding gives -49.3 dBc"),
+    ("stepsine_1079_devices.toml", "1079 devices leave 186 units"),
+])
+def test_device_budget_is_refused_with_the_least_that_serves(name, words, tmp_path, capsys):
+    out, runs, tables = tmp_path / "sizing", tmp_path / "runs", tmp_path / "tables"
+    status = cli.main(["size", str(CASES / name), "--out", str(out), "--runs", str(runs), "--tables", str(tables)])
+    assert status == 2
+    message = capsys.readouterr().err
+    assert f"{name}: budget.devices: {words}" in message
+    assert "the least device budget that meets the budget.hd29_rounding_dbc share of -53 dBc is 1080" in message
+    assert not out.exists() and not runs.exists() and not tables.exists()
+
+
+def test_least_device_budget_passes_the_unit_count():
+    units, choice = sizing.unit_count(spec.read(CASES / "stepsine_1080_devices.toml"))
+    assert units == 188 and choice.hd29_dbc <= -53.0
+
+
+# ---------------------------------------------------------------- command line
+
+@pytest.mark.parametrize("stage, options", [
+    ("cells", ["--out"]),
+    ("tables", ["--out", "--jobs", "--runs"]),
+    ("mismatch", ["--out", "--jobs", "--runs"]),
+    ("size", ["--out", "--jobs", "--runs", "--tables"]),
+    ("schematic", ["--out", "--record"]),
+])
+def test_each_stage_has_its_own_help(stage, options, capsys):
+    with pytest.raises(SystemExit) as caught:
+        cli.main([stage, "--help"])
+    assert caught.value.code == 0
+    text = capsys.readouterr().out
+    assert text.startswith(f"usage: eisdrive {stage} ")
+    for option in ["--out", "--jobs", "--runs", "--tables", "--record"]:
+        assert (option in text) == (option in options), option
+    assert "(default: build/" in text
+
+
+@pytest.mark.parametrize("stage", ["cells", "tables", "mismatch", "size", "schematic"])
+def test_stage_refuses_to_run_without_its_file(stage, tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(SystemExit) as caught:
+        cli.main([stage])
+    assert caught.value.code == 2
+    assert "the following arguments are required: file" in capsys.readouterr().err
+    assert not any(tmp_path.iterdir())

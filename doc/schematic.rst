@@ -58,6 +58,29 @@ Every unit is its own instance, and no instance of an own cell carries m=. The d
 have every terminal on VDD. The branch switches and their charge dummies are placed in
 ``stepsine_core`` with the sizes of the record, one pair and one dummy per branch.
 
+1.1 Sheets
+----------
+
+Each sheet is drawn with wires between the device terminals, the supply on a rail above and
+ground on a rail below, and carries its cell name, title and a short note. Labels join the
+nets between blocks that are placed apart. ``make svg`` prints every sheet to ``build/svg``,
+and ``make figures-schematic`` copies the three below into ``doc/figures``.
+
+.. figure:: figures/stepsine.svg
+
+   The top cell, in which each row carries one branch from its sequencer stage through its
+   driver to its switch controls on the core.
+
+.. figure:: figures/stepsine_core.svg
+
+   The core, with one column per branch of switches, charge dummy and units on the branch
+   source, the dummy units on the right and the bias with its decoupling capacitors on the left.
+
+.. figure:: figures/stepsine_dff.svg
+
+   The flip-flop, drawn left to right as the master latch, the slave latch and the
+   transmission gates that close them.
+
 2 Sequencer
 ===========
 

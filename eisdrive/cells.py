@@ -9,7 +9,7 @@ from pathlib import Path
 
 import jinja2
 
-from eisdrive import record
+from eisdrive import drawing, record
 
 # ---------------------------------------------------------------- rules
 # Drawing rules of the kit in nm, with the rule names of its manual.
@@ -100,6 +100,8 @@ class Cell:
     shapes: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     pitch: tuple = None
+    note: str = ""
+    groups: list = field(default_factory=list)
 
     def rect(self, layer, x1, y1, x2, y2):
         self.shapes.append((layer, x1, y1, x2, y2))
@@ -183,7 +185,9 @@ def unit_cell(sizes):
         "stepsine_unit", "Output array unit, mirror over cascode",
         ["S", "G", "GC", "D", "VDD"],
         [Device("M1", "sg13_lv_pmos", "mid", "G", "S", "VDD", width, lm),
-         Device("M2", "sg13_lv_pmos", "D", "GC", "mid", "VDD", width, lc)])
+         Device("M2", "sg13_lv_pmos", "D", "GC", "mid", "VDD", width, lc)],
+        note="One unit of the output array: the mirror M1 over its cascode M2. "
+             "S comes from the branch switch and D goes to the output.")
 
     # n-well tap beside the drain row
     tap_height = CONT + 2 * ACT_ENC_CONT
@@ -262,7 +266,9 @@ def switch_cell(sizes):
         ["VDD", "S", "C", "NC"],
         [Device("M1", "sg13_lv_pmos", "S", "C", "VDD", "VDD", width, length),
          Device("M2", "sg13_lv_pmos", "S", "C", "VDD", "VDD", width, length),
-         Device("M3", "sg13_lv_pmos", "S", "NC", "S", "VDD", width, length)])
+         Device("M3", "sg13_lv_pmos", "S", "NC", "S", "VDD", width, length)],
+        note="Source switch of one branch, two devices in parallel, and its charge dummy M3 "
+             "with drain and source on the branch source S.")
 
     finger = CONT + 2 * CONT_GATE + length
     contacts = [ACT_ENC_CONT + index * finger for index in range(4)]
@@ -346,7 +352,9 @@ def tile_cell(unit, columns=2, pairs=2):
     mirror_line, cascode_line = unit.port_shape("G"), unit.port_shape("GC")
     source_mid = centre(source_pad)[1]
     ports = ["S", "G", "GC", "D", "VDD"]
-    cell = Cell("stepsine_tile", "Array tile of source-sharing unit pairs", ports, [])
+    cell = Cell("stepsine_tile", "Array tile of source-sharing unit pairs", ports, [],
+                note=f"{columns * pairs * 2} units of one branch in {columns} columns, "
+                     "every terminal on the port of its name.")
 
     # units, rows mirrored about every shared row
     places = []
@@ -426,7 +434,8 @@ def um(value):
 
 
 def render(cell, source, stage="cells", layout=True):
-    context = dict(cell=cell, source=source, um=um, stage=stage)
+    context = dict(cell=cell, source=source, um=um, stage=stage, sheet=drawing.draw(cell),
+                   symbol=drawing.symbol(cell))
     files = {
         f"{cell.name}.sch": TEMPLATES.get_template("cell.sch.j2").render(context),
         f"{cell.name}.sym": TEMPLATES.get_template("cell.sym.j2").render(context),

@@ -35,24 +35,34 @@ class Builder:
     def __init__(self, gates, supply, ground):
         self.gates, self.supply, self.ground = gates, supply, ground
         self.devices = []
+        self.groups = []
+
+    def group(self, kind):
+        """Open a gate of the drawing: the devices that follow are drawn as one `kind`."""
+        self.groups.append((kind, []))
 
     def mos(self, model, drain, gate, source, length=None):
         width = self.gates.pmos_w if model == PMOS else self.gates.nmos_w
         bulk = self.supply if model == PMOS else self.ground
         name = f"M{len(self.devices) + 1}"
         self.devices.append(Device(name, model, drain, gate, source, bulk, width, length or self.gates.length))
+        if self.groups:
+            self.groups[-1][1].append(self.devices[-1])
 
     def inverter(self, source, out, length=None):
+        self.group("inverter")
         self.mos(PMOS, out, source, self.supply, length)
         self.mos(NMOS, out, source, self.ground, length)
 
     def nand2(self, first, second, out, inner):
+        self.group("nand2")
         self.mos(PMOS, out, first, self.supply)
         self.mos(PMOS, out, second, self.supply)
         self.mos(NMOS, out, first, inner)
         self.mos(NMOS, inner, second, self.ground)
 
     def nor2(self, first, second, out, inner):
+        self.group("nor2")
         self.mos(PMOS, inner, first, self.supply)
         self.mos(PMOS, out, second, inner)
         self.mos(NMOS, out, first, self.ground)
@@ -60,6 +70,7 @@ class Builder:
 
     def transmission(self, side, other, on, off):
         """A gate that conducts while `on` is high and `off` is low."""
+        self.group("transmission")
         self.mos(NMOS, side, on, other)
         self.mos(PMOS, side, off, other)
 
@@ -83,7 +94,9 @@ def flipflop(gates):
     build.inverter("Q", "QB")
     build.transmission("QB", "S1", "CKN", "CK")
     return Cell("stepsine_dff", "Static D flip-flop with asynchronous reset",
-                ["D", "CK", "CKN", "RN", "RST", "Q", "QB", "VDDD", "VSS"], build.devices)
+                ["D", "CK", "CKN", "RN", "RST", "Q", "QB", "VDDD", "VSS"], build.devices, groups=build.groups,
+                note="Master latch with its NAND, slave latch with its NOR, each closed by a transmission gate. "
+                     "Q follows D at the rising edge of CK, and RN low with RST high clears it.")
 
 
 def detector(gates):
@@ -98,6 +111,7 @@ def detector(gates):
     """
     build = Builder(gates, "VDDD", "VSS")
     for out, first, second in (("N10", "Q", "QB"), ("N01", "QB", "Q")):
+        build.group("and_or_invert")
         for stage in range(1, WINDOW):
             a, b = f"{first}{stage}", f"{second}{stage + 1}"
             build.mos(NMOS, out, a, f"{out}_D{stage}")
@@ -107,6 +121,7 @@ def detector(gates):
             build.mos(PMOS, lower, a, upper)
             build.mos(PMOS, lower, b, upper)
     before = f"Q{GATED - 1}"
+    build.group("or_and_invert")
     build.mos(NMOS, "DN", before, "DS")
     build.mos(NMOS, "DS", "N10", "VSS")
     build.mos(NMOS, "DS", "N01", "VSS")
@@ -116,7 +131,9 @@ def detector(gates):
     build.inverter("DN", "D")
     ports = [f"Q{stage}" for stage in range(1, WINDOW + 1)] + [f"QB{stage}" for stage in range(1, WINDOW + 1)]
     return Cell("stepsine_detector", f"Input of stage {GATED}, cleared on an illegal word in stages 1 to {WINDOW}",
-                ports + ["D", "VDDD", "VSS"], build.devices)
+                ports + ["D", "VDDD", "VSS"], build.devices, groups=build.groups,
+                note=f"N10 and N01 fall while stages 1 to {WINDOW} hold a 10 pair or a 01 pair. "
+                     f"D follows Q{GATED - 1} unless both pairs are present.")
 
 
 def sequencer(gates, dff, detect):
@@ -133,7 +150,9 @@ def sequencer(gates, dff, detect):
     build.inverter("RST_N", "RST")
     cell = Cell("stepsine_sequencer", "Self-correcting Johnson counter",
                 ["CLK", "RST_N"] + [f"Q{stage}" for stage in range(1, STAGES + 1)] + ["VDDD", "VSS"],
-                build.devices)
+                build.devices, groups=build.groups,
+                note=f"Clock and reset buffers, the {STAGES} stages in order, and the detector that gives "
+                     f"the input D{GATED} of stage {GATED}.")
     for stage in range(1, STAGES + 1):
         if stage == 1:
             source = f"QB{STAGES}"
@@ -163,7 +182,9 @@ def driver(gates):
     build.inverter("CI", "C")
     build.inverter("B", "NC", gates.delay_length)
     return Cell("stepsine_driver", "Branch driver with delay inverter", ["IN", "C", "NC", "VDD", "VSS"],
-                build.devices)
+                build.devices, groups=build.groups,
+                note="The blocking inverter takes the stage output. Two inverters drive the switch gate C "
+                     "and the longer delay inverter drives the dummy gate NC.")
 
 
 def cells(gates):

@@ -48,7 +48,9 @@ def bias(sizes, widths):
         fingers("MP2", PMOS, "GCN", "PB", "VDD", "VDD", sizes.mirror_pmos.width_um, sizes.mirror_pmos.length_um, 1),
         fingers("MND", NMOS, "GCN", "GCN", "VSS", "VSS", sizes.gcn_diode.width_um, sizes.gcn_diode.length_um, 1),
     ]
-    return Cell("stepsine_bias", "Bias chain of the generator", ["VDD", "VSS", "IREF", "OUT", "G", "GC"], devices)
+    return Cell("stepsine_bias", "Bias chain of the generator", ["VDD", "VSS", "IREF", "OUT", "G", "GC"], devices,
+                note="The input diode MIN mirrors IREF into the feed, the sink and the two cascode-gate sources. "
+                     "The feed sets the mirror gate G through the reference diode MRM and its cascode MRC.")
 
 
 def core(sizes, widths, decoupling_pf, dummy_units):
@@ -59,7 +61,10 @@ def core(sizes, widths, decoupling_pf, dummy_units):
     """
     branches = len(sizes.counts)
     controls = [name for m in range(1, branches + 1) for name in (f"C{m}", f"NC{m}")]
-    cell = Cell("stepsine_core", "Output array, switches and bias", ["VDD", "VSS", "IREF", "OUT"] + controls, [])
+    cell = Cell("stepsine_core", "Output array, switches and bias", ["VDD", "VSS", "IREF", "OUT"] + controls, [],
+                note=f"One column per branch: the two switches and the charge dummy on top, then the units of the "
+                     f"branch on its source net (S1 to S{branches}). The {dummy_units} dummy units, the bias and "
+                     f"the decoupling capacitors are placed beside the array.")
     array = unit(sizes, widths)
     for m, count in enumerate(sizes.counts, start=1):
         for index in range(1, count + 1):
@@ -86,7 +91,9 @@ def top(sizes, widths, decoupling_pf, dummy_units, gates):
     logic_cells = logic.cells(gates)
     analog = core(sizes, widths, decoupling_pf, dummy_units)
     branches = len(sizes.counts)
-    cell = Cell("stepsine", "Stepped-sine current generator", list(PORTS), [])
+    cell = Cell("stepsine", "Stepped-sine current generator", list(PORTS), [],
+                note="Stage m of the sequencer switches branch m of the core through its own driver. "
+                     "The sequencer runs on VDDD, the drivers and the core on VDD.")
     nets = {port: port for port in ("VDD", "VSS", "IREF", "OUT")}
     nets.update({f"{kind}{m}": f"{kind}{m}" for m in range(1, branches + 1) for kind in ("C", "NC")})
     cell.instances.append(Instance("xcore", analog, nets))

@@ -13,15 +13,18 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := stepsine_unit stepsine_switch stepsine_tile
 VIEWS    := $(foreach cell,$(CELLS),build/views/$(cell).sch build/views/$(cell).sym build/views/$(cell).tcl)
+ARRAY    := build/views/stepsine_array.sch build/views/stepsine_array.sym build/views/stepsine_array.tcl \
+            build/views/stepsine_array.map
 PARTS    := stepsine stepsine_core stepsine_bias stepsine_driver stepsine_sequencer stepsine_dff stepsine_detector
 SCHEMATICS := $(foreach cell,$(PARTS),build/views/$(cell).sch build/views/$(cell).sym)
-SVGS     := $(foreach cell,$(PARTS) $(CELLS),build/svg/$(cell).svg)
+SVGS     := $(foreach cell,$(PARTS) $(CELLS) stepsine_array,build/svg/$(cell).svg)
 FIGURES  := stepsine stepsine_core stepsine_dff
 SOURCES  := $(wildcard eisdrive/*.py eisdrive/templates/*.j2)
 INSTALL  := build/install.stamp
 
 .PHONY: all views gds spice svg tables mismatch sizing period figures figures-schematic schematic-mc \
-        check-schematic-mc test unit signoff pending commit-views lock clean
+        check-schematic-mc check-enclosure source-nets check-source-nets test unit signoff pending commit-views \
+        lock clean
 .DELETE_ON_ERROR:
 
 all: gds spice svg tables mismatch sizing
@@ -35,22 +38,25 @@ $(INSTALL): pyproject.toml
 
 # ---------------------------------------------------------------- views
 
-views: $(VIEWS) $(SCHEMATICS)
+views: $(VIEWS) $(ARRAY) $(SCHEMATICS)
 
 # The drawn cells take their sizes from the record that the sizing writes.
 $(VIEWS) &: build/sizing/cells.toml $(SOURCES) | $(INSTALL)
 	$(PYTHON) -m eisdrive cells build/sizing/cells.toml --out build/views
 
+$(ARRAY) &: build/sizing/stepsine.toml $(SOURCES) | $(INSTALL)
+	$(PYTHON) -m eisdrive layout build/sizing/stepsine.toml --out build/views
+
 $(SCHEMATICS) &: build/sizing/stepsine.toml designs/stepsine.toml $(SOURCES) | $(INSTALL)
 	$(PYTHON) -m eisdrive schematic designs/stepsine.toml --record build/sizing/stepsine.toml --out build/views
 
 commit-views: views sizing
-	cp $(VIEWS) $(SCHEMATICS) views/
+	cp $(VIEWS) $(ARRAY) $(SCHEMATICS) views/
 	mkdir -p views/sizing && cp build/sizing/stepsine.toml build/sizing/cells.toml views/sizing/
 
 # ---------------------------------------------------------------- layout
 
-gds: $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+gds: $(foreach cell,$(CELLS) stepsine_array,build/gds/$(cell).gds)
 
 build/gds/%.gds: build/views/%.tcl
 	mkdir -p build/layout build/gds
@@ -60,7 +66,7 @@ build/gds/%.gds: build/views/%.tcl
 
 # ---------------------------------------------------------------- netlists
 
-spice: $(foreach cell,$(CELLS) stepsine,build/spice/$(cell).spice)
+spice: $(foreach cell,$(CELLS) stepsine_array stepsine,build/spice/$(cell).spice)
 
 build/spice/stepsine.spice: $(SCHEMATICS) $(VIEWS)
 
@@ -108,12 +114,14 @@ mismatch: | $(INSTALL)
 
 # ---------------------------------------------------------------- sizing
 
-SIZING_INPUTS := designs/stepsine.toml designs/characterisation.toml signoff/stepsine.limits.toml $(SOURCES)
+SIZING_INPUTS := designs/stepsine.toml designs/characterisation.toml signoff/stepsine.limits.toml \
+                 records/source_nets.toml $(SOURCES)
 
 sizing: build/sizing/stepsine.toml
 
 build/sizing/stepsine.toml build/sizing/cells.toml &: $(SIZING_INPUTS) | $(INSTALL)
-	$(PYTHON) -m eisdrive size designs/stepsine.toml --out build/sizing --jobs $(JOBS)
+	$(PYTHON) -m eisdrive size designs/stepsine.toml --out build/sizing --jobs $(JOBS) \
+	    --source-nets records/source_nets.toml
 
 # ---------------------------------------------------------------- one period
 
@@ -141,13 +149,33 @@ schematic-mc: build/spice/stepsine.spice | $(INSTALL)
 check-schematic-mc: | $(INSTALL)
 	$(PYTHON) -m eisdrive.schematic_mc check records/schematic_mc.toml
 
+# ---------------------------------------------------------------- source nets
+
+# Not part of CI: the extracted capacitance of each branch source net,
+# committed for the glitch prediction. check-source-nets fails until the
+# record matches the layout.
+source-nets: build/gds/stepsine_array.gds build/spice/stepsine_array.spice | $(INSTALL)
+	signoff extract signoff/stepsine.toml stepsine_array
+	$(PYTHON) -m eisdrive.source_nets record build/extracted/stepsine_array.spice --record records/source_nets.toml
+
+check-source-nets: build/gds/stepsine_array.gds build/spice/stepsine_array.spice | $(INSTALL)
+	signoff extract signoff/stepsine.toml stepsine_array
+	$(PYTHON) -m eisdrive.source_nets check build/extracted/stepsine_array.spice --record records/source_nets.toml
+
 # ---------------------------------------------------------------- checks
+
+# The project's own check that closed tap rings enclose the array; the
+# no_guard_ring fault must fail it.
+check-enclosure: build/gds/stepsine_array.gds | $(INSTALL)
+	$(PYTHON) -m eisdrive.enclosure build/gds/stepsine_array.gds --cell stepsine_array
 
 # The prediction tests read the record that the build writes.
 test: $(INSTALL)
 	time $(MAKE) --no-print-directory all
 	time $(MAKE) --no-print-directory unit
 	time $(MAKE) --no-print-directory check-schematic-mc
+	time $(MAKE) --no-print-directory check-enclosure
+	time $(MAKE) --no-print-directory check-source-nets
 	time $(MAKE) --no-print-directory signoff
 
 unit: $(INSTALL)

@@ -7,8 +7,8 @@ import json
 import sys
 from pathlib import Path
 
-from eisdrive import (cells, generator, lookup, mismatch, plan, schematic, sizing, sizing_record, spec, spice,
-                      tables)
+from eisdrive import (array, cells, generator, lookup, mismatch, placement, plan, schematic, sizing, sizing_record,
+                      source_nets, spec, spice, tables)
 from eisdrive.record import RecordError
 
 
@@ -40,8 +40,15 @@ def run_size(arguments):
     characterisation = generator_spec.characterisation
     paths = tables.build(characterisation, arguments.tables, arguments.runs, arguments.jobs)
     fit = json.loads(mismatch.build(characterisation, arguments.tables, arguments.runs, arguments.jobs).read_text())
+    wiring = None
+    if arguments.source_nets:
+        try:
+            wiring = source_nets.read_record(arguments.source_nets)
+        except source_nets.SourceNetError as error:
+            raise RecordError(arguments.source_nets, None, str(error).split(": ", 1)[-1]) from None
     path = generator.build(generator_spec, lookup.open_tables(paths), fit["devices"], arguments.out,
-                           arguments.runs, arguments.jobs)
+                           arguments.runs, arguments.jobs, wiring=wiring,
+                           wiring_source=arguments.source_nets and Path(arguments.source_nets).as_posix())
     print(path)
 
 
@@ -56,6 +63,22 @@ def run_schematic(arguments):
             files.update(cells.render(cell, Path(arguments.record).as_posix(), "schematic", layout=False))
     cells.write(files, arguments.out)
     print(f"schematic: {top.device_count()} devices in {len(top.cells())} cells", file=sys.stderr)
+
+
+def run_layout(arguments):
+    sizes, widths, _, data = sizing_record.read(arguments.spec)
+    unit = schematic.unit(sizes, widths)
+    counts = list(sizes.counts)
+    plan = data["floorplan"]
+    try:
+        sites = placement.place(counts, plan["pair_rows"], plan["columns"], unit.pitch)
+        placement.check(sites, counts, unit.pitch)
+    except placement.PlacementError as error:
+        raise RecordError(arguments.spec, "counts.branches", f"cannot be placed: {error}") from None
+    drawn = array.array_cell(unit, sites, counts)
+    cells.write(array.render(drawn, unit, sites, counts, Path(arguments.spec).as_posix()), arguments.out)
+    print(f"layout: {drawn.name}, {drawn.device_count()} devices, {sites.pair_rows} pair rows of "
+          f"{sites.columns} sites", file=sys.stderr)
 
 
 # ---------------------------------------------------------------- stages
@@ -83,6 +106,8 @@ STAGES = {
              "generator specification (TOML)", "build/sizing"),
     "schematic": (run_schematic, "writes the xschem schematics and symbols of the whole generator",
                   "generator specification (TOML)", "build/views"),
+    "layout": (run_layout, "places and draws the output array from the sizing record",
+               "sizing record (TOML), as eisdrive size writes it", "build/views"),
 }
 
 
@@ -99,6 +124,8 @@ def parser():
             simulator_options(stage)
         if name == "size":
             stage.add_argument("--tables", default="build/tables", help="folder of the device tables")
+            stage.add_argument("--source-nets", help="record of the drawn array's source-net capacitance, for "
+                                                     "the glitch with wiring (make source-nets)")
         if name == "schematic":
             stage.add_argument("--record", default="build/sizing/stepsine.toml",
                                help="sizing record that eisdrive size wrote")

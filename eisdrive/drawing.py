@@ -674,6 +674,34 @@ def core_sheet(sheet):
         sheet.label((minus[0], minus[1] + 30), capacitor.minus)
 
 
+def array_sheet(sheet):
+    """The array's units by branch, each column on its source wire, and the dummy units with S and D on OUT."""
+    cell = sheet.cell
+    units = {}
+    for instance in cell.instances:
+        if instance.name.startswith("xu"):
+            units.setdefault(instance.nets["S"], []).append(instance)
+    dummies = [instance for instance in cell.instances if instance.name.startswith("xdummy")]
+    branches = len(units)
+    source_top, unit_y = 40, 120
+    per_column = max(len(column) for column in units.values())
+    out_y = unit_y + per_column * UNIT + 20
+    drains = []
+    for branch in range(1, branches + 1):
+        source_x, drain_x = unit_column(sheet, units[f"S{branch}"], (branch - 1) * BRANCH + 200, unit_y, source_top,
+                                        out_y)
+        sheet.label((source_x, source_top), f"S{branch}")
+        drains.append(drain_x)
+    block = branches * BRANCH + 100
+    for column, start in enumerate(range(0, len(dummies), per_column)):
+        source_x, drain_x = unit_column(sheet, dummies[start:start + per_column], block + column * 300 + 100,
+                                        unit_y, source_top, out_y)
+        sheet.label((source_x, source_top), "OUT")
+        drains.append(drain_x)
+    sheet.wire((drains[0], out_y), (drains[-1] + 40, out_y))
+    sheet.label((drains[-1] + 40, out_y), "OUT", "right")
+
+
 def sequencer_sheet(sheet):
     cell = sheet.cell
     end, _, bottom = gate_row(sheet, cell.groups, 0, 0)
@@ -774,6 +802,7 @@ SHEETS = {
     "stepsine_unit": unit_sheet,
     "stepsine_switch": switch_sheet,
     "stepsine_tile": tile_sheet,
+    "stepsine_array": array_sheet,
 }
 
 

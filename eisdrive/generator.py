@@ -66,8 +66,13 @@ def budget_table(spec, figures, plan, count):
     }
 
 
-def build(spec, tables, fits, out, runs, jobs=1, log=None):
-    """Size the generator, predict its figures per corner, and write the record."""
+def build(spec, tables, fits, out, runs, jobs=1, log=None, wiring=None, wiring_source=None):
+    """Size the generator, predict its figures per corner, and write the record.
+
+    wiring maps each branch to the extracted capacitance of its source net in
+    fF, from the drawn array; with it each corner's glitch is also predicted
+    with that wiring on the source nets.
+    """
     sizes, choices = design(spec, tables, fits, log)
     typical = tables[spec.table_corner("tt")]
     widths = {NMOS: typical[NMOS].w_um, PMOS: typical[PMOS].w_um}
@@ -91,11 +96,18 @@ def build(spec, tables, fits, out, runs, jobs=1, log=None):
                   f"{figures[name]['hd29_dbc']:.1f} dBc, supply {figures[name]['supply_current_ua']:.1f} uA")
     figures["tt"].update(predict.mismatch_figures(sizes, figures["tt"]))
 
+    # the schematic's staircase, and with the drawn array's source-net wiring where it is recorded
+    jobs_list = [(name, None) for name in ("tt", "ss", "ff")]
+    if wiring:
+        jobs_list += [(name, wiring) for name in ("tt", "ss", "ff")]
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        runs_by_corner = dict(zip(("tt", "ss", "ff"), pool.map(
-            lambda name: glitch.simulate(spec, sizes, widths, spec.corners[name], runs, plan.dummy_units),
-            ("tt", "ss", "ff"))))
-    for name, result in runs_by_corner.items():
+        results = list(pool.map(lambda job: glitch.simulate(spec, sizes, widths, spec.corners[job[0]], runs,
+                                                            plan.dummy_units, job[1]), jobs_list))
+    for (name, wired), result in zip(jobs_list, results):
+        if wired:
+            figures[name]["glitch_wired_fc"] = result["glitch_fc"]
+            note(log, f"{name}: glitch {result['glitch_fc']:.2f} fC with the source-net wiring")
+            continue
         figures[name].update(result)
         note(log, f"{name}: glitch {result['glitch_fc']:.2f} fC, transient amplitude "
                   f"{result['tran_amplitude_ua']:.3f} uA")
@@ -108,7 +120,7 @@ def build(spec, tables, fits, out, runs, jobs=1, log=None):
             note(log, f"{spec.path}: {field}: the prediction {entry[1]:.4g} is over the share of {entry[0]:g}, "
                       f"{limit} the row limit of {entry[2]:g}")
     content = sizing_record.text(spec.path, sizing_record.sections(
-        spec, sizes, widths, spec.decoupling_pf, choices, figures, plan, count, shares))
+        spec, sizes, widths, spec.decoupling_pf, choices, figures, plan, count, shares, wiring, wiring_source))
     path = Path(out) / "stepsine.toml"
     sizing_record.write(path, content)
     sizing_record.write(Path(out) / "cells.toml", cells_record(spec, sizes, widths))

@@ -38,8 +38,16 @@ def controls(branches, clock_period, vdd, steps):
     return lines
 
 
-def deck(spec, sizes, widths, corner, dummy_units):
+def deck(spec, sizes, widths, corner, dummy_units, source_ff=None):
+    """The analog part with ideal control edges; source_ff puts each branch's routing on its source net."""
     branches = len(sizes.counts)
+    core = netlist.spice(schematic.core(sizes, widths, spec.decoupling_pf, dummy_units))
+    if source_ff:
+        # the extracted wiring of each source net, lumped to ground
+        wiring = [f"CW{branch} S{branch} VSS {value:.6g}f" for branch, value in sorted(source_ff.items())]
+        core = core.replace(".ends stepsine_core", "\n".join(wiring + [".ends stepsine_core"]))
+        if not all(line in core for line in wiring):
+            raise ValueError("the core netlist has no .ends line for the source-net wiring")
     clock = 1 / (spec.frequency_hz * spec.steps)
     steps = LEAD_STEPS + 2 * branches + 1
     names = " ".join(f"C{m} NC{m}" for m in range(1, branches + 1))
@@ -50,7 +58,7 @@ def deck(spec, sizes, widths, corner, dummy_units):
         f".temp {corner.temp:g}",
         ".options reltol=1e-3 trtol=1",
         "",
-        netlist.spice(schematic.core(sizes, widths, spec.decoupling_pf, dummy_units)),
+        core,
         "",
         f"XCORE VDD 0 IREF OUT {names} stepsine_core",
         f"VDD VDD 0 {corner.vdd:g}",
@@ -72,10 +80,11 @@ def deck(spec, sizes, widths, corner, dummy_units):
     return "\n".join(lines), clock
 
 
-def simulate(spec, sizes, widths, corner, runs, dummy_units):
+def simulate(spec, sizes, widths, corner, runs, dummy_units, source_ff=None):
     """Glitch, amplitude and HD2..HD9 of the staircase from one transient run."""
-    text, clock = deck(spec, sizes, widths, corner, dummy_units)
-    raw = spice.run(text, Path(runs) / f"staircase_{corner.name}", "staircase")
+    text, clock = deck(spec, sizes, widths, corner, dummy_units, source_ff)
+    folder = f"staircase_{corner.name}" + ("_wired" if source_ff else "")
+    raw = spice.run(text, Path(runs) / folder, "staircase")
     vectors = spice.read(raw)
     time = vectors.get("time")
     out = vectors.get("v(out)")

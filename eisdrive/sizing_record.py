@@ -57,11 +57,13 @@ def conditions(spec):
                 temp_c=[corner.temp for corner in corners])
 
 
-def sections(spec, sizes, widths, decoupling_pf, choices, figures, plan, devices, shares):
+def sections(spec, sizes, widths, decoupling_pf, choices, figures, plan, devices, shares, wiring=None,
+             wiring_source=None):
     """The record as ordered tables; each budget entry is [share, prediction, row limit].
 
     Each corner's harmonics_dbc holds HD2 to HD9 of the staircase model, and
-    tran_harmonics_dbc those of its transient, in dBc.
+    tran_harmonics_dbc those of its transient, in dBc. glitch_wired_fc is the
+    glitch with the extracted source-net wiring of the drawn array.
     """
     switches = sizes.switches
     return {
@@ -89,6 +91,8 @@ def sections(spec, sizes, widths, decoupling_pf, choices, figures, plan, devices
                           area_um2=plan.area_um2),
         "devices": devices,
         "budget": shares,
+        "source_nets": (dict(record=str(wiring_source), wiring_ff=[wiring[branch] for branch in sorted(wiring)])
+                        if wiring else dict(record="none, the array is not extracted")),
         "choices": {key: value for key, value in choices.items() if key not in ("unit_budget", "rounding_dbc")},
         **{f"predictions.{name}": figures[name] for name in figures},
     }
@@ -124,7 +128,8 @@ def _fingers(path, table, key, prefix):
 def read(path):
     """The sizes of a record, checked field by field."""
     data = record.load(path)
-    known = set(SECTIONS) | {"spec", "conditions", "floorplan", "devices", "budget", "choices", "predictions"}
+    known = set(SECTIONS) | {"spec", "conditions", "floorplan", "devices", "budget", "source_nets", "choices",
+                             "predictions"}
     for key in data:
         if key not in known:
             raise record.RecordError(path, key, f"unknown key; expected one of {', '.join(sorted(known))}")

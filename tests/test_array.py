@@ -1,0 +1,98 @@
+# ----------------------------------------------------------------------
+# test_array.py  Output array layout and its source-net capacitance
+# ----------------------------------------------------------------------
+
+import pytest
+
+from conftest import CASES, DESIGNS
+from eisdrive import array, placement, schematic, sizing_record, source_nets
+
+RECORD = DESIGNS.parent / "views" / "sizing" / "stepsine.toml"
+NETS = DESIGNS.parent / "records" / "source_nets.toml"
+# Area and fringe capacitance of the kit's extraction rules (aF/um2, aF/um)
+WIRE_AF = {"m2": (18.180, 34.798), "m3": (11.994, 31.352)}
+
+
+def drawn():
+    sizes, widths, _, data = sizing_record.read(RECORD)
+    unit = schematic.unit(sizes, widths)
+    counts = list(sizes.counts)
+    plan = data["floorplan"]
+    sites = placement.place(counts, plan["pair_rows"], plan["columns"], unit.pitch)
+    return array.array_cell(unit, sites, counts), sites, counts
+
+
+# ---------------------------------------------------------------- drawing
+
+def test_every_unit_is_its_own_instance_with_its_ties():
+    cell, sites, counts = drawn()
+    units = [instance for instance in cell.instances if instance.name.startswith("xu")]
+    dummies = [instance for instance in cell.instances if instance.name.startswith("xdummy")]
+    assert len(units) == sum(counts)
+    for branch, count in enumerate(counts, start=1):
+        assert sum(instance.nets["S"] == f"S{branch}" for instance in units) == count
+    assert len(dummies) == 2 * (sites.columns + 2) + 2 * 2 * sites.pair_rows + 2 * sum(
+        row.count(placement.DUMMY) for row in sites.pairs())
+    assert all(instance.nets == dict(S="OUT", G="G", GC="GC", D="OUT", VDD="VDD") for instance in dummies)
+
+
+def test_source_net_against_a_hand_estimate():
+    # branch 7 sits in one pair row with free tracks beside it, so its wiring is mostly to the substrate:
+    # drawn area and perimeter of its track, stubs, pads and trunk at the kit's rates
+    cell, _, _ = drawn()
+    estimate = 0.0
+    for layer, x1, y1, x2, y2 in cell.source_shapes[7]:
+        if layer in WIRE_AF:
+            width, height = (x2 - x1) / 1000, (y2 - y1) / 1000
+            area, fringe = WIRE_AF[layer]
+            estimate += (width * height * area + 2 * (width + height) * fringe) / 1000
+    extracted = source_nets.read_record(NETS)[7]
+    assert 0.67 <= extracted / estimate <= 1.5, f"S7: {extracted:.2f} fF extracted, {estimate:.2f} fF by hand"
+
+
+# ---------------------------------------------------------------- source-net record
+
+def test_capacitance_sums_every_capacitor_on_the_net():
+    values = source_nets.capacitance(CASES / "source_nets" / "extracted.spice", branches=2)
+    assert values == {1: pytest.approx(3.5), 2: pytest.approx(1.75)}
+
+
+@pytest.mark.parametrize("name, words", [
+    ("no_port.spice", "has no port S2"),
+    ("garbled.spice", "not a capacitor line"),
+    ("absent.spice", "file not found"),
+])
+def test_unreadable_extraction_is_refused(name, words):
+    with pytest.raises(source_nets.SourceNetError, match=words):
+        source_nets.capacitance(CASES / "source_nets" / name, branches=2)
+
+
+@pytest.mark.parametrize("recorded, extracted, moved", [
+    (10.0, 10.1, False), (10.1, 10.0, False), (10.0, 10.2, True), (10.2, 10.0, True),
+])
+def test_record_compares_within_one_percent_both_ways(recorded, extracted, moved):
+    changed = source_nets.compare({1: recorded, 2: 5.0}, {1: extracted, 2: 5.0})
+    assert bool(changed) == moved
+    if moved:
+        assert changed[0].startswith("S1 is")
+
+
+def test_check_fails_on_a_stale_or_broken_record(tmp_path, capsys):
+    extraction = CASES / "source_nets" / "extracted.spice"
+    record = tmp_path / "source_nets.toml"
+    record.write_text(source_nets.record_text({1: 3.5, 2: 1.75}, "extracted.spice"))
+    assert source_nets.compare(source_nets.read_record(record), source_nets.capacitance(extraction, 2)) == []
+    record.write_text(source_nets.record_text({1: 3.5, 2: 1.9}, "extracted.spice"))
+    assert source_nets.compare(source_nets.read_record(record), source_nets.capacitance(extraction, 2))
+    record.write_text("[capacitance_ff]\nS1 = 'three'\n")
+    with pytest.raises(source_nets.SourceNetError, match="must be a capacitance"):
+        source_nets.read_record(record)
+    record.write_text("capacitance_ff = [\n")
+    with pytest.raises(source_nets.SourceNetError, match="not valid TOML"):
+        source_nets.read_record(record)
+    assert source_nets.main(["check", str(extraction), "--record", str(tmp_path / "absent.toml")]) == 2
+
+
+def test_committed_record_has_every_branch():
+    values = source_nets.read_record(NETS)
+    assert sorted(values) == list(range(1, 17)) and all(value > 0 for value in values.values())

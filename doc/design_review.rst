@@ -187,7 +187,8 @@ The findings R1 to R15 of the design review and the case I1 from a second review
        placement. The unit tile (``stepsine_tile``, eight units of one branch in source-sharing
        pairs) passes drc, lvs and pex under ``signoff run``, which covers the pair geometry
        but not the placement.
-     - not yet
+     - yes for the array: ``stepsine_array`` passes signoff's lvs (800 devices, 21 ports), and
+       tests/test_placement.py refuses a pair of two branches; the top cell is not drawn
    * - R12
      - No glitch share for the branch source nets
      - One 18-unit branch with its switch pair, dummy and a 24 uA reference gave 12.2 fC at ss,
@@ -200,7 +201,9 @@ The findings R1 to R15 of the design review and the case I1 from a second review
        source nets in the glitch prediction.
      - The glitch prediction from the extracted source-net capacitance against the tran bench
        at ss.
-     - not yet
+     - partly: records/source_nets.toml holds the extracted nets (6.7 to 21.6 fF on branches 6
+       to 11, over the 5 fF, finding A1) and the record predicts each corner's glitch with them;
+       the comparison with the tran bench is not written
    * - R13
      - Point-symmetric halves contradict the pair rule
      - With pairs as atoms, ten branches of the 188-unit set have odd pair counts, so halves
@@ -212,7 +215,8 @@ The findings R1 to R15 of the design review and the case I1 from a second review
      - The point-symmetry sentence is removed. The pair rule is the only symmetry rule, with at
        most six branches per pair row.
      - The placement test counts the branches in each pair row.
-     - not yet
+     - yes: tests/test_placement.py passes six and refuses seven, and the drawn placement has
+       at most five branches in a pair row
    * - R14
      - A diffusion break opens the abutted gate lines
      - A break inside a column (Act.b, 0.21 um) moves every unit above it by 0.51 um, so the
@@ -220,7 +224,8 @@ The findings R1 to R15 of the design review and the case I1 from a second review
      - minor
      - No source row is split, and spare sites hold dummy pairs.
      - drc and lvs of the array under ``signoff run``.
-     - not yet
+     - yes: signoff's drc and lvs pass on ``stepsine_array``, whose five spare sites hold dummy
+       pairs
    * - R15
      - The centroid tolerance cannot be met as a distance
      - In a 12 x 8 pair-site array the centre lies on a drain row, and the nearest site for a
@@ -230,7 +235,7 @@ The findings R1 to R15 of the design review and the case I1 from a second review
        most 2090 nm), and the array has an odd number of pair rows.
      - The placement test with a placement exactly at the tolerance, which passes, and one
        5 nm past it, which is refused.
-     - not yet
+     - yes: tests/test_placement.py on each axis, at the drawn pitch of 1370 by 2060 nm
    * - I1
      - Reference diode has no source switch
      - Every output branch has a source switch with about 20 mV drop at ss, 1.08 V, 85 degC,
@@ -400,6 +405,35 @@ architecture.
        every device of the generator is drawn in fingers of that width.
      - tests/test_tables.py compares table points with a two-finger device.
      - yes
+
+The output array (project issue 15) found the case in the next table. It is the project's own
+finding and does not change the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 12 30 7 26 22 6
+
+   * - ID
+     - Title
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Exists
+   * - A1
+     - Source tracks couple to their neighbours
+     - With six Metal2 tracks at the least pitch in a pair row and the trunks at the least
+       Metal3 pitch, branch 8 carried 22.5 fF, of which 13.2 fF was to the track of branch 10
+       beside it, and branches 6 to 11 carried 6.7 to 33.4 fF (extraction of 2026-12-23).
+     - major
+     - A free track is kept between the tracks of a row with few branches, the trunks stand
+       two tracks apart with the largest branches nearest the array, and the placement fills
+       each pair row with as few branches as it can (five at most in the drawn array). This
+       brought branches 6 to 11 to 6.7 to 21.6 fF, still over the 5 fF of R12, which the
+       pending row eisdrive:stepsine:source_net_wiring holds.
+     - make check-source-nets holds records/source_nets.toml to the layout, and
+       tests/test_array.py compares branch 7 with a hand estimate.
+     - partly: the 5 fF is not met
 
 -----------------------------------------
 3 Review of the windowed self-correction

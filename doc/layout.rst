@@ -1,0 +1,158 @@
+.. ----------------------------------------------------------------------
+.. layout.rst  Layout datasheet of the stepped-sine output array
+.. ----------------------------------------------------------------------
+
+========================================
+Stepped-sine generator: the output array
+========================================
+
+1 Design
+========
+
+``eisdrive layout build/sizing/stepsine.toml`` places the units of the sizing record
+(``doc/sizing.rst``) and draws ``stepsine_array``. It writes the cell's schematic, symbol and
+Magic script into ``build/views`` with a map of the pair sites by branch, and Magic draws the
+GDS. The views are committed under ``views/`` and held to the rebuilt ones by signoff, which
+runs drc, lvs and pex on the cell.
+
+The array holds the 312 units of the sixteen branches at the sites of their placement and one
+ring of 88 dummy units, 400 units in all, in 7 pair rows of 23 sites inside the ring. Each unit
+is the mirror PMOS over its cascode in one diffusion strip (``doc/cells.rst``). A unit shares
+its source row with the mirrored unit above it and its drain row with the one below, so the two
+units of a pair site always belong to one branch. Every dummy unit has its source and drain on
+OUT and its gates on G and GC. It carries no current, and every gate line and diffusion column
+stays whole from one side of the array to the other.
+
+The nets are routed as given in the next table.
+
+==========  ===================================================================================
+net         route
+==========  ===================================================================================
+S1 to S16   Metal2 tracks in each pair row, three on either side of its source row, with a Metal3
+            stub from every source row of the branch to its track, and a Metal3 trunk per branch
+            outside the rings on the left, where the switches will stand
+G           the Metal1 line of every unit row, joined by a Metal1 spine on the right, with a
+            Metal2 exit below the array through both rings
+GC          the Metal1 line of every unit row, joined by a Metal1 spine on the left, with a
+            Metal2 exit below the array through both rings
+OUT         a via stack on every drain row and dummy source row to a Metal4 column over every
+            diffusion column, the columns joined by a Metal4 bus above the array
+VDD         an n-tap ring on Metal1 inside the n-well around the array and spines, and the
+            units' own well taps
+VSS         a p-tap ring on Metal1 outside the n-well
+==========  ===================================================================================
+
+A pair row carries at most six tracks. Where it holds fewer branches, a free track is left
+between their tracks, and the trunks stand two tracks apart with the largest branches nearest
+the array, because the coupling between neighbouring source nets was most of their wiring
+(design review finding A1).
+
+2 Placement
+===========
+
+The placement follows these rules, which ``tests/test_placement.py`` holds and
+``eisdrive layout`` checks before it draws:
+
+- the two units of a pair site belong to one branch, and no site is empty, so that no source
+  row is split (design review R11, R14);
+- each branch's centroid lies within one drawn pitch of the array centre on each axis, 1370 nm
+  in x and 2060 nm in y, compared in integer nanometres (R15);
+- the array has an odd number of pair rows, and spare sites hold dummy pairs;
+- a pair row holds at most six branches (R13);
+- the largest branches lie in the fewest central pair rows that hold them.
+
+The rows of each branch are found by a depth-first search that tries, for each branch from the
+largest, the centre row alone, then any two rows, then three rows about the centre, keeping
+the centroid within half a pair row. The search first asks for the fewest branches in the
+fullest row, and the drawn array has five. In each row the odd pairs take the sites nearest
+the centre column, each on the side that pulls its branch's column centroid back, and the
+rest are placed as mirrored pairs outward with the larger branches nearer the centre.
+
+The drawn placement is given in the map below, top pair row first, where ``--`` marks a dummy
+pair.
+
+.. include:: ../views/stepsine_array.map
+   :literal:
+   :start-line: 2
+
+The placement of the 188-unit set, which the least device budget of 1080 sizes, is refused:
+the search finds no split over its 5 pair rows of 19 sites, although one exists. This is a
+listed miss (``signoff/pending``).
+
+3 Checks
+========
+
+The checks of the array gave the results in the next table (``signoff run signoff/stepsine.toml
+--only drc,lvs,pex`` and ``make check-enclosure``, 2026-12-23). The seconds are those of each
+check over the four drawn cells, of which the array is by far the largest.
+
+=====================  ==========================================  =======
+check                  result                                      seconds
+=====================  ==========================================  =======
+drc (kit deck)         no violation                                4.8
+lvs                    800 devices and 21 ports match              2.9
+pex                    498.7 fF of wiring                          1.4
+make check-enclosure   closed n-tap and p-tap rings enclose the    under 1
+                       array
+=====================  ==========================================  =======
+
+``make check-enclosure`` is the project's own check. It reads the GDS with the klayout module
+and fails unless one closed ring of n-tap diffusion encloses every transistor of the array, and
+one closed ring of p-tap diffusion encloses both.
+
+4 Source nets
+=============
+
+Every capacitor of the extracted netlist that touches a source net is summed for that net,
+whatever its other node, because the other nets stand still while a branch switches.
+``make source-nets`` writes the figures to ``records/source_nets.toml``, and
+``make check-source-nets`` fails in CI once they move by more than 1 % from the layout. The
+figures of the drawn array are given in the next table against the 5 fF that design review R12
+sets for branches 6 to 11.
+
+======  ===========  ==========
+branch  wiring (fF)  R12 limit
+======  ===========  ==========
+1       15.8
+2       7.6
+3       28.9
+4       17.2
+5       15.6
+6       21.6         5 fF, over
+7       6.7          5 fF, over
+8       13.4         5 fF, over
+9       16.3         5 fF, over
+10      18.7         5 fF, over
+11      20.9         5 fF, over
+12      22.3
+13      24.9
+14      30.9
+15      10.0
+16      29.4
+======  ===========  ==========
+
+Branch 7 lies in one pair row with free tracks beside it. Its drawn tracks, stubs, pads and
+trunk at the kit's area and fringe capacitance give 5.1 fF by hand against 6.7 fF extracted
+(``tests/test_array.py``).
+
+``eisdrive size --source-nets records/source_nets.toml`` puts each branch's wiring on its
+source net in the staircase transient and records the glitch with it beside the schematic's,
+as given in the next table (``make sizing``, 2026-12-23).
+
+==================================  =======  =======  =======
+glitch                              tt       ss       ff
+==================================  =======  =======  =======
+schematic, ideal control edges      7.9 fC   8.9 fC   7.1 fC
+with the source-net wiring          9.5 fC   11.6 fC  8.1 fC
+==================================  =======  =======  =======
+
+At ss the wiring adds 2.6 fC against the 1.2 fC line of R12, within the glitch row's limit of
+20 fC. The pending row ``eisdrive:stepsine:source_net_wiring`` stays open until the 5 fF is met.
+
+5 Size
+======
+
+The cell's bounding box is 52.6 by 37.2 um (1957 um2, signoff's stepsine_array.area_um2), of
+which the n-well with the units, spines and n-tap ring takes 36.6 by 36.1 um. That is 6.3 um2
+per active unit, or 4.9 um2 per unit with the dummies. The trunks, the rings and the gate exits
+take the 14.6 um on the left of the n-well.

@@ -8,6 +8,8 @@ eisdrive turns a specification into device sizes, an xschem schematic, ngspice t
 
 `eisdrive size designs/stepsine.toml` sizes the generator from its specification: it chooses the branch unit counts, sizes the units, switches, reference, NMOS mirrors and cascode-gate bias from the tool's own gm/ID tables and mismatch fit, centres the amplitude, and writes a sizing record with its predictions per corner (see `doc/sizing.rst`). `eisdrive schematic` writes the whole generator from that record as xschem schematics (array, switches, bias, drivers and the self-correcting sequencer), which xschem netlists into `build/spice/stepsine.spice` (see `doc/schematic.rst`). The output array's central cells are drawn so far. `stepsine_unit` holds the mirror PMOS over its cascode in one diffusion strip, and `stepsine_switch` holds the two parallel source switches of a branch with their half-width dummy between them. `stepsine_tile` places eight units of one branch in two columns of source-sharing pairs at the array pitch, with their nets joined. All three are written by `eisdrive cells` from the sizes that the sizing stage writes to `build/sizing/cells.toml`, netlisted by xschem and drawn by Magic. What is not built yet is listed in `signoff/pending`.
 
+`eisdrive layout build/sizing/stepsine.toml` places the record's units about the array centre and draws the whole output array, `stepsine_array`, with its ring of dummy units, its n-tap and p-tap rings and its source, gate and output routing (see `doc/layout.rst`). `make check-enclosure` fails unless closed tap rings enclose the array, and `make check-source-nets` holds the committed record of the extracted source-net capacitance, `records/source_nets.toml`, to the layout. The sizing stage predicts the glitch with that wiring as well.
+
 ## 1 Set-up
 
 On a machine with the kit and tools installed (`PDK_ROOT`, Magic, xschem, KLayout, ngspice and `signoff`):
@@ -33,4 +35,4 @@ The generated schematics, symbols and layout scripts are committed under `views/
 
 ## 4 Python packages
 
-The tool uses numpy, scipy, pandas, jinja2 and spicelib, and pytest for its tests. All are taken from PyPI under their own names.
+The tool uses numpy, scipy, pandas, jinja2, spicelib and klayout (for reading GDS), and pytest for its tests. All are taken from PyPI under their own names.

@@ -19,7 +19,7 @@ PARTS    := stepsine stepsine_core stepsine_bias stepsine_driver stepsine_sequen
 SCHEMATICS := $(foreach cell,$(PARTS),build/views/$(cell).sch build/views/$(cell).sym)
 SVGS     := $(foreach cell,$(PARTS) $(CELLS) stepsine_array,build/svg/$(cell).svg)
 FIGURES  := stepsine stepsine_core stepsine_dff
-SOURCES  := $(wildcard eisdrive/*.py eisdrive/templates/*.j2)
+SOURCES  := $(wildcard eisdrive/*.py eisdrive/*/*.py eisdrive/templates/*.j2)
 INSTALL  := build/install.stamp
 
 .PHONY: all views gds spice svg tables mismatch sizing period figures figures-schematic schematic-mc \
@@ -88,7 +88,7 @@ svg: $(SVGS)
 build/svg/%.svg: build/views/%.sch $(SCHEMATICS) $(VIEWS) | $(INSTALL)
 	mkdir -p build/svg "$(HOME)/.xschem"
 	rm -f $@ $@.xschem
-	area=$$($(PYTHON) -m eisdrive.drawing frame $<) && \
+	area=$$($(PYTHON) -m eisdrive.schematic.drawing frame $<) && \
 	xschem -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set dark_colorscheme 0; append XSCHEM_LIBRARY_PATH :$(abspath build/views)' \
 	    --command "xschem print svg $(abspath $@.xschem) $$area" $< > build/svg/$*.log 2>&1
@@ -134,7 +134,7 @@ period: build/spice/stepsine.spice
 # Not part of CI: the load current and spectrum of the tt run of the last
 # signoff run, drawn for doc/benches.rst.
 figures:
-	$(PYTHON) -m eisdrive.plot build/signoff/stepsine/spec/tran/tt --out doc/figures
+	$(PYTHON) -m eisdrive.measurement.plot build/signoff/stepsine/spec/tran/tt --out doc/figures
 
 # ---------------------------------------------------------------- schematic samples
 
@@ -144,10 +144,10 @@ figures:
 schematic-mc: build/spice/stepsine.spice | $(INSTALL)
 	time signoff sim signoff/stepsine.toml tran psrr --schematic --corner tt --samples 30 -j $(JOBS) \
 	    --out build/schematic-mc
-	$(PYTHON) -m eisdrive.schematic_mc record build/schematic-mc --out records/schematic_mc.toml
+	$(PYTHON) -m eisdrive.measurement.schematic_mc record build/schematic-mc --out records/schematic_mc.toml
 
 check-schematic-mc: | $(INSTALL)
-	$(PYTHON) -m eisdrive.schematic_mc check records/schematic_mc.toml
+	$(PYTHON) -m eisdrive.measurement.schematic_mc check records/schematic_mc.toml
 
 # ---------------------------------------------------------------- source nets
 
@@ -156,18 +156,18 @@ check-schematic-mc: | $(INSTALL)
 # record matches the layout.
 source-nets: build/gds/stepsine_array.gds build/spice/stepsine_array.spice | $(INSTALL)
 	signoff extract signoff/stepsine.toml stepsine_array
-	$(PYTHON) -m eisdrive.source_nets record build/extracted/stepsine_array.spice --record records/source_nets.toml
+	$(PYTHON) -m eisdrive.layout.source_nets record build/extracted/stepsine_array.spice --record records/source_nets.toml
 
 check-source-nets: build/gds/stepsine_array.gds build/spice/stepsine_array.spice | $(INSTALL)
 	signoff extract signoff/stepsine.toml stepsine_array
-	$(PYTHON) -m eisdrive.source_nets check build/extracted/stepsine_array.spice --record records/source_nets.toml
+	$(PYTHON) -m eisdrive.layout.source_nets check build/extracted/stepsine_array.spice --record records/source_nets.toml
 
 # ---------------------------------------------------------------- checks
 
 # The project's own check that closed tap rings enclose the array; the
 # no_guard_ring fault must fail it.
 check-enclosure: build/gds/stepsine_array.gds | $(INSTALL)
-	$(PYTHON) -m eisdrive.enclosure build/gds/stepsine_array.gds --cell stepsine_array
+	$(PYTHON) -m eisdrive.layout.enclosure build/gds/stepsine_array.gds --cell stepsine_array
 
 # The prediction tests read the record that the build writes.
 test: $(INSTALL)

@@ -14,7 +14,7 @@ runs them at tt, ss and ff, at 1.2 V where a row asks for it, and on 30 fixed-se
 tt. Until the top layout exists signoff holds the schematic to each row (the items
 ``ROW/schematic``), with the netlist that xschem writes to ``build/spice/stepsine.spice``. Each
 deck writes its waveforms into its run folder, and the post script ``python3 -m
-eisdrive.bench`` prints the figures from them. It prints nothing and exits with status 1 when
+eisdrive.measurement.bench`` prints the figures from them. It prints nothing and exits with status 1 when
 a data file is missing, truncated, garbled, not finite or short of the window, so such a run
 is voided and never read as a pass.
 
@@ -275,9 +275,9 @@ first figure to watch when the layout is extracted.
 8 Load current and spectrum
 ===========================
 
-The two charts below were drawn by ``make figures`` (``python3 -m eisdrive.plot``, no plotting
-library) from the tt run of the signoff run of section 6. The first shows the load current over the
-measured period, from the third clock edge; the second the harmonics 2 to 40 against the
+The two charts below were drawn by ``make figures`` (``python3 -m eisdrive.measurement.plot``, no
+plotting library) from the tt run of the signoff run of section 6. The first shows the load current
+over the measured period, from the third clock edge; the second the harmonics 2 to 40 against the
 fundamental, with the staircase images 31 and 33 in grey.
 
 .. image:: figures/load.svg

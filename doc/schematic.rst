@@ -105,7 +105,7 @@ depends on how soon an illegal word returns, because the counter meets one only 
 digital supply ramps with RST_N high or after a runt clock pulse (``doc/design_review.rst``,
 Q1).
 
-``tests/test_schematic.py`` holds the logic to the model in ``eisdrive/logic.py``. The
+``tests/test_schematic.py`` holds the logic to the model in ``eisdrive/schematic/logic.py``. The
 exhaustive check runs all 65,536 start words on the model, and the model's word-by-word step
 agrees with the array form that the check uses. The detector's transistors agree with the
 model on every pattern of stages 1 to 7, each followed by its complement, at tt, ss and ff.
@@ -171,9 +171,9 @@ tt: the netlist of ``build/spice/stepsine.spice`` with an ideal 2 uA into IREF, 
 to mid-supply, a 3.2 MHz clock and a reset for the first 50 ns. It writes the load current to
 ``build/period/load.data`` and draws it to ``build/period/load.svg``. No row uses the bench, so
 ``signoff run`` does not run it. The run of 2026-12-22 gave the figures in the next table,
-measured with ``eisdrive.measure`` over the period that starts two steps after the first clock
-edge. They are the schematic's own figures, with real drivers and sequencer, and no row is
-signed off with them.
+measured with ``eisdrive.measurement.measure`` over the period that starts two steps after the
+first clock edge. They are the schematic's own figures, with real drivers and sequencer, and no
+row is signed off with them.
 
 ==============================  ============
 figure                          tt

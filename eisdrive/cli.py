@@ -7,18 +7,22 @@ import json
 import sys
 from pathlib import Path
 
-from eisdrive import (array, cells, generator, lookup, mismatch, placement, plan, schematic, sizing, sizing_record,
-                      source_nets, spec, spice, tables)
+from eisdrive import spice
+from eisdrive.characterisation import lookup, mismatch, plan, tables
+from eisdrive.layout import array, cells, placement, source_nets, writer
+from eisdrive.schematic import sheets
+from eisdrive.sizing import record as sizing_record, spec, stage as sizing_stage
+from eisdrive.sizing.sizes import SizingError, unit_count
 from eisdrive.record import RecordError
 
 
 def run_cells(arguments):
     built, files = cells.build(arguments.spec)
-    cells.write(files, arguments.out)
+    writer.write(files, arguments.out)
     for cell in built:
         line = f"{cell.name}: {cell.device_count()} devices, gate area {cell.gate_area_um2():.4g} um2"
         if cell.pitch:
-            line += f", array pitch {cells.um(cell.pitch[0])} x {cells.um(cell.pitch[1])} um"
+            line += f", array pitch {writer.um(cell.pitch[0])} x {writer.um(cell.pitch[1])} um"
         print(line, file=sys.stderr)
 
 
@@ -36,7 +40,7 @@ def run_mismatch(arguments):
 
 def run_size(arguments):
     generator_spec = spec.read(arguments.spec)
-    sizing.unit_count(generator_spec)
+    unit_count(generator_spec)
     characterisation = generator_spec.characterisation
     paths = tables.build(characterisation, arguments.tables, arguments.runs, arguments.jobs)
     fit = json.loads(mismatch.build(characterisation, arguments.tables, arguments.runs, arguments.jobs).read_text())
@@ -46,28 +50,28 @@ def run_size(arguments):
             wiring = source_nets.read_record(arguments.source_nets)
         except source_nets.SourceNetError as error:
             raise RecordError(arguments.source_nets, None, str(error).split(": ", 1)[-1]) from None
-    path = generator.build(generator_spec, lookup.open_tables(paths), fit["devices"], arguments.out,
-                           arguments.runs, arguments.jobs, wiring=wiring,
-                           wiring_source=arguments.source_nets and Path(arguments.source_nets).as_posix())
+    path = sizing_stage.build(generator_spec, lookup.open_tables(paths), fit["devices"], arguments.out,
+                              arguments.runs, arguments.jobs, wiring=wiring,
+                              wiring_source=arguments.source_nets and Path(arguments.source_nets).as_posix())
     print(path)
 
 
 def run_schematic(arguments):
     generator_spec = spec.read(arguments.spec)
     sizes, widths, decoupling, data = sizing_record.read(arguments.record)
-    top = schematic.top(sizes, widths, decoupling, data["floorplan"]["dummy_units"], generator_spec.gates)
+    top = sheets.top(sizes, widths, decoupling, data["floorplan"]["dummy_units"], generator_spec.gates)
     drawn = {"stepsine_unit", "stepsine_switch", "stepsine_tile"}
     files = {}
     for cell in top.cells():
         if cell.name not in drawn:
-            files.update(cells.render(cell, Path(arguments.record).as_posix(), "schematic", layout=False))
-    cells.write(files, arguments.out)
+            files.update(writer.render(cell, Path(arguments.record).as_posix(), "schematic", layout=False))
+    writer.write(files, arguments.out)
     print(f"schematic: {top.device_count()} devices in {len(top.cells())} cells", file=sys.stderr)
 
 
 def run_layout(arguments):
     sizes, widths, _, data = sizing_record.read(arguments.spec)
-    unit = schematic.unit(sizes, widths)
+    unit = sheets.unit(sizes, widths)
     counts = list(sizes.counts)
     plan = data["floorplan"]
     try:
@@ -76,7 +80,7 @@ def run_layout(arguments):
     except placement.PlacementError as error:
         raise RecordError(arguments.spec, "counts.branches", f"cannot be placed: {error}") from None
     drawn = array.array_cell(unit, sites, counts)
-    cells.write(array.render(drawn, unit, sites, counts, Path(arguments.spec).as_posix()), arguments.out)
+    writer.write(array.render(drawn, unit, sites, counts, Path(arguments.spec).as_posix()), arguments.out)
     print(f"layout: {drawn.name}, {drawn.device_count()} devices, {sites.pair_rows} pair rows of "
           f"{sites.columns} sites", file=sys.stderr)
 
@@ -136,7 +140,7 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         arguments.action(arguments)
-    except (RecordError, sizing.SizingError) as error:
+    except (RecordError, SizingError) as error:
         print(f"eisdrive {arguments.stage}: error: {error}", file=sys.stderr)
         return 2
     except (spice.SimulationError, tables.TableError, mismatch.MismatchError) as error:

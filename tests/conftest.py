@@ -8,7 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from eisdrive import cells, kit, lookup, plan, tables
+from eisdrive import kit
+from eisdrive.characterisation import lookup, plan, tables
+from eisdrive.layout import cells, writer
 
 CASES = Path(__file__).parent / "cases"
 DESIGNS = Path(__file__).parent.parent / "designs"
@@ -17,7 +19,7 @@ DESIGNS = Path(__file__).parent.parent / "designs"
 def draw(record, folder):
     """Write the views of a record and run Magic on each layout script."""
     built, files = cells.build(record)
-    cells.write(files, folder)
+    writer.write(files, folder)
     for cell in built:
         result = subprocess.run(
             ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), f"{cell.name}.tcl"],

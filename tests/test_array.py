@@ -5,7 +5,9 @@
 import pytest
 
 from conftest import CASES, DESIGNS
-from eisdrive import array, placement, schematic, sizing_record, source_nets
+from eisdrive.layout import array, placement, source_nets
+from eisdrive.schematic import sheets
+from eisdrive.sizing import record as sizing_record
 
 RECORD = DESIGNS.parent / "views" / "sizing" / "stepsine.toml"
 NETS = DESIGNS.parent / "records" / "source_nets.toml"
@@ -15,7 +17,7 @@ WIRE_AF = {"m2": (18.180, 34.798), "m3": (11.994, 31.352)}
 
 def drawn():
     sizes, widths, _, data = sizing_record.read(RECORD)
-    unit = schematic.unit(sizes, widths)
+    unit = sheets.unit(sizes, widths)
     counts = list(sizes.counts)
     plan = data["floorplan"]
     sites = placement.place(counts, plan["pair_rows"], plan["columns"], unit.pitch)

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from eisdrive import bench
+from eisdrive.measurement import bench
 
 STEP = 312.5e-9
 PERIOD = 32 * STEP

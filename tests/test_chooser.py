@@ -11,8 +11,8 @@ import numpy as np
 import pytest
 from spicelib import RawRead
 
-from eisdrive import chooser
-from eisdrive.chooser import Choice
+from eisdrive.sizing import chooser
+from eisdrive.sizing.chooser import Choice
 
 PERIOD      = 10e-6
 UNIT        = 0.2e-6

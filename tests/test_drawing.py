@@ -7,7 +7,9 @@ from pathlib import Path
 import pytest
 
 from conftest import CASES, DESIGNS
-from eisdrive import cells, connectivity, drawing, schematic, sizing_record, spec
+from eisdrive.layout import cells
+from eisdrive.schematic import connectivity, drawing, sheets
+from eisdrive.sizing import record as sizing_record, spec
 
 ROOT = Path(__file__).parent.parent
 VIEWS = ROOT / "build" / "views"
@@ -21,7 +23,7 @@ def built_cells():
     """The cells behind the sheets of the build, by name."""
     assert RECORD.is_file() and CELLS_RECORD.is_file(), "no sizing records; the build writes them (make sizing)"
     sizes, widths, decoupling, data = sizing_record.read(RECORD)
-    top = schematic.top(sizes, widths, decoupling, data["floorplan"]["dummy_units"],
+    top = sheets.top(sizes, widths, decoupling, data["floorplan"]["dummy_units"],
                         spec.read(DESIGNS / "stepsine.toml").gates)
     found = {cell.name: cell for cell in top.cells()}
     found.update({cell.name: cell for cell in cells.build(CELLS_RECORD)[0]})

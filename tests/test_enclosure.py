@@ -5,7 +5,7 @@
 import klayout.db as db
 import pytest
 
-from eisdrive import enclosure
+from eisdrive.layout import enclosure
 
 GAP = 210   # Act.b, the least diffusion space
 

@@ -4,7 +4,7 @@
 
 import pytest
 
-from eisdrive import lookup
+from eisdrive.characterisation import lookup
 
 STEP = 1e-6
 

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from eisdrive import measure
+from eisdrive.measurement import measure
 
 STEP = 312.5e-9
 FREQUENCY = 1 / (32 * STEP)

@@ -9,7 +9,8 @@ import math
 import numpy as np
 import pytest
 
-from eisdrive import kit, mismatch
+from eisdrive import kit
+from eisdrive.characterisation import mismatch
 
 SIZES = (0.5, 0.8, 1.25, 2.0, 3.2)
 

@@ -5,8 +5,10 @@
 import pytest
 
 from conftest import DESIGNS
-from eisdrive import chooser, floorplan, placement, schematic, sizing_record
-from eisdrive.placement import DUMMY, Placement, PlacementError
+from eisdrive.layout import placement
+from eisdrive.layout.placement import DUMMY, Placement, PlacementError
+from eisdrive.schematic import sheets
+from eisdrive.sizing import chooser, floorplan, record as sizing_record
 
 PITCH = (1370, 2060)
 RECORD = DESIGNS.parent / "views" / "sizing" / "stepsine.toml"
@@ -85,7 +87,7 @@ def test_largest_branch_outside_the_central_rows_is_refused():
 
 def test_design_counts_place_within_every_rule():
     sizes, widths, _, data = sizing_record.read(RECORD)
-    unit = schematic.unit(sizes, widths)
+    unit = sheets.unit(sizes, widths)
     counts = list(sizes.counts)
     grid = placement.place(counts, data["floorplan"]["pair_rows"], data["floorplan"]["columns"], unit.pitch)
     placement.check(grid, counts, unit.pitch)

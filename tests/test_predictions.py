@@ -11,8 +11,11 @@ import numpy as np
 import pytest
 
 from conftest import DESIGNS
-from eisdrive import lookup, mismatch, netlist, predict, schematic, sizing_record, spec, spice, tables
-from eisdrive.circuit import PMOS
+from eisdrive import spice
+from eisdrive.characterisation import lookup, mismatch, tables
+from eisdrive.schematic import netlist, sheets
+from eisdrive.sizing import predict, record as sizing_record, spec
+from eisdrive.sizing.circuit import PMOS
 
 ROOT = Path(__file__).parent.parent
 RECORD = ROOT / "build" / "sizing" / "stepsine.toml"
@@ -66,7 +69,7 @@ def core_sweep(sizes, widths, decoupling, dummies, generator, corner, folder):
     mid = vdd * generator.mid_supply
     names = " ".join(f"C{m} NC{m}" for m in range(1, branches + 1))
     lines = [f"* analog part, every branch on, corner {corner.name}", *header(corner), "",
-             netlist.spice(schematic.core(sizes, widths, decoupling, dummies)), "",
+             netlist.spice(sheets.core(sizes, widths, decoupling, dummies)), "",
              f"XCORE VDD 0 IREF OUT {names} stepsine_core",
              f"VDD VDD 0 {vdd:g}", f"IREF VDD IREF {generator.iref_ua:g}u", f"VOUT OUT 0 {mid:g}"]
     lines += [f"VC{m} C{m} 0 0" for m in range(1, branches + 1)]

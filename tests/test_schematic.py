@@ -8,7 +8,9 @@ import numpy as np
 import pytest
 
 from conftest import DESIGNS
-from eisdrive import cli, logic, sizing_record, spec, spice
+from eisdrive import cli, spice
+from eisdrive.schematic import logic
+from eisdrive.sizing import record as sizing_record, spec
 from eisdrive.record import RecordError
 from eisdrive.spice import statements
 

@@ -6,8 +6,9 @@ import numpy as np
 import pytest
 
 from conftest import DESIGNS
-from eisdrive import chooser, circuit, floorplan, generator, netlist, schematic, sizing, sizing_record, spec
-from eisdrive.circuit import Conditions, Switch
+from eisdrive.schematic import netlist, sheets
+from eisdrive.sizing import chooser, circuit, floorplan, record as sizing_record, sizes, spec, stage
+from eisdrive.sizing.circuit import Conditions, Switch
 from eisdrive.record import RecordError
 
 RECORD = DESIGNS.parent / "views" / "sizing" / "stepsine.toml"
@@ -17,22 +18,22 @@ RECORD = DESIGNS.parent / "views" / "sizing" / "stepsine.toml"
 
 @pytest.mark.parametrize("edge", [0.5, 0.505, 0.13, 10.0])
 def test_shortest_length_at_the_edge(edge):
-    assert sizing.shortest_length(lambda length: length >= edge - 1e-9) == edge
+    assert sizes.shortest_length(lambda length: length >= edge - 1e-9) == edge
 
 
 @pytest.mark.parametrize("edge", [0.5, 0.505, 0.13, 10.0])
 def test_longest_length_at_the_edge(edge):
-    assert sizing.longest_length(lambda length: length <= edge + 1e-9) == edge
+    assert sizes.longest_length(lambda length: length <= edge + 1e-9) == edge
 
 
 def test_lengths_that_never_fit():
-    assert sizing.shortest_length(lambda length: False) is None
-    assert sizing.longest_length(lambda length: False) is None
+    assert sizes.shortest_length(lambda length: False) is None
+    assert sizes.longest_length(lambda length: False) is None
 
 
 def test_grid_rounding():
-    assert sizing.up(0.3001) == 0.305 and sizing.up(0.3) == 0.3
-    assert sizing.nearest(0.3024) == 0.3 and sizing.nearest(0.3026) == 0.305
+    assert sizes.up(0.3001) == 0.305 and sizes.up(0.3) == 0.3
+    assert sizes.nearest(0.3024) == 0.3 and sizes.nearest(0.3026) == 0.305
 
 
 # ---------------------------------------------------------------- switches
@@ -40,7 +41,7 @@ def test_grid_rounding():
 def test_switches_drop_the_target_at_ss(built):
     corner = Conditions("ss", 1.08, built[1]["ss"]["sg13_lv_nmos"], built[1]["ss"]["sg13_lv_pmos"], 2e-6, 1e4, 0.5)
     for current in (0.5e-6, 1.5e-6, 4.0e-6):
-        switch = sizing.switch_for(current, 2, corner, 0.020)
+        switch = sizes.switch_for(current, 2, corner, 0.020)
         drop = circuit.switch_drop(switch, 2, corner, current)
         # the longest length on the 5 nm grid that still holds the drop
         assert drop <= 0.020 + 1e-6
@@ -54,7 +55,7 @@ def test_switches_drop_the_target_at_ss(built):
 
 def test_mismatch_share_rises_with_sigma():
     counts = chooser.choose(188).counts
-    assert sizing.mismatch_hd(counts, 0.04, draws=400) < sizing.mismatch_hd(counts, 0.06, draws=400)
+    assert sizes.mismatch_hd(counts, 0.04, draws=400) < sizes.mismatch_hd(counts, 0.06, draws=400)
 
 
 def test_mismatch_distortion_power_by_a_second_route():
@@ -108,10 +109,10 @@ class Plan:
 def test_budgets_refuse_just_past_their_limit(area, devices, field, words):
     count = {"total": 1500}
     if words is None:
-        generator.check_budgets(Plan, area, count, devices, "spec.toml")
+        stage.check_budgets(Plan, area, count, devices, "spec.toml")
     else:
-        with pytest.raises(sizing.SizingError) as caught:
-            generator.check_budgets(Plan, area, count, devices, "spec.toml")
+        with pytest.raises(sizes.SizingError) as caught:
+            stage.check_budgets(Plan, area, count, devices, "spec.toml")
         assert (caught.value.path, caught.value.field) == ("spec.toml", field)
         assert words in caught.value.message and str(caught.value).startswith(f"spec.toml: {field}: ")
 
@@ -128,25 +129,25 @@ def test_least_units_by_a_linear_search():
     # the bisection against every even total from the least up
     for share in (-45.0, -53.0):
         linear = next(units for units in range(32, 400, 2) if chooser.choose(units).hd29_dbc <= share)
-        assert sizing.least_units(share) == linear
-    assert sizing.least_units(-53.0) == 188
-    assert sizing.least_units(-300.0, most=400) is None
+        assert sizes.least_units(share) == linear
+    assert sizes.least_units(-53.0) == 188
+    assert sizes.least_units(-300.0, most=400) is None
 
 
 def test_least_device_budget_is_exact():
     generator_spec = spec.read(DESIGNS / "stepsine.toml")
-    pitch = sizing.unit_pitch(0.3)
-    least = sizing.least_devices(generator_spec, 188, pitch, floorplan.SWITCH_UM)
-    assert sizing.units_within(generator_spec, least, pitch, floorplan.SWITCH_UM) >= 188
-    assert sizing.units_within(generator_spec, least - 1, pitch, floorplan.SWITCH_UM) < 188
+    pitch = sizes.unit_pitch(0.3)
+    least = sizes.least_devices(generator_spec, 188, pitch, floorplan.SWITCH_UM)
+    assert sizes.units_within(generator_spec, least, pitch, floorplan.SWITCH_UM) >= 188
+    assert sizes.units_within(generator_spec, least - 1, pitch, floorplan.SWITCH_UM) < 188
 
 
 def test_unit_sigma_limit_at_its_ends():
     counts = chooser.choose(188).counts
-    assert sizing.unit_sigma_limit(counts, -120.0) is None
-    assert sizing.unit_sigma_limit(counts, -1.0) == 0.5
-    limit = sizing.unit_sigma_limit(counts, -48.0)
-    assert sizing.mismatch_hd(counts, limit) == pytest.approx(-48.0, abs=0.01)
+    assert sizes.unit_sigma_limit(counts, -120.0) is None
+    assert sizes.unit_sigma_limit(counts, -1.0) == 0.5
+    limit = sizes.unit_sigma_limit(counts, -48.0)
+    assert sizes.mismatch_hd(counts, limit) == pytest.approx(-48.0, abs=0.01)
 
 
 # ---------------------------------------------------------------- netlist and record
@@ -155,16 +156,16 @@ def test_cells_count_every_device():
     sizes, widths, decoupling, data = sizing_record.read(RECORD)
     gates = spec.read(DESIGNS / "stepsine.toml").gates
     dummies = data["floorplan"]["dummy_units"]
-    top = schematic.top(sizes, widths, decoupling, dummies, gates)
+    top = sheets.top(sizes, widths, decoupling, dummies, gates)
     branches, units = len(sizes.counts), sum(sizes.counts)
     core = top.instances[0].cell
     assert core.name == "stepsine_core"
     assert len(core.instances[0].cell.devices) == 2
     bias = next(instance.cell for instance in core.instances if instance.name == "xbias")
-    assert len(bias.devices) == schematic.BIAS_DEVICES
-    assert core.device_count() == 2 * (units + dummies) + 3 * branches + schematic.BIAS_DEVICES + 2
+    assert len(bias.devices) == sheets.BIAS_DEVICES
+    assert core.device_count() == 2 * (units + dummies) + 3 * branches + sheets.BIAS_DEVICES + 2
     assert top.device_count() == data["devices"]["total"]
-    assert schematic.device_estimate(units, dummies, branches, gates) == top.device_count()
+    assert sheets.device_estimate(units, dummies, branches, gates) == top.device_count()
     text = netlist.spice(top)
     own = {cell.name for cell in top.cells()}
     for line in text.splitlines():

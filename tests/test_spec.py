@@ -5,7 +5,8 @@
 import pytest
 
 from conftest import CASES, DESIGNS
-from eisdrive import cli, sizing, spec
+from eisdrive import cli
+from eisdrive.sizing import sizes, spec
 from eisdrive.record import RecordError
 
 
@@ -84,7 +85,7 @@ def test_device_budget_is_refused_with_the_least_that_serves(name, words, tmp_pa
 
 
 def test_least_device_budget_passes_the_unit_count():
-    units, choice = sizing.unit_count(spec.read(CASES / "stepsine_1080_devices.toml"))
+    units, choice = sizes.unit_count(spec.read(CASES / "stepsine_1080_devices.toml"))
     assert units == 188 and choice.hd29_dbc <= -53.0
 
 

@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from conftest import CASES, DESIGNS
-from eisdrive import cli, lookup, plan, spice, tables
+from eisdrive import cli, spice
+from eisdrive.characterisation import lookup, plan, tables
 from eisdrive.record import RecordError
 
 QUANTITIES = ("ids", "gm", "gds", "cgg", "cgs", "cgd", "vth")

@@ -10,12 +10,12 @@ options = "trtol=1"
 [[bench]]
 name = "tran"
 deck = "benches/tran.sp"
-post = "python3 -m eisdrive.bench tran"
+post = "python3 -m eisdrive.measurement.bench tran"
 
 [[bench]]
 name = "psrr"
 deck = "benches/psrr.sp"
-post = "python3 -m eisdrive.bench psrr"
+post = "python3 -m eisdrive.measurement.bench psrr"
 
 [[bench]]
 name = "period"

@@ -7,7 +7,9 @@ from dataclasses import replace
 
 import numpy as np
 
-from eisdrive import chooser, circuit, measure, sizing
+from eisdrive.measurement import measure
+from eisdrive.sizing import chooser, circuit
+from eisdrive.sizing.sizes import conditions, mismatch_hd, unit_sigma
 
 SUPPLY_STEP = 0.01
 
@@ -65,7 +67,7 @@ def supply_current(sizes, corner, spec):
 
 def operating_figures(spec, tables, fits, sizes, name):
     """Bias voltages, unit sigma and output conductances at one corner, without the staircase."""
-    corner = sizing.conditions(spec, tables, name)
+    corner = conditions(spec, tables, name)
     point = circuit.bias(sizes, corner)
     sources = circuit.branch_sources(sizes, corner, point)
     unit_current = point["reference_current"] / sizes.reference_fingers
@@ -75,8 +77,8 @@ def operating_figures(spec, tables, fits, sizes, name):
     conductance = unit.output_conductance(sources[largest], point["g"], point["gc"], mid, corner.vdd)
     sink = circuit.nmos_stack(sizes, corner, sizes.sink_fingers)
     sink_conductance = sink.output_conductance(0.0, point["vgn"], point["gcn"], mid, 0.0)
-    sigma, gm_id = sizing.unit_sigma(corner.pmos, fits["sg13_lv_pmos"], sizes.mirror_l, unit_current,
-                                     corner.vdd - sources[largest])
+    sigma, gm_id = unit_sigma(corner.pmos, fits["sg13_lv_pmos"], sizes.mirror_l, unit_current,
+                              corner.vdd - sources[largest])
     return {
         "vdd_v": corner.vdd,
         "unit_current_na": unit_current * 1e9,
@@ -97,7 +99,7 @@ def operating_figures(spec, tables, fits, sizes, name):
 
 
 def corner_figures(spec, tables, fits, sizes, name):
-    corner = sizing.conditions(spec, tables, name)
+    corner = conditions(spec, tables, name)
     point = circuit.bias(sizes, corner)
     load = circuit.staircase(sizes, corner, point)
     amplitude, hd = circuit.spectrum(load)
@@ -124,6 +126,6 @@ def corner_figures(spec, tables, fits, sizes, name):
 def mismatch_figures(sizes, typical):
     """Mismatch share of HD2..HD9 at the 99.7 % point and the median, from the tt unit sigma."""
     sigma = typical["unit_sigma_pct"] / 100
-    return {"mismatch_hd29_dbc": sizing.mismatch_hd(sizes.counts, sigma),
-            "mismatch_hd29_median_dbc": sizing.mismatch_hd(sizes.counts, sigma, point=50.0),
+    return {"mismatch_hd29_dbc": mismatch_hd(sizes.counts, sigma),
+            "mismatch_hd29_median_dbc": mismatch_hd(sizes.counts, sigma, point=50.0),
             "branch_sigma_pct": [typical["unit_sigma_pct"] / math.sqrt(count) for count in sizes.counts]}

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# sizing.py  Device sizes of the stepped-sine generator
+# sizes.py  Device sizes of the stepped-sine generator
 # ----------------------------------------------------------------------
 
 import math
@@ -9,9 +9,11 @@ from dataclasses import replace
 import numpy as np
 from scipy.optimize import brentq
 
-from eisdrive import cells, chooser, circuit, floorplan, schematic
-from eisdrive.circuit import NMOS, PMOS, Conditions, Sizes, Switch
-from eisdrive.stack import Device
+from eisdrive.layout import cells, rules
+from eisdrive.schematic import sheets
+from eisdrive.sizing import chooser, circuit, floorplan
+from eisdrive.sizing.circuit import NMOS, PMOS, Conditions, Sizes, Switch
+from eisdrive.sizing.stack import Device
 
 GRID_UM = 0.005
 L_MIN_UM = 0.13
@@ -64,7 +66,7 @@ def other_devices(spec, units, pitch_um, switch_um):
     """Devices of every part but the units: switches, bias, dummies, drivers and sequencer."""
     branches = len(chooser.weights())
     plan = floorplan.estimate(max(units, LEAST_UNITS), pitch_um, switch_um, branches, 0.0, 0.0)
-    return schematic.device_estimate(0, plan.dummy_units, branches, spec.gates, spec.decoupling_pf > 0)
+    return sheets.device_estimate(0, plan.dummy_units, branches, spec.gates, spec.decoupling_pf > 0)
 
 
 def units_within(spec, devices, pitch_um, switch_um):
@@ -124,9 +126,9 @@ def unit_count(spec):
     grid = spec.characterisation.grid
     index = grid.devices.index(PMOS)
     finger = grid.widths_um[index]
-    if finger < cells.STRIP_MIN_UM:
+    if finger < rules.STRIP_MIN_UM:
         raise SizingError(f"the PMOS table width {finger:g} um is below the least unit strip of "
-                          f"{cells.STRIP_MIN_UM:g} um", spec.characterisation.path, f"tables.widths[{index}]")
+                          f"{rules.STRIP_MIN_UM:g} um", spec.characterisation.path, f"tables.widths[{index}]")
     pitch = unit_pitch(finger)
     devices = spec.budget["devices"]
     share = spec.budget["hd29_rounding_dbc"]

@@ -1,11 +1,12 @@
 # ----------------------------------------------------------------------
-# schematic.py  Cells of the whole generator from its sizes
+# sheets.py  Cells of the whole generator from its sizes
 # ----------------------------------------------------------------------
 
 import math
 
-from eisdrive import cells, logic
-from eisdrive.cells import Capacitor, Cell, Device, Instance
+from eisdrive.layout import cells
+from eisdrive.layout.cells import Capacitor, Cell, Device, Instance
+from eisdrive.schematic import logic
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from eisdrive import measure
+from eisdrive.measurement import measure
 
 STEPS = 32
 BRANCHES = 16
@@ -201,7 +201,7 @@ def psrr(folder):
 # ---------------------------------------------------------------- command
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m eisdrive.bench",
+    parser = argparse.ArgumentParser(prog="python3 -m eisdrive.measurement.bench",
                                      description="Prints the figures of a row bench's run as name = value.")
     parser.add_argument("bench", choices=["psrr", "tran"])
     parser.add_argument("folder", nargs="?", help="the run's folder (default: $SIGNOFF_DIR)")
@@ -218,7 +218,7 @@ def main(argv=None):
         else:
             figures = psrr(folder)
     except BenchError as error:
-        print(f"eisdrive.bench {arguments.bench}: error: {error}", file=sys.stderr)
+        print(f"eisdrive.measurement.bench {arguments.bench}: error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

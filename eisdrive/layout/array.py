@@ -2,10 +2,12 @@
 # array.py  Common-centroid output array with its rings
 # ----------------------------------------------------------------------
 
-from eisdrive.cells import (ACT_ENC_CONT, CONT, LINE, M1_SPACE, M2_WIDTH, NWELL_NTAP, NWELL_PDIFF, VIA1,
-                            VIA1_END, Cell, Instance, centre, placed)
-from eisdrive import cells, placement as sites
-from eisdrive.placement import DUMMY
+from eisdrive.layout import placement as sites, writer
+from eisdrive.layout.cells import Cell, Instance, centre, placed
+from eisdrive.layout.placement import DUMMY
+from eisdrive.layout.rings import ring
+from eisdrive.layout.rules import (ACT_ENC_CONT, CONT, LINE, M1_SPACE, M2_WIDTH, NWELL_NTAP, NWELL_PDIFF, VIA1,
+                                   VIA1_END)
 
 M2_PITCH = 410      # M2.a with M2.b
 M3_PITCH = 410      # M3.a with M3.b
@@ -218,18 +220,6 @@ def array_cell(unit, placement, counts, name="stepsine_array"):
     return cell
 
 
-def ring(cell, active, contact, inner, outer):
-    """A closed tap ring of diffusion with a contact row and Metal1 on each side."""
-    x1, y1, x2, y2 = outer
-    sides = [(x1, y1, inner[0], y2), (inner[2], y1, x2, y2), (x1, y1, x2, inner[1]), (x1, inner[3], x2, y2)]
-    for side in sides:
-        cell.rect(active, *side)
-        cell.rect("m1", *side)
-    margin = ACT_ENC_CONT
-    for sx1, sy1, sx2, sy2 in sides:
-        cell.rect(contact, sx1 + margin, sy1 + margin, sx2 - margin, sy2 - margin)
-
-
 def unit_shapes(cell, unit):
     """The units' shapes as placed, for the bounds of the array."""
     return [(layer, *placed(shape, dx, dy, cell.mirror_about if mirror else None))
@@ -257,8 +247,8 @@ def flat_shapes(cell, unit):
 
 def render(cell, unit, placement, counts, source, stage="layout"):
     """The array's schematic, symbol, layout script and site map."""
-    files = cells.render(cell, source, stage, layout=False)
-    files[f"{cell.name}.tcl"] = cells.TEMPLATES.get_template("array.tcl.j2").render(
+    files = writer.render(cell, source, stage, layout=False)
+    files[f"{cell.name}.tcl"] = writer.TEMPLATES.get_template("array.tcl.j2").render(
         cell=cell, unit=unit, source=source, stage=stage, via=VIA1, pad=(PAD_WIDTH, PAD_HEIGHT))
     files[f"{cell.name}.map"] = sites.text(placement, counts, source)
     return files

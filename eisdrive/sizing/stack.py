@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 from scipy.optimize import brentq
 
-from eisdrive import lookup
+from eisdrive.characterisation import lookup
 
 
 @dataclass(frozen=True)

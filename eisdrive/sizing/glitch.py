@@ -4,7 +4,9 @@
 
 from pathlib import Path
 
-from eisdrive import measure, netlist, schematic, spice
+from eisdrive import spice
+from eisdrive.measurement import measure
+from eisdrive.schematic import netlist, sheets
 
 EDGE_S = 100e-12
 DUMMY_LAG_S = 150e-12
@@ -41,7 +43,7 @@ def controls(branches, clock_period, vdd, steps):
 def deck(spec, sizes, widths, corner, dummy_units, source_ff=None):
     """The analog part with ideal control edges; source_ff puts each branch's routing on its source net."""
     branches = len(sizes.counts)
-    core = netlist.spice(schematic.core(sizes, widths, spec.decoupling_pf, dummy_units))
+    core = netlist.spice(sheets.core(sizes, widths, spec.decoupling_pf, dummy_units))
     if source_ff:
         # the extracted wiring of each source net, lumped to ground
         wiring = [f"CW{branch} S{branch} VSS {value:.6g}f" for branch, value in sorted(source_ff.items())]

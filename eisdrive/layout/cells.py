@@ -2,51 +2,15 @@
 # cells.py  Output array unit and branch switch cells
 # ----------------------------------------------------------------------
 
-import os
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import jinja2
-
-from eisdrive import drawing, record
-
-# ---------------------------------------------------------------- rules
-# Drawing rules of the kit in nm, with the rule names of its manual.
-
-CONT = 160          # Cnt.a
-ACT_ENC_CONT = 70   # Cnt.c
-CONT_GATE = 110     # Cnt.f
-POLY_SPACE = 180    # Gat.b
-POLY_ENDCAP = 180   # Gat.c
-POLY_ACT = 70       # Gat.d
-POLY_ENC_CONT = 70  # Cnt.d
-M1_END = 50         # M1.c1
-M1_SPACE = 180      # M1.b
-PFET_TAP = 330      # pSD.i with pSD.d1
-NWELL_PDIFF = 310   # NW.c
-NWELL_NTAP = 240    # NW.e
-ACT_AREA = 122000   # Act.d, nm2
-M1_AREA = 90000     # M1.d, nm2
-VIA1 = 200          # V1.a with M2.c, as Magic draws it
-VIA1_END = 45       # V1.c1 and M2.c1 beyond the drawn via
-M2_WIDTH = 200      # M2.a
-M2_SPACE = 210      # M2.b
-
-PAD = CONT + 2 * POLY_ENC_CONT
-LINE = CONT + 2 * M1_END
-STRIP_MIN_UM = (CONT + 2 * ACT_ENC_CONT) / 1000
-L_MIN_UM = 0.13
-W_MAX_UM = 20.0
-L_MAX_UM = 10.0
-
-TEMPLATES = jinja2.Environment(
-    loader=jinja2.PackageLoader("eisdrive", "templates"),
-    undefined=jinja2.StrictUndefined,
-    keep_trailing_newline=True,
-    trim_blocks=True,
-    lstrip_blocks=True,
-)
+from eisdrive import record
+from eisdrive.layout import writer
+from eisdrive.layout.rules import (ACT_AREA, ACT_ENC_CONT, CONT, CONT_GATE, L_MAX_UM, L_MIN_UM, LINE, M1_AREA,
+                                   M1_END, M1_SPACE, M2_SPACE, M2_WIDTH, NWELL_NTAP, NWELL_PDIFF, PAD,
+                                   PFET_TAP, POLY_ACT, POLY_ENC_CONT, POLY_ENDCAP, POLY_SPACE, STRIP_MIN_UM,
+                                   VIA1, VIA1_END, W_MAX_UM)
 
 
 def snap(value):
@@ -426,25 +390,6 @@ def tile_cell(unit, columns=2, pairs=2):
     return cell
 
 
-# ---------------------------------------------------------------- views
-
-def um(value):
-    text = f"{value / 1000:.3f}".rstrip("0").rstrip(".")
-    return "0" if text == "-0" else text
-
-
-def render(cell, source, stage="cells", layout=True):
-    context = dict(cell=cell, source=source, um=um, stage=stage, sheet=drawing.draw(cell),
-                   symbol=drawing.symbol(cell))
-    files = {
-        f"{cell.name}.sch": TEMPLATES.get_template("cell.sch.j2").render(context),
-        f"{cell.name}.sym": TEMPLATES.get_template("cell.sym.j2").render(context),
-    }
-    if layout:
-        files[f"{cell.name}.tcl"] = TEMPLATES.get_template("cell.tcl.j2").render(context)
-    return files
-
-
 def build(record_path):
     sizes = read_sizes(record_path)
     source = Path(record_path).as_posix()
@@ -452,24 +397,5 @@ def build(record_path):
     cells = [unit, switch_cell(sizes), tile_cell(unit)]
     files = {}
     for cell in cells:
-        files.update(render(cell, source))
+        files.update(writer.render(cell, source))
     return cells, files
-
-
-def write(files, out):
-    """Write every file or none: each lands by rename once all are rendered."""
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    staged = []
-    try:
-        for name, text in files.items():
-            handle, temporary = tempfile.mkstemp(dir=out, prefix=f".{name}.")
-            with os.fdopen(handle, "w", encoding="utf-8", newline="\n") as stream:
-                stream.write(text)
-            staged.append((temporary, out / name))
-    except BaseException:
-        for temporary, _ in staged:
-            os.unlink(temporary)
-        raise
-    for temporary, target in staged:
-        os.replace(temporary, target)

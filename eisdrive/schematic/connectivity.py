@@ -8,7 +8,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from eisdrive import drawing, kit
+from eisdrive import kit
+from eisdrive.schematic import drawing
 
 LABELS = ("label", "ipin", "opin", "iopin")
 HEADERS = "vGKVSEF"

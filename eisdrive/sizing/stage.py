@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# generator.py  Sizing stage of the stepped-sine generator
+# stage.py  Sizing stage of the stepped-sine generator
 # ----------------------------------------------------------------------
 
 import math
@@ -7,9 +7,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
-from eisdrive import circuit, floorplan, glitch, predict, schematic, sizing_record
-from eisdrive.circuit import NMOS, PMOS
-from eisdrive.sizing import SizingError, conditions, design, note
+from eisdrive.schematic import sheets
+from eisdrive.sizing import circuit, floorplan, glitch, predict, record as sizing_record
+from eisdrive.sizing.circuit import NMOS, PMOS
+from eisdrive.sizing.sizes import SizingError, conditions, design, note
 
 
 def devices(top):
@@ -79,13 +80,13 @@ def build(spec, tables, fits, out, runs, jobs=1, log=None, wiring=None, wiring_s
     point = circuit.bias(sizes, conditions(spec, tables, "tt"))
     sizes = replace(sizes, unit_current=point["reference_current"] / sizes.reference_fingers)
 
-    unit = schematic.unit(sizes, widths)
+    unit = sheets.unit(sizes, widths)
     gate_area = (sizes.reference_fingers * widths[PMOS] * (sizes.mirror_l + sizes.cascode_l)
                  + sizes.input_fingers * widths[NMOS] * sizes.nmos_l
                  + (sizes.feed_fingers + sizes.sink_fingers) * widths[NMOS] * (sizes.nmos_l + sizes.nmos_cascode_l))
     plan = floorplan.estimate(sum(sizes.counts), (unit.pitch[0] / 1000, unit.pitch[1] / 1000),
                               floorplan.SWITCH_UM, len(sizes.counts), gate_area, spec.decoupling_pf)
-    count = devices(schematic.top(sizes, widths, spec.decoupling_pf, plan.dummy_units, spec.gates))
+    count = devices(sheets.top(sizes, widths, spec.decoupling_pf, plan.dummy_units, spec.gates))
     check_budgets(plan, spec.budget["area_um2"], count, spec.budget["devices"], spec.path)
     note(log, f"floorplan {plan.width_um:.1f} x {plan.height_um:.1f} um, {count['total']} devices")
 

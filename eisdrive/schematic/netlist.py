@@ -2,11 +2,11 @@
 # netlist.py  SPICE subcircuits of cells, for the tool's own decks
 # ----------------------------------------------------------------------
 
-from eisdrive import cells
+from eisdrive.layout import writer
 
 
 def um(value_nm):
-    return cells.um(value_nm) + "u"
+    return writer.um(value_nm) + "u"
 
 
 def subckt(cell):

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# sizing_record.py  Writing and reading the generator's sizing record
+# record.py  Writing and reading the generator's sizing record
 # ----------------------------------------------------------------------
 
 import math
@@ -8,7 +8,7 @@ import tempfile
 from pathlib import Path
 
 from eisdrive import record
-from eisdrive.circuit import Sizes, Switch
+from eisdrive.sizing.circuit import Sizes, Switch
 
 CORNERS = ("tt", "ss", "ff")
 DIGITS = 6

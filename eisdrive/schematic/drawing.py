@@ -884,7 +884,7 @@ def frame(path):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3 or sys.argv[1] != "frame":
-        sys.exit("usage: python -m eisdrive.drawing frame SHEET")
+        sys.exit("usage: python -m eisdrive.schematic.drawing frame SHEET")
     try:
         print(frame(sys.argv[2]))
     except (OSError, ValueError) as error:

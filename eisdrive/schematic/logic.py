@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from eisdrive.cells import Cell, Device, Instance
+from eisdrive.layout.cells import Cell, Device, Instance
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"

@@ -7,8 +7,8 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import brentq
 
-from eisdrive import chooser
-from eisdrive.stack import Device, Stack
+from eisdrive.sizing import chooser
+from eisdrive.sizing.stack import Device, Stack
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"

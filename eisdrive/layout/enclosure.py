@@ -67,7 +67,7 @@ def check(path, cell_name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m eisdrive.enclosure",
+    parser = argparse.ArgumentParser(prog="python3 -m eisdrive.layout.enclosure",
                                      description="Checks that closed n-tap and p-tap rings enclose the array.")
     parser.add_argument("gds", help="layout of the array (GDS)")
     parser.add_argument("--cell", default="stepsine_array", help="cell to check")

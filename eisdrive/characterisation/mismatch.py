@@ -13,7 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
-from eisdrive import kit, spice, tables
+from eisdrive import kit, spice
+from eisdrive.characterisation import tables
 
 # Largest relative difference between the fit and the kit's own coefficients
 AGREEMENT = 0.15

@@ -5,7 +5,9 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from eisdrive import logic, plan, record
+from eisdrive import record
+from eisdrive.characterisation import plan
+from eisdrive.schematic import logic
 
 
 @dataclass(frozen=True)

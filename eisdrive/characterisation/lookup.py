@@ -6,7 +6,7 @@ import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 from scipy.optimize import brentq
 
-from eisdrive import tables
+from eisdrive.characterisation import tables
 
 # Quantities that span decades are interpolated on a log scale.
 LOGARITHMIC = ("ids", "gm", "gds")

@@ -435,6 +435,76 @@ finding and does not change the architecture.
        tests/test_array.py compares branch 7 with a hand estimate.
      - partly: the 5 fF is not met
 
+One fresh reviewer went through the drawn array, its placement, the enclosure check and the
+source-net record (project issue 15). The findings are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 12 30 7 26 22 6
+
+   * - ID
+     - Title
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Exists
+   * - L1
+     - Coupling of source nets is left out of the glitch prediction
+     - Rows 1, 6 and 7 hold five branches, so pairs of tracks run 210 nm apart for 22 to
+       42 um (S14 to S3 11.7 fF), and the tracks next to the source row lie over the G line
+       (29.6 fF from the source nets to G in all). The prediction lumps each net to VSS, so the
+       kick into a floating neighbour (up to 3.5 fC by hand) and into G is not in it.
+     - major
+     - None yet. The prediction on the extracted netlist with its coupling capacitors, tracks
+       off the gate lines, or four branches per row.
+     - signoff/pending eisdrive:stepsine:source_net_wiring
+     - not yet
+   * - L2
+     - The units' own well taps are not wired to VDD
+     - The 200 tap pads have no via and reach VDD through the n-well only; the worst PMOS
+       diffusion is 17.1 um from the ring, 21.2 um at 29 columns.
+     - major
+     - None yet. A Metal3 VDD column over every tap column.
+     - signoff/pending eisdrive:stepsine:array_well_taps
+     - not yet
+   * - L3
+     - 5 fF cannot be met by routing from one side
+     - Branch 7, in one row with free tracks beside it and the shortest trunk, extracts 6.7 fF.
+     - minor
+     - None yet. Trunks and switches on both sides.
+     - signoff/pending eisdrive:stepsine:source_net_wiring
+     - not yet
+   * - L4
+     - The hand-estimate test claimed substrate wiring
+     - Of branch 7's 6.72 fF only 0.72 fF is to VDD and VSS.
+     - minor
+     - The test and doc/layout.rst say that the estimate checks the scale only.
+     - tests/test_array.py
+     - yes
+   * - L5
+     - The n-tap check refused NMOS outside the well
+     - An NMOS inside the p-tap ring beside the well failed the n-tap test.
+     - minor
+     - The n-tap ring must enclose the PMOS channels only.
+     - tests/test_enclosure.py with an NMOS beside the well
+     - yes
+   * - L6
+     - Counts and the listed miss misstated
+     - The ring holds 78 dummy units and the spare sites 10; the 144-unit set is refused too.
+     - minor
+     - doc/layout.rst and the pending row corrected; the search is not widened (a wider search
+       tried gave six branches in a row on the drawn set and still refused 188 units).
+     - signoff/pending eisdrive:stepsine:placement_small
+     - partly
+   * - L7
+     - Tracks past the sixth were dropped silently
+     - array_cell zipped six slots with the branches of a row.
+     - minor
+     - array_cell raises when a row holds more branches than tracks.
+     - eisdrive layout refuses first through placement.check
+     - yes
+
 -----------------------------------------
 3 Review of the windowed self-correction
 -----------------------------------------

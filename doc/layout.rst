@@ -15,8 +15,9 @@ Magic script into ``build/views`` with a map of the pair sites by branch, and Ma
 GDS. The views are committed under ``views/`` and held to the rebuilt ones by signoff, which
 runs drc, lvs and pex on the cell.
 
-The array holds the 312 units of the sixteen branches at the sites of their placement and one
-ring of 88 dummy units, 400 units in all, in 7 pair rows of 23 sites inside the ring. Each unit
+The array holds the 312 units of the sixteen branches at the sites of their placement, five
+dummy pairs on the spare sites and one ring of 78 dummy units, 400 units in all, in 7 pair rows
+of 23 sites inside the ring. Each unit
 is the mirror PMOS over its cascode in one diffusion strip (``doc/cells.rst``). A unit shares
 its source row with the mirrored unit above it and its drain row with the one below, so the two
 units of a pair site always belong to one branch. Every dummy unit has its source and drain on
@@ -37,15 +38,16 @@ GC          the Metal1 line of every unit row, joined by a Metal1 spine on the l
             Metal2 exit below the array through both rings
 OUT         a via stack on every drain row and dummy source row to a Metal4 column over every
             diffusion column, the columns joined by a Metal4 bus above the array
-VDD         an n-tap ring on Metal1 inside the n-well around the array and spines, and the
-            units' own well taps
+VDD         an n-tap ring on Metal1 inside the n-well around the array and spines; the units'
+            own well taps reach it through the n-well only
 VSS         a p-tap ring on Metal1 outside the n-well
 ==========  ===================================================================================
 
-A pair row carries at most six tracks. Where it holds fewer branches, a free track is left
-between their tracks, and the trunks stand two tracks apart with the largest branches nearest
-the array, because the coupling between neighbouring source nets was most of their wiring
-(design review finding A1).
+A pair row carries at most six tracks. Where it holds four branches or fewer, a free track is
+left between their tracks, and the trunks stand two tracks apart with the largest branches
+nearest the array, because the coupling between neighbouring source nets was most of their
+wiring (design review finding A1). Rows 1, 6 and 7 hold five branches, so two of their tracks
+run side by side, and the tracks nearest the source row lie over the G line (finding L1).
 
 2 Placement
 ===========
@@ -76,8 +78,8 @@ pair.
    :start-line: 2
 
 The placement of the 188-unit set, which the least device budget of 1080 sizes, is refused:
-the search finds no split over its 5 pair rows of 19 sites, although one exists. This is a
-listed miss (``signoff/pending``).
+the search finds no split over its 5 pair rows of 19 sites, although one exists. The 144-unit
+set over 5 rows of 15 is refused too. This is a listed miss (``signoff/pending``).
 
 3 Checks
 ========
@@ -131,9 +133,10 @@ branch  wiring (fF)  R12 limit
 16      29.4
 ======  ===========  ==========
 
-Branch 7 lies in one pair row with free tracks beside it. Its drawn tracks, stubs, pads and
-trunk at the kit's area and fringe capacitance give 5.1 fF by hand against 6.7 fF extracted
-(``tests/test_array.py``).
+Branch 7's drawn tracks, stubs, pads and trunk at the kit's area and fringe capacitance to the
+substrate give 5.1 fF by hand against 6.7 fF extracted (``tests/test_array.py``). Of the
+extracted figure only 0.7 fF is to VDD and VSS, and the rest is coupling to G (2.1 fF), other
+source nets (2.2 fF) and OUT (1.4 fF), so the hand figure checks the scale only.
 
 ``eisdrive size --source-nets records/source_nets.toml`` puts each branch's wiring on its
 source net in the staircase transient and records the glitch with it beside the schematic's,
@@ -147,7 +150,9 @@ with the source-net wiring          9.5 fC   11.6 fC  8.1 fC
 ==================================  =======  =======  =======
 
 At ss the wiring adds 2.6 fC against the 1.2 fC line of R12, within the glitch row's limit of
-20 fC. The pending row ``eisdrive:stepsine:source_net_wiring`` stays open until the 5 fF is met.
+20 fC. The prediction lumps each net's wiring to VSS, so the charge that one source net couples
+into a floating neighbour or into G is not in it (finding L1). The pending row
+``eisdrive:stepsine:source_net_wiring`` stays open until the 5 fF is met.
 
 5 Size
 ======

@@ -86,6 +86,7 @@ amplitude, transient           20.09 uA    20.16 uA    19.86 uA
 HD2..HD9, tables               -51.3 dBc   -54.8 dBc   -50.8 dBc
 HD2..HD9, transient            -54.1 dBc   -54.8 dBc   -51.4 dBc
 glitch, transient              7.9 fC      8.9 fC      7.1 fC
+glitch with source-net wiring  9.5 fC      11.6 fC     8.1 fC
 glitch against the bare edge   20.0 fC     21.2 fC     18.2 fC
 latency                        3.12 ns     3.17 ns     2.92 ns
 supply current at 1.2 V        49.5 uA     49.9 uA     49.0 uA
@@ -98,8 +99,9 @@ switch drops                   11.2-12.3   19.5-19.9   6.8-7.9
 =============================  ==========  ==========  ==========
 
 At tt the mismatch share of HD2..HD9 is -48.0 dBc at the 99.7 % point and -54.9 dBc at the
-median. The transient includes the bias-line coupling and no mismatch, and the glitch has no
-routing capacitance on the branch source nets yet.
+median. The transient includes the bias-line coupling and no mismatch. The glitch with
+source-net wiring is the same transient with the drawn array's extracted capacitance on each
+branch source net (``--source-nets records/source_nets.toml``, ``doc/layout.rst`` section 4).
 
 Each harmonic is recorded per corner (``harmonics_dbc`` from the tables and
 ``tran_harmonics_dbc`` from the transient), and their power sum is the HD2..HD9 figure above.

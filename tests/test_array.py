@@ -5,6 +5,7 @@
 import pytest
 
 from conftest import CASES, DESIGNS
+from eisdrive import cli
 from eisdrive.layout import array, placement, source_nets
 from eisdrive.schematic import sheets
 from eisdrive.sizing import record as sizing_record
@@ -39,8 +40,9 @@ def test_every_unit_is_its_own_instance_with_its_ties():
 
 
 def test_source_net_against_a_hand_estimate():
-    # branch 7 sits in one pair row with free tracks beside it, so its wiring is mostly to the substrate:
-    # drawn area and perimeter of its track, stubs, pads and trunk at the kit's rates
+    # drawn area and perimeter of branch 7's track, stubs, pads and trunk at the kit's substrate rates;
+    # its extraction adds coupling to G, OUT and other source nets of about the same size, so this
+    # checks the scale only, to catch a factor of 2 (check-source-nets holds the record to the layout)
     cell, _, _ = drawn()
     estimate = 0.0
     for layer, x1, y1, x2, y2 in cell.source_shapes[7]:
@@ -98,3 +100,28 @@ def test_check_fails_on_a_stale_or_broken_record(tmp_path, capsys):
 def test_committed_record_has_every_branch():
     values = source_nets.read_record(NETS)
     assert sorted(values) == list(range(1, 17)) and all(value > 0 for value in values.values())
+
+
+# ---------------------------------------------------------------- stage
+
+def test_layout_stage_writes_the_committed_views(tmp_path):
+    out = tmp_path / "views"
+    assert cli.main(["layout", str(RECORD), "--out", str(out)]) == 0
+    assert sorted(path.name for path in out.iterdir()) == [f"stepsine_array.{kind}" for kind in
+                                                           ("map", "sch", "sym", "tcl")]
+    committed = (DESIGNS.parent / "views" / "stepsine_array.map").read_text().splitlines()[1:]
+    assert (out / "stepsine_array.map").read_text().splitlines()[1:] == committed
+
+
+def test_record_that_cannot_be_placed_is_refused(tmp_path, capsys):
+    # sixteen single-pair branches all need the centre row, which takes six
+    text = RECORD.read_text()
+    start = text.index("branches          = [")
+    end = text.index("]", start) + 1
+    record = tmp_path / "stepsine.toml"
+    record.write_text(text[:start] + "branches          = [" + ", ".join(["2"] * 16) + "]" + text[end:])
+    out = tmp_path / "views"
+    assert cli.main(["layout", str(record), "--out", str(out)]) == 2
+    message = capsys.readouterr().err
+    assert f"{record}: counts.branches: cannot be placed" in message
+    assert not out.exists()

@@ -16,7 +16,8 @@ def ring(inner, width):
             (x1, y1 - width, x2, y1), (x1, y2, x2, y2 + width)]
 
 
-def write(path, ntap_gap=False, ptap_gap=False, partial=False, layers=("Activ", "GatPoly", "pSD", "NWell")):
+def write(path, ntap_gap=False, ptap_gap=False, partial=False, nmos=False,
+          layers=("Activ", "GatPoly", "pSD", "NWell")):
     """Two PMOS strips in an n-well, an n-tap ring inside the well and a p-tap ring outside it, in nm."""
     layout = db.Layout()
     layout.dbu = 0.001
@@ -38,6 +39,11 @@ def write(path, ntap_gap=False, ptap_gap=False, partial=False, layers=("Activ", 
         box("Activ", 6000, 0, 6300, 3000)
         box("pSD", 5700, -300, 6600, 3300)
         box("GatPoly", 5820, 1000, 6480, 1500)
+        box("NWell", 5400, -600, 6900, 3600)
+    if nmos:
+        # an NMOS outside the n-well but inside the p-tap ring, as the drivers will stand
+        box("Activ", 3900, 0, 4000, 300)
+        box("GatPoly", 3930, -200, 3970, 500)
     inner = (-1000, -1000, 3300, 4000)
     for number, side in enumerate(ring(inner, 300)):
         if ntap_gap and number == 0:
@@ -88,3 +94,7 @@ def test_missing_layout_or_layer_cannot_pass(tmp_path, capsys):
     (tmp_path / "garbled.gds").write_bytes(b"not a layout")
     assert enclosure.main([str(tmp_path / "garbled.gds")]) == 2
     assert enclosure.main([str(write(tmp_path / "closed.gds")), "--cell", "stepsine_other"]) == 2
+
+
+def test_nmos_outside_the_well_needs_only_the_p_tap_ring(tmp_path):
+    assert enclosure.check(write(tmp_path / "nmos.gds", nmos=True), "stepsine_array") == []

@@ -179,6 +179,9 @@ def array_cell(unit, placement, counts, name="stepsine_array"):
     for pair_row in range(rows):
         sites = placement.pairs()[pair_row]
         present = sorted({branch for branch in sites if branch != DUMMY})
+        if len(present) > len(slots):
+            raise ValueError(f"pair row {pair_row + 1} holds {len(present)} branches, more than its "
+                             f"{len(slots)} source tracks")
         base = drain_y(pair_row)
         for slot, branch in zip(slots, present):
             track_y = base + slot

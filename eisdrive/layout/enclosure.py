@@ -56,11 +56,14 @@ def check(path, cell_name):
     layers = regions(path, cell_name)
     active, well, implant = layers["Activ"], layers["NWell"], layers["pSD"]
     channels = active & layers["GatPoly"]
+    pmos = channels & well
     ntap = ((active & well) - implant).merged()
     ptap = ((active & implant) - well).merged()
     failures = []
-    if ntap.is_empty() or not enclosed(channels, ntap):
-        failures.append("no closed n-tap ring encloses every transistor of the array")
+    if pmos.is_empty():
+        raise EnclosureError(f"{path}: cell {cell_name} has no PMOS channel in its n-well")
+    if ntap.is_empty() or not enclosed(pmos, ntap):
+        failures.append("no closed n-tap ring encloses every PMOS transistor of the array")
     if ptap.is_empty() or not enclosed(channels + ntap, ptap):
         failures.append("no closed p-tap ring encloses the array and its n-tap ring")
     return failures

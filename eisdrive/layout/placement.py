@@ -165,7 +165,8 @@ def place_row(counts, columns, moments, totals):
     at each distance, each on the side that pulls its branch's running
     column moment back to zero;
     the rest go as mirrored pairs outward, larger branches nearer the
-    centre, and dummy pairs fill the outermost sites.
+    centre. Dummy pairs come last, so an odd dummy pair may take an odd
+    site near the centre.
     """
     spare = columns - sum(counts.values())
     if spare < 0:

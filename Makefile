@@ -13,21 +13,22 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := stepsine_unit stepsine_switch stepsine_tile
 VIEWS    := $(foreach cell,$(CELLS),build/views/$(cell).sch build/views/$(cell).sym build/views/$(cell).tcl)
-ARRAY    := build/views/stepsine_array.sch build/views/stepsine_array.sym build/views/stepsine_array.tcl \
+DRAWN    := stepsine_array stepsine_switches stepsine_drivers stepsine_driver stepsine_dff stepsine_detector
+LAYOUTS  := $(foreach cell,$(DRAWN),build/views/$(cell).sch build/views/$(cell).sym build/views/$(cell).tcl) \
             build/views/stepsine_array.map
-PARTS    := stepsine stepsine_core stepsine_bias stepsine_driver stepsine_sequencer stepsine_dff stepsine_detector
+PARTS    := stepsine stepsine_core stepsine_bias stepsine_sequencer
 SCHEMATICS := $(foreach cell,$(PARTS),build/views/$(cell).sch build/views/$(cell).sym)
-SVGS     := $(foreach cell,$(PARTS) $(CELLS) stepsine_array,build/svg/$(cell).svg)
+SVGS     := $(foreach cell,$(PARTS) $(CELLS) $(DRAWN),build/svg/$(cell).svg)
 FIGURES  := stepsine stepsine_core stepsine_dff
 SOURCES  := $(wildcard eisdrive/*.py eisdrive/*/*.py eisdrive/templates/*.j2)
 INSTALL  := build/install.stamp
 
-.PHONY: all views gds spice svg tables mismatch sizing period figures figures-schematic schematic-mc \
-        check-schematic-mc check-enclosure source-nets check-source-nets test unit signoff pending commit-views \
+.PHONY: all views gds spice extracted svg tables mismatch sizing period figures figures-schematic schematic-mc \
+        check-schematic-mc check-enclosure check-original source-nets check-source-nets test unit signoff pending commit-views \
         lock clean
 .DELETE_ON_ERROR:
 
-all: gds spice svg tables mismatch sizing
+all: gds spice svg tables mismatch sizing extracted
 
 # ---------------------------------------------------------------- install
 
@@ -38,25 +39,26 @@ $(INSTALL): pyproject.toml
 
 # ---------------------------------------------------------------- views
 
-views: $(VIEWS) $(ARRAY) $(SCHEMATICS)
+views: $(VIEWS) $(LAYOUTS) $(SCHEMATICS)
 
 # The drawn cells take their sizes from the record that the sizing writes.
 $(VIEWS) &: build/sizing/cells.toml $(SOURCES) | $(INSTALL)
 	$(PYTHON) -m eisdrive cells build/sizing/cells.toml --out build/views
 
-$(ARRAY) &: build/sizing/stepsine.toml $(SOURCES) | $(INSTALL)
+# The array, the switch and driver rows and the logic cells, drawn from the record.
+$(LAYOUTS) &: build/sizing/stepsine.toml $(SOURCES) | $(INSTALL)
 	$(PYTHON) -m eisdrive layout build/sizing/stepsine.toml --out build/views
 
 $(SCHEMATICS) &: build/sizing/stepsine.toml designs/stepsine.toml $(SOURCES) | $(INSTALL)
 	$(PYTHON) -m eisdrive schematic designs/stepsine.toml --record build/sizing/stepsine.toml --out build/views
 
 commit-views: views sizing
-	cp $(VIEWS) $(ARRAY) $(SCHEMATICS) views/
+	cp $(VIEWS) $(LAYOUTS) $(SCHEMATICS) views/
 	mkdir -p views/sizing && cp build/sizing/stepsine.toml build/sizing/cells.toml views/sizing/
 
 # ---------------------------------------------------------------- layout
 
-gds: $(foreach cell,$(CELLS) stepsine_array,build/gds/$(cell).gds)
+gds: $(foreach cell,$(CELLS) $(DRAWN),build/gds/$(cell).gds)
 
 build/gds/%.gds: build/views/%.tcl
 	mkdir -p build/layout build/gds
@@ -66,9 +68,9 @@ build/gds/%.gds: build/views/%.tcl
 
 # ---------------------------------------------------------------- netlists
 
-spice: $(foreach cell,$(CELLS) stepsine_array stepsine,build/spice/$(cell).spice)
+spice: $(foreach cell,$(CELLS) $(DRAWN) stepsine,build/spice/$(cell).spice)
 
-build/spice/stepsine.spice: $(SCHEMATICS) $(VIEWS)
+build/spice/stepsine.spice: $(SCHEMATICS) $(VIEWS) $(LAYOUTS)
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder
 build/spice/%.spice: build/views/%.sch
@@ -79,13 +81,22 @@ build/spice/%.spice: build/views/%.sch
 	grep -q '^\.subckt $* ' $@ || { cat build/spice/$*.log; echo "no subcircuit $* in $@"; exit 1; }
 	! grep -n 'IS MISSING' $@ || { echo "xschem found no symbol for the instances above in $@"; exit 1; }
 
+# ---------------------------------------------------------------- extraction
+
+# The flip-flop's extracted netlist, which the sequencer tests run in place
+# of its schematic.
+extracted: build/extracted/stepsine_dff.spice
+
+build/extracted/stepsine_dff.spice: build/gds/stepsine_dff.gds build/spice/stepsine_dff.spice
+	signoff extract signoff/stepsine.toml stepsine_dff
+
 # ---------------------------------------------------------------- sheet drawings
 
 svg: $(SVGS)
 
 # xschem prints the framed area of each sheet, half a pixel per sheet unit,
 # with the light colour scheme.
-build/svg/%.svg: build/views/%.sch $(SCHEMATICS) $(VIEWS) | $(INSTALL)
+build/svg/%.svg: build/views/%.sch $(SCHEMATICS) $(VIEWS) $(LAYOUTS) | $(INSTALL)
 	mkdir -p build/svg "$(HOME)/.xschem"
 	rm -f $@ $@.xschem
 	area=$$($(PYTHON) -m eisdrive.schematic.drawing frame $<) && \
@@ -169,12 +180,18 @@ check-source-nets: build/gds/stepsine_array.gds build/spice/stepsine_array.spice
 check-enclosure: build/gds/stepsine_array.gds | $(INSTALL)
 	$(PYTHON) -m eisdrive.layout.enclosure build/gds/stepsine_array.gds --cell stepsine_array
 
+# The project's own stand-in for signoff's original check, which the analog
+# kind does not run: no drawn cell equals a kit cell.
+check-original: gds | $(INSTALL)
+	$(PYTHON) -m eisdrive.layout.original $(foreach cell,$(CELLS) $(DRAWN),build/gds/$(cell).gds)
+
 # The prediction tests read the record that the build writes.
 test: $(INSTALL)
 	time $(MAKE) --no-print-directory all
 	time $(MAKE) --no-print-directory unit
 	time $(MAKE) --no-print-directory check-schematic-mc
 	time $(MAKE) --no-print-directory check-enclosure
+	time $(MAKE) --no-print-directory check-original
 	time $(MAKE) --no-print-directory check-source-nets
 	time $(MAKE) --no-print-directory signoff
 

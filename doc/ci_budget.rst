@@ -128,3 +128,24 @@ analog part and its dummies are fixed by the sizing. The design review of sectio
 corrects the counter with 46 devices fewer and took 9 % off a run, at the cost of a return
 within 87 clocks instead of 41. It was not taken, and it stands with the step control of the
 clock edges as the next lever.
+
+4 Cost of the drawn edge cells
+==============================
+
+The switch row, driver row, flip-flop and detector add no run of the whole generator. Their
+drc, lvs and pex under ``signoff run`` take seconds (6, 4 and 2 s for all nine drawn cells in
+the run of 2026-12-23 16:52), and ``make check-original`` takes under a second. The unit tests
+gain the runs in the next table, each on one thread, timed with ``pytest --durations`` on
+2026-12-23 17:00 with no other run on the machine.
+
+==================================================  ======  ============  ==========
+test                                                runs    per run       total
+==================================================  ======  ============  ==========
+sequencer with the extracted flip-flop, tt ss ff    3       7.3 to 8.8 s  24 s
+clock to output, schematic and extracted, tt ss ff  3       8.4 to 9.0 s  26 s
+row layout, switch row and original check           40      under 1 s     8 s
+==================================================  ======  ============  ==========
+
+The whole unit test run took 3 min 31 s on 8 cores for 458 tests in the same session, of which
+about a minute is these tests; the clock-to-output runs took 40 s each at a 2 ps print step
+before it was set to 10 ps.

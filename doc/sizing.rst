@@ -67,6 +67,10 @@ GCN bias                diode 0.5/4.535, mirror 2 x 0.3/1.05,       1.0 uA in ea
 decoupling              cap_cmim 36.5 x 36.5 on G and on GC        2 pF each
 ======================  =========================================  ===============================
 
+The record also carries the gate sizes of the sequencer and the drivers from the
+specification's ``[logic]`` table (``nmos_w_um``, ``pmos_w_um``, ``length_um`` and
+``delay_length_um``), so that ``eisdrive layout`` draws the logic cells from the record alone.
+
 3 Predictions
 =============
 

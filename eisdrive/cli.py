@@ -9,7 +9,7 @@ from pathlib import Path
 
 from eisdrive import spice
 from eisdrive.characterisation import lookup, mismatch, plan, tables
-from eisdrive.layout import array, cells, placement, source_nets, writer
+from eisdrive.layout import array, cells, gates, placement, source_nets, switches, writer
 from eisdrive.schematic import sheets
 from eisdrive.sizing import record as sizing_record, spec, stage as sizing_stage
 from eisdrive.sizing.sizes import SizingError, unit_count
@@ -60,7 +60,8 @@ def run_schematic(arguments):
     generator_spec = spec.read(arguments.spec)
     sizes, widths, decoupling, data = sizing_record.read(arguments.record)
     top = sheets.top(sizes, widths, decoupling, data["floorplan"]["dummy_units"], generator_spec.gates)
-    drawn = {"stepsine_unit", "stepsine_switch", "stepsine_tile"}
+    drawn = {"stepsine_unit", "stepsine_switch", "stepsine_tile", "stepsine_driver", "stepsine_dff",
+             "stepsine_detector"}
     files = {}
     for cell in top.cells():
         if cell.name not in drawn:
@@ -80,9 +81,27 @@ def run_layout(arguments):
     except placement.PlacementError as error:
         raise RecordError(arguments.spec, "counts.branches", f"cannot be placed: {error}") from None
     drawn = array.array_cell(unit, sites, counts)
-    writer.write(array.render(drawn, unit, sites, counts, Path(arguments.spec).as_posix()), arguments.out)
+    source = Path(arguments.spec).as_posix()
+    files = array.render(drawn, unit, sites, counts, source)
+    try:
+        row, drivers, logic_cells = switches.build(sizes.switches, counts, arguments.spec, drawn,
+                                                   sizing_record.gates(arguments.spec, data))
+    except gates.GateLayoutError as error:
+        raise RecordError(arguments.spec, "logic", f"cannot be drawn: {error}") from None
+    for cell in (row, drivers, logic_cells["driver"], logic_cells["dff"], logic_cells["detector"]):
+        files.update(writer.render(cell, source, "layout"))
+    writer.write(files, arguments.out)
     print(f"layout: {drawn.name}, {drawn.device_count()} devices, {sites.pair_rows} pair rows of "
           f"{sites.columns} sites", file=sys.stderr)
+    for cell in (row, drivers, logic_cells["driver"], logic_cells["dff"], logic_cells["detector"]):
+        print(f"layout: {cell.name}, {cell.device_count()} devices, {size_text(cell)}", file=sys.stderr)
+
+
+def size_text(cell):
+    shapes = [shape for shape in cell.shapes]
+    x1, y1 = min(shape[1] for shape in shapes), min(shape[2] for shape in shapes)
+    x2, y2 = max(shape[3] for shape in shapes), max(shape[4] for shape in shapes)
+    return f"{writer.um(x2 - x1)} x {writer.um(y2 - y1)} um"
 
 
 # ---------------------------------------------------------------- stages

@@ -107,8 +107,12 @@ def test_committed_record_has_every_branch():
 def test_layout_stage_writes_the_committed_views(tmp_path):
     out = tmp_path / "views"
     assert cli.main(["layout", str(RECORD), "--out", str(out)]) == 0
-    assert sorted(path.name for path in out.iterdir()) == [f"stepsine_array.{kind}" for kind in
-                                                           ("map", "sch", "sym", "tcl")]
+    drawn = ["stepsine_array", "stepsine_detector", "stepsine_dff", "stepsine_driver", "stepsine_drivers",
+             "stepsine_switches"]
+    assert sorted(path.name for path in out.iterdir()) == sorted(
+        [f"{cell}.{kind}" for cell in drawn for kind in ("sch", "sym", "tcl")] + ["stepsine_array.map"])
+    for path in out.iterdir():
+        assert path.read_text().splitlines()[1:] == (DESIGNS.parent / "views" / path.name).read_text().splitlines()[1:]
     committed = (DESIGNS.parent / "views" / "stepsine_array.map").read_text().splitlines()[1:]
     assert (out / "stepsine_array.map").read_text().splitlines()[1:] == committed
 

@@ -159,8 +159,31 @@ def test_detector_model_by_hand(word, expected):
 
 # ---------------------------------------------------------------- transistor level
 
-def header(corner):
-    return [f".lib cornerMOSlv.lib mos_{corner.process}", f".temp {corner.temp:g}", f".include {NETLIST}"]
+def header(corner, netlist=NETLIST):
+    return [f".lib cornerMOSlv.lib mos_{corner.process}", f".temp {corner.temp:g}", f".include {netlist}"]
+
+
+def with_extracted(folder, cell="stepsine_dff"):
+    """The top netlist with a cell's extracted netlist in place of its schematic."""
+    extracted = ROOT / "build" / "extracted" / f"{cell}.spice"
+    assert extracted.is_file(), f"no extracted netlist at {extracted}; make extracted writes it"
+    assert NETLIST.is_file(), f"no netlist at {NETLIST}; the build writes it (make spice)"
+    kept, inside, found = [], False, False
+    for line in statements(NETLIST.read_text()):
+        words = line.lower().split()
+        if words[:2] == [".subckt", cell]:
+            inside = found = True
+        if not inside:
+            kept.append(line)
+        if inside and words[0] == ".ends":
+            inside = False
+    assert found, f"{NETLIST} defines no {cell}"
+    drawn = statements(extracted.read_text())
+    assert drawn[0].lower().startswith(f".subckt {cell} "), f"{extracted} does not define {cell} first"
+    path = Path(folder) / f"with_{cell}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(kept + drawn) + "\n")
+    return path
 
 
 def counter_word(vectors, vdd, time):
@@ -206,6 +229,15 @@ def test_detector_transistors_match_the_model(name, tmp_path):
 
 @pytest.mark.parametrize("name", ["tt", "ss", "ff"])
 def test_sequencer_recovers_from_an_illegal_word(name, tmp_path):
+    recovers(name, tmp_path, NETLIST)
+
+
+@pytest.mark.parametrize("name", ["tt", "ss", "ff"])
+def test_sequencer_with_the_extracted_flipflop_recovers(name, tmp_path):
+    recovers(name, tmp_path, with_extracted(tmp_path / "netlist"))
+
+
+def recovers(name, tmp_path, netlist):
     # 0x1FE1 is the word that 0x0F0F, as after a supply ramp with RST_N high, reaches
     # after nine clocks; the detector acts on six of the next nine. The run steps as
     # the benches do, with their tighter truncation tolerance, without which the
@@ -226,7 +258,7 @@ def test_sequencer_recovers_from_an_illegal_word(name, tmp_path):
     clocks = 9
     outputs = " ".join(f"Q{stage}" for stage in range(1, 17))
     deck = "\n".join([
-        "* sequencer from an illegal word", *header(corner),
+        "* sequencer from an illegal word", *header(corner, netlist),
         f"XSEQ CLK RST_N {outputs} VDDD 0 stepsine_sequencer",
         f"VDDD VDDD 0 {vdd:g}", f"VRST RST_N 0 {vdd:g}",
         f"VCLK CLK 0 PULSE(0 {vdd:g} {STEP / 2:.6g} 100p 100p {STEP / 2 - 100e-12:.6g} {STEP:.6g})",
@@ -234,7 +266,7 @@ def test_sequencer_recovers_from_an_illegal_word(name, tmp_path):
         ".control", "set num_threads=1", "set filetype=binary",
         "save " + " ".join(f"v(q{stage})" for stage in range(1, 17)),
         f"tran 15n {(clocks + 0.5) * STEP:.6g}", "write sequencer.raw", ".endc", ".end", ""])
-    vectors = spice.read(spice.run(deck, tmp_path, "sequencer"))
+    vectors = spice.read(spice.run(deck, tmp_path / "run", "sequencer"))
 
     expected, word = [], start
     for _ in range(clocks):
@@ -273,6 +305,70 @@ def test_reset_release_near_a_clock_edge_leaves_a_legal_word(name, offset, tmp_p
         word = logic.step(word)
         expected.append(word)
     assert [counter_word(vectors, vdd, edge + (index + 1.25) * STEP) for index in range(clocks)] == expected
+
+
+def crossing(time, values, level, rising, after=0.0):
+    """First time after `after` at which values cross level in the given sense, by linear interpolation."""
+    above = values > level
+    edges = np.flatnonzero((above[1:] != above[:-1]) & (above[1:] == rising) & (time[1:] > after))
+    assert edges.size, f"no {'rising' if rising else 'falling'} crossing of {level:g} after {after:g} s"
+    index = edges[0]
+    return time[index] + (level - values[index]) * (time[index + 1] - time[index]) / (values[index + 1] - values[index])
+
+
+def test_crossing_by_hand():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    ramp = np.array([0.0, 0.0, 1.2, 1.2, 0.0])
+    assert crossing(time, ramp, 0.6, True) == pytest.approx(1.5)
+    assert crossing(time, ramp, 0.3, False) == pytest.approx(3.75)
+    with pytest.raises(AssertionError):
+        crossing(time, ramp, 0.6, True, after=2.0)
+
+
+def clock_to_output(corner, netlist, folder):
+    """Delays from CK to Q of one flip-flop, rising and falling, loaded as a stage of the sequencer.
+
+    The flip-flop toggles, D on its own QB. The clock reaches CK through two
+    inverters like the sequencer's buffers, and Q drives the next stage's D
+    and a branch driver.
+    """
+    gates = sizing_record.gates(RECORD, sizing_record.read(RECORD)[3])
+    vdd = corner.vdd
+
+    def inverter(name, source, out):
+        return [f"XP{name} {out} {source} VDDD VDDD sg13_lv_pmos w={gates.pmos_w}n l={gates.length}n",
+                f"XN{name} {out} {source} 0 0 sg13_lv_nmos w={gates.nmos_w}n l={gates.length}n"]
+
+    deck = "\n".join([
+        "* clock to output of one flip-flop", *header(corner, netlist),
+        *inverter("1", "CLK", "CKN"), *inverter("2", "CKN", "CK"), *inverter("3", "RN", "RST"),
+        "XFF QB CK CKN RN RST Q QB VDDD 0 stepsine_dff",
+        "XNEXT Q CK CKN RN RST QN QBN VDDD 0 stepsine_dff",
+        "XDRV Q C NC VDDD 0 stepsine_driver",
+        f"VDDD VDDD 0 {vdd:g}", f"VRN RN 0 PWL(0 0 5n 0 5.1n {vdd:g})",
+        f"VCLK CLK 0 PULSE(0 {vdd:g} 20n 100p 100p 20n 40n)",
+        ".options trtol=1", ".control", "set num_threads=1", "set filetype=binary", "save v(ck) v(q)",
+        "tran 10p 80n", "write delay.raw", ".endc", ".end", ""])
+    vectors = spice.read(spice.run(deck, folder, "delay"))
+    time, ck, q = vectors["time"], vectors["v(ck)"], vectors["v(q)"]
+    rise = crossing(time, q, vdd / 2, True, 15e-9) - crossing(time, ck, vdd / 2, True, 15e-9)
+    fall_edge = crossing(time, ck, vdd / 2, True, 50e-9)
+    return rise, crossing(time, q, vdd / 2, False, 50e-9) - fall_edge
+
+
+@pytest.mark.parametrize("name", ["tt", "ss", "ff"])
+def test_extracted_flipflop_keeps_its_clock_to_output(name, tmp_path):
+    corner = spec.read(DESIGNS / "stepsine.toml").corners[name]
+    drawn = clock_to_output(corner, NETLIST, tmp_path / "schematic")
+    extracted = clock_to_output(corner, with_extracted(tmp_path / "netlist"), tmp_path / "extracted")
+    print(f"{name}: CK to Q rising {drawn[0] * 1e12:.1f} ps on the schematic, {extracted[0] * 1e12:.1f} ps "
+          f"extracted; falling {drawn[1] * 1e12:.1f} and {extracted[1] * 1e12:.1f} ps")
+    # The wiring loads every node, so each delay grows. A common delay leaves
+    # the glitch row alone, but the difference between rising and falling Q
+    # adds to the up-to-down step skew, where 0.25 ns moves the row by 1 fC.
+    for schematic, layout in zip(drawn, extracted):
+        assert 0 < schematic < layout
+    assert abs((extracted[0] - extracted[1]) - (drawn[0] - drawn[1])) < 0.25e-9
 
 
 def test_datasheet_gives_the_drawn_return_bound():

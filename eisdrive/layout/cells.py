@@ -218,7 +218,7 @@ def unit_cell(sizes):
 
 # ---------------------------------------------------------------- switch cell
 
-def switch_cell(sizes):
+def switch_cell(sizes, name="stepsine_switch"):
     """Two source switches with their dummy between them in one strip.
 
     The strip reads VDD, C, S, NC, S, C, VDD from left to right, so the
@@ -226,7 +226,7 @@ def switch_cell(sizes):
     """
     width, length = sizes.switch_w, sizes.switch_l
     cell = Cell(
-        "stepsine_switch", "Branch source switch with charge dummy",
+        name, "Branch source switch with charge dummy",
         ["VDD", "S", "C", "NC"],
         [Device("M1", "sg13_lv_pmos", "S", "C", "VDD", "VDD", width, length),
          Device("M2", "sg13_lv_pmos", "S", "C", "VDD", "VDD", width, length),

@@ -607,25 +607,9 @@ def core_sheet(sheet):
     left = 700
 
     # one column per branch: switches, charge dummy, units
+    right = switch_columns(sheet, branches, left, 0)
     for branch in range(1, branches + 1):
-        x = left + (branch - 1) * BRANCH
-        first, second, dummy = (devices[f"MS{branch}A"], devices[f"MS{branch}B"], devices[f"MD{branch}"])
-        sheet.place(first.name, x + 100, switch_y)
-        sheet.place(second.name, x + 300, switch_y)
-        sheet.place(dummy.name, x + 240, dummy_y)
-        for device in (first, second, dummy):
-            sheet.gate_label(device)
-        sheet.rail(first, 0)
-        sheet.rail(second, 0)
-        join = switch_y + 60
-        sheet.wire(sheet.pin(second.name, "d"), (x + 320, join), (x + 120, join))
-        sheet.tag((x + 300, join), f"S{branch}")
-        for terminal, step in (("s", -20), ("d", 20)):
-            end = sheet.pin(dummy.name, terminal)
-            sheet.wire(end, (end[0], end[1] + step), (x + 120, end[1] + step))
-        sheet.body(dummy)
-        unit_column(sheet, units[f"S{branch}"], x + 200, unit_y, switch_y + 30, out_y)
-    right = left + branches * BRANCH
+        unit_column(sheet, units[f"S{branch}"], left + (branch - 1) * BRANCH + 200, unit_y, switch_y + 30, out_y)
 
     # dummy units in their own block, every pin on two supply wires per column
     rows = max(1, -(-len(dummies) // 8))
@@ -672,6 +656,52 @@ def core_sheet(sheet):
         sheet.tag((plus[0] - 20, line[1]), capacitor.plus)
         sheet.wire(minus, (minus[0], minus[1] + 30))
         sheet.label((minus[0], minus[1] + 30), capacitor.minus)
+
+
+def switch_columns(sheet, branches, left, top, step=BRANCH):
+    """Each branch's two switches and charge dummy as one column under the supply rail at top."""
+    devices = {device.name: device for device in sheet.cell.devices}
+    switch_y, dummy_y = top + 100, top + 270
+    for branch in range(1, branches + 1):
+        x = left + (branch - 1) * step
+        first, second, dummy = (devices[f"MS{branch}A"], devices[f"MS{branch}B"], devices[f"MD{branch}"])
+        sheet.place(first.name, x + 100, switch_y)
+        sheet.place(second.name, x + 300, switch_y)
+        sheet.place(dummy.name, x + 240, dummy_y)
+        for device in (first, second, dummy):
+            sheet.gate_label(device)
+        sheet.rail(first, top)
+        sheet.rail(second, top)
+        join = switch_y + 60
+        sheet.wire(sheet.pin(second.name, "d"), (x + 320, join), (x + 120, join))
+        sheet.tag((x + 300, join), f"S{branch}")
+        for terminal, offset in (("s", -20), ("d", 20)):
+            end = sheet.pin(dummy.name, terminal)
+            sheet.wire(end, (end[0], end[1] + offset), (x + 120, end[1] + offset))
+        sheet.body(dummy)
+    return left + branches * step
+
+
+def switches_sheet(sheet):
+    """The switch row: one column per branch under one supply rail."""
+    branches = len(sheet.cell.devices) // 3
+    end = switch_columns(sheet, branches, 0, 0)
+    for branch in range(1, branches + 1):
+        top = sheet.pin(f"MS{branch}A", "d")
+        bottom = sheet.pin(f"MD{branch}", "d")
+        sheet.wire(top, (top[0], bottom[1] + 20))
+    sheet.wire((0, 0), (end, 0))
+    sheet.label((0, 0), "VDD")
+
+
+def drivers_sheet(sheet):
+    """The driver row: one driver per branch, each pin on the net of its branch."""
+    for index, instance in enumerate(sheet.cell.instances):
+        column, row = divmod(index, 8)
+        sheet.place(instance.name, column * 500, row * ROW)
+        for port in instance.cell.ports:
+            side = "left" if port == "IN" else "right"
+            sheet.label(sheet.pin(instance.name, port), instance.nets[port], side)
 
 
 def array_sheet(sheet):
@@ -803,6 +833,8 @@ SHEETS = {
     "stepsine_switch": switch_sheet,
     "stepsine_tile": tile_sheet,
     "stepsine_array": array_sheet,
+    "stepsine_switches": switches_sheet,
+    "stepsine_drivers": drivers_sheet,
 }
 
 

@@ -8,6 +8,7 @@ import tempfile
 from pathlib import Path
 
 from eisdrive import record
+from eisdrive.schematic import logic
 from eisdrive.sizing.circuit import Sizes, Switch
 
 CORNERS = ("tt", "ss", "ff")
@@ -22,6 +23,7 @@ SECTIONS = {
     "bias": {"gc_source_fingers", "gc_diode_width_um", "gc_diode_length_um", "gcn_source_fingers",
              "gcn_mirror_width_um", "gcn_mirror_length_um", "gcn_diode_width_um", "gcn_diode_length_um",
              "decoupling_pf"},
+    "logic": {"nmos_w_um", "pmos_w_um", "length_um", "delay_length_um"},
 }
 
 
@@ -86,6 +88,8 @@ def sections(spec, sizes, widths, decoupling_pf, choices, figures, plan, devices
                      gcn_mirror_length_um=sizes.mirror_pmos.length_um,
                      gcn_diode_width_um=sizes.gcn_diode.width_um, gcn_diode_length_um=sizes.gcn_diode.length_um,
                      decoupling_pf=decoupling_pf),
+        "logic": dict(nmos_w_um=spec.gates.nmos_w / 1000, pmos_w_um=spec.gates.pmos_w / 1000,
+                      length_um=spec.gates.length / 1000, delay_length_um=spec.gates.delay_length / 1000),
         "floorplan": dict(pair_rows=plan.pair_rows, columns=plan.columns, spare_pairs=plan.spare_pairs,
                           dummy_units=plan.dummy_units, width_um=plan.width_um, height_um=plan.height_um,
                           area_um2=plan.area_um2),
@@ -179,3 +183,13 @@ def read(path):
               "sg13_lv_nmos": _length(path, nmos, "finger_width_um", "nmos.")}
     decoupling = record.number(path, bias, "decoupling_pf", "bias.", 0.0, 2.0, " pF")
     return sizes, widths, decoupling, data
+
+
+def gates(path, data):
+    """The logic gate sizes of a record, in nm."""
+    table = data["logic"]
+    width = dict(low=0.15, high=10.0)
+    return logic.Gates(nmos_w=record.length_um(path, table, "nmos_w_um", "logic.", **width),
+                       pmos_w=record.length_um(path, table, "pmos_w_um", "logic.", **width),
+                       length=record.length_um(path, table, "length_um", "logic.", low=0.13, high=10.0),
+                       delay_length=record.length_um(path, table, "delay_length_um", "logic.", low=0.13, high=10.0))

@@ -10,6 +10,8 @@ eisdrive turns a specification into device sizes, an xschem schematic, ngspice t
 
 `eisdrive layout build/sizing/stepsine.toml` places the record's units about the array centre and draws the whole output array, `stepsine_array`, with its ring of dummy units, its n-tap and p-tap rings and its source, gate and output routing (see `doc/layout.rst`). `make check-enclosure` fails unless closed tap rings enclose the array, and `make check-source-nets` holds the committed record of the extracted source-net capacitance, `records/source_nets.toml`, to the layout. The sizing stage predicts the glitch with that wiring as well.
 
+The same stage draws the cells that stand beside the array (see `doc/rows.rst`): the switch row `stepsine_switches` with each branch's switch at its recorded size and at its source trunk's height where the pitch allows, the branch driver `stepsine_driver` and the driver row `stepsine_drivers`, and the sequencer's flip-flop `stepsine_dff` and correction detector `stepsine_detector`, each as one PMOS row over one NMOS row. `make extracted` writes the flip-flop's extracted netlist, which the sequencer tests run in place of its schematic. `make check-original`, the project's own check, fails when a drawn cell equals a cell of the kit.
+
 ## 1 Set-up
 
 On a machine with the kit and tools installed (`PDK_ROOT`, Magic, xschem, KLayout, ngspice and `signoff`):
@@ -19,7 +21,7 @@ make
 make test
 ```
 
-`make` installs the package with its test extra into the running Python when `build/install.stamp` is missing or older than `pyproject.toml`, then writes the views to `build/views/`, the GDS to `build/gds/` and the netlists to `build/spice/`. It also measures the gm/ID tables of both MOS devices at every corner of `designs/characterisation.toml` and fits their mismatch coefficients, into `build/tables/` (see `doc/characterisation.rst`). It sizes the generator into `build/sizing/stepsine.toml` before it draws the cells and writes the schematic, and the sizing takes about two minutes. `make period` runs one period of the schematic at tt through `signoff sim` and draws its load current to `build/period/load.svg`; it takes about three minutes and is not part of CI. `JOBS` sets how many ngspice runs go at once, one thread each. `make test` builds everything from source, runs the unit tests (the prediction tests read the record just built), runs `signoff run signoff/stepsine.toml` and prints `signoff/pending`.
+`make` installs the package with its test extra into the running Python when `build/install.stamp` is missing or older than `pyproject.toml`, then writes the views to `build/views/`, the GDS to `build/gds/` and the netlists to `build/spice/`. It also measures the gm/ID tables of both MOS devices at every corner of `designs/characterisation.toml` and fits their mismatch coefficients, into `build/tables/` (see `doc/characterisation.rst`). It sizes the generator into `build/sizing/stepsine.toml` before it draws the cells and writes the schematic, and the sizing takes about two minutes. `make period` runs one period of the schematic at tt through `signoff sim` and draws its load current to `build/period/load.svg`; it takes about three minutes and is not part of CI. `JOBS` sets how many ngspice runs go at once, one thread each. `make test` builds everything from source, runs the unit tests (the prediction tests read the record just built) and the project's own checks, runs `signoff run signoff/stepsine.toml` and prints `signoff/pending`.
 
 The rows of the generator are measured by two benches (see `doc/benches.rst`). `benches/tran.sp` runs one period of the whole generator from the all-on word and `benches/psrr.sp` adds a supply ripple in both stopped states. Each writes its waveforms into its run folder, and `python3 -m eisdrive.measurement.bench tran` or `python3 -m eisdrive.measurement.bench psrr`, started in that folder, prints their figures; `signoff run` calls it after each run, at tt, ss and ff, at 1.2 V and on 30 samples at tt. Until the top layout exists, signoff holds the schematic to each row. `make figures` draws the load current and its spectrum from the tt run of the last `signoff run` into `doc/figures/`. `signoff sim signoff/stepsine.toml tran3 --schematic --samples 0` runs three periods, the check of the all-on start; it is not part of CI.
 

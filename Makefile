@@ -23,19 +23,31 @@ FIGURES  := stepsine stepsine_core stepsine_dff
 SOURCES  := $(wildcard eisdrive/*.py eisdrive/*/*.py eisdrive/templates/*.j2)
 INSTALL  := build/install.stamp
 
-.PHONY: all views gds spice extracted svg tables mismatch sizing period figures figures-schematic schematic-mc \
+.PHONY: all views gds spice extracted datasheet svg tables mismatch sizing period figures figures-schematic schematic-mc \
         check-schematic-mc check-enclosure check-original source-nets check-source-nets test unit signoff pending commit-views \
         lock clean
 .DELETE_ON_ERROR:
 
-all: gds spice svg tables mismatch sizing extracted
+all: gds spice svg tables mismatch sizing extracted datasheet
 
 # ---------------------------------------------------------------- install
 
-# The package and its test extra, again whenever pyproject.toml changes
+# The package and its test extra, again whenever pyproject.toml changes or
+# $(PYTHON) imports eisdrive from another folder, such as a second clone.
+# The import runs from / so that a package in the working folder cannot
+# hide the installed one.
+IMPORTED := $(shell cd / && $(PYTHON) -c \
+                'import eisdrive, pathlib; print(pathlib.Path(eisdrive.__file__).resolve().parent)' 2>/dev/null)
+
+ifneq ($(IMPORTED),$(realpath eisdrive))
+$(INSTALL): FORCE
+endif
+
 $(INSTALL): pyproject.toml
 	PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install -q --disable-pip-version-check -e ".[test]"
 	mkdir -p build && touch $@
+
+FORCE:
 
 # ---------------------------------------------------------------- views
 
@@ -55,6 +67,7 @@ $(SCHEMATICS) &: build/sizing/stepsine.toml designs/stepsine.toml $(SOURCES) | $
 commit-views: views sizing
 	cp $(VIEWS) $(LAYOUTS) $(SCHEMATICS) views/
 	mkdir -p views/sizing && cp build/sizing/stepsine.toml build/sizing/cells.toml views/sizing/
+	$(PYTHON) -m eisdrive.datasheet --out doc/tables
 
 # ---------------------------------------------------------------- layout
 
@@ -80,6 +93,17 @@ build/spice/%.spice: build/views/%.sch
 	    -o build/spice -N $*.spice $< > build/spice/$*.log 2>&1
 	grep -q '^\.subckt $* ' $@ || { cat build/spice/$*.log; echo "no subcircuit $* in $@"; exit 1; }
 	! grep -n 'IS MISSING' $@ || { echo "xschem found no symbol for the instances above in $@"; exit 1; }
+
+# ---------------------------------------------------------------- datasheet tables
+
+# The tables of doc/ that repeat a record; signoff's rebuilt check holds
+# doc/tables/ to them.
+datasheet: build/doc/tables/sizing_predictions.rst
+
+build/doc/tables/sizing_predictions.rst: views/sizing/stepsine.toml records/schematic_mc.toml \
+                                         records/source_nets.toml signoff/stepsine.limits.toml \
+                                         eisdrive/datasheet.py | $(INSTALL)
+	$(PYTHON) -m eisdrive.datasheet --out build/doc/tables
 
 # ---------------------------------------------------------------- extraction
 

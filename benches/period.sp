@@ -1,4 +1,6 @@
-* period.sp  One period of the stepped-sine generator from reset
+* ----------------------------------------------------------------------
+* period.sp  One period of the generator from reset
+* ----------------------------------------------------------------------
 
 .param period=10u step={period / 32} lead={2.5 * step}
 

@@ -1,4 +1,6 @@
-* tran.sp  One period of the stepped-sine generator from the all-on word
+* ----------------------------------------------------------------------
+* tran.sp  One period of the generator from the all-on word
+* ----------------------------------------------------------------------
 
 * ---------------------------------------------------------------- timing
 * The clock's rising edges cross half supply at first + k * step. The

@@ -1,4 +1,6 @@
-* tran3.sp  Three periods of the stepped-sine generator from the all-on word
+* ----------------------------------------------------------------------
+* tran3.sp  Three periods of the generator from the all-on word
+* ----------------------------------------------------------------------
 
 * ---------------------------------------------------------------- timing
 * The clock's rising edges cross half supply at first + k * step. The

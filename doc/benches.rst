@@ -253,19 +253,11 @@ against the psrr bench's 0.3915 uA/V.
 7 The 30 samples
 ================
 
-The same run gave the next table over the 30 mismatch samples at tt (fixed seeds 1 to 30).
-``make schematic-mc`` of 05:36 the same day, on the same netlist, recorded every figure of
-every sample in ``records/schematic_mc.toml``; its rows agree with this table.
+``make schematic-mc`` records every figure of the 30 mismatch samples at tt (fixed seeds 1 to
+30) in ``records/schematic_mc.toml``, whose first lines name the run. The next table is
+written from that record by ``python -m eisdrive.datasheet``.
 
-==================  =========  =========  =========  ============  ===========
-row                 minimum    median     maximum    limit         worst sample
-==================  =========  =========  =========  ============  ===========
-amplitude           19.27 uA   20.30 uA   21.58 uA   18 to 22      10
-HD2..HD9            -56.54     -51.63     -48.44     -40 at most   17
-glitch              7.63 fC    7.81 fC    8.05 fC    20 at most    10
-supply current      46.48 uA   48.61 uA   51.93 uA   60 at most    10
-psrr                0.80 uA/V  0.91 uA/V  1.20 uA/V  4 at most     26
-==================  =========  =========  =========  ============  ===========
+.. include:: tables/schematic_samples.rst
 
 The amplitude row has the least margin, 0.42 uA at sample 10. The same sample draws the most
 supply current, 6.8 % over the median, and has the largest glitch, as a larger bias of the
@@ -276,7 +268,8 @@ first figure to watch when the layout is extracted.
 ===========================
 
 The two charts below were drawn by ``make figures`` (``python3 -m eisdrive.measurement.plot``, no
-plotting library) from the tt run of the signoff run of section 6. The first shows the load current
+plotting library) from the tt run of the ``signoff run`` of a clean clone of commit e6aaf4a on
+2026-12-23, whose schematic netlist is that of section 6 statement for statement. The first shows the load current
 over the measured period, from the third clock edge; the second the harmonics 2 to 40 against the
 fundamental, with the staircase images 31 and 33 in grey.
 

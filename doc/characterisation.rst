@@ -90,9 +90,10 @@ nmos       3.92 mV um       3.90 mV um        0.687 % um         0.671 % um
 pmos       2.21 mV um       2.20 mV um        0.530 % um         0.556 % um
 =========  ===============  ================  =================  ==================
 
-The largest difference is 4.6 % (PMOS A_beta). For the 0.5 / 1 um PMOS unit the edge terms
-dominate the current factor (0.8 % from W against 0.47 % from factuo), so a prediction for a
-unit that is not square must add them.
+The largest difference is 4.6 % (PMOS A_beta). For the architecture's starting unit of
+0.5/1 um PMOS the edge terms dominate the current factor (0.8 % from W against 0.47 % from
+factuo), so a prediction for a unit that is not square must add them. The record's unit of
+0.3/1.05 um is narrower, so its width term weighs more still.
 
 3 Run times
 ===========

@@ -119,8 +119,11 @@ ss (9.84 us, 1.1 ns after a rising edge) and on sample 5 (7.50 us, 0.8 ns after 
 edge), so the benches keep the eight vertices. Gear at ``trtol=1`` took 112 s and read the
 glitch 1.4 fC low, and Gear at the default tolerance with the pulse clock stopped at 4.38 us.
 
-One tran run now takes 92 s at tt on one thread against the 65 s that project issue 14 allows
-the schematic, so ``ci_budget:tran`` stays in ``signoff/pending`` with that figure. The time is
+Architecture section 6.5 sets the target as a ratio. One tran run at tt on the extracted netlist
+must take about 0.6 of the current schematic run, both timed in one session on one thread, so
+that the whole CI run stays within 50 minutes on 2 cores. This is the one statement of the
+target, and the other documents refer to it. One tran run on the schematic now takes 92 s at tt,
+and no extracted run exists yet, so ``ci_budget:tran`` stays in ``signoff/pending``. The time is
 set by the roughly 140 time points of each step, three quarters of them in the 2 ns after the
 two clock edges, and by the 1,374 devices that every point evaluates, of which the 864 of the
 analog part and its dummies are fixed by the sizing. The design review of section 3 of

@@ -19,9 +19,11 @@ analytically and with short ngspice decks on the ihp-sg13g2 models, and the plan
 where a case failed.
 
 The repository holds the sizing stage, the whole-generator schematic with its own logic cells,
-the drawn array cells stepsine_unit, stepsine_switch and stepsine_tile, and the row benches of
-the generator, which ``signoff run`` measures on the schematic (``doc/benches.rst``). The top
-layout is not drawn, so no finding is covered on an extracted netlist yet. Each row names the
+the drawn array cells stepsine_unit, stepsine_switch and stepsine_tile, the drawn output array
+stepsine_array, the switch row, driver row, flip-flop and detector (``doc/rows.rst``), and the
+row benches of the generator, which ``signoff run`` measures on the schematic
+(``doc/benches.rst``). The top layout is not drawn, so no finding is covered on an extracted
+netlist of the whole generator yet. Each row names the
 test or run that covers it, and its last column says whether that exists: yes, partly (with
 what is missing), not yet, or study only.
 
@@ -110,7 +112,8 @@ The findings R1 to R15 of the design review and the case I1 from a second review
        at its cheapest row. The unit count follows from this budget.
      - Per-check seconds from report.json recorded in doc/ci_budget.rst, and ``make test``
        timed on a 2-core machine.
-     - not yet
+     - partly: doc/ci_budget.rst holds the whole run on 2 and 8 cores on the schematic; the
+       extracted top cell is not drawn yet
    * - R6
      - Area row fails with the first floorplan
      - One row of 16 reset flip-flops is at least 207 um wide (a kit cell is 12.96 x 3.78 um),
@@ -123,7 +126,8 @@ The findings R1 to R15 of the design review and the case I1 from a second review
        (architecture section 5).
      - stepsine.area_um2 from the signoff LVS, and a tool test that refuses a plan over
        16,000 um2.
-     - not yet
+     - partly: tests/test_sizing.py refuses a plan 1 um2 over the area budget; the top cell
+       whose area signoff reports is not drawn yet
    * - R7
      - Double-width fault could pass the amplitude row
      - Doubling branch 8 raises the fundamental by 12.4 %. With the study amplitude at 19.4 uA
@@ -147,7 +151,8 @@ The findings R1 to R15 of the design review and the case I1 from a second review
        apart between corners), and the test holds those too (architecture section 6.3).
      - A deliberate patch that swaps ss and ff in the sizing record must fail the prediction
        test, and the clean record must pass.
-     - not yet
+     - partly: tests/test_predictions.py applies tests/faults/swap_ss_ff.patch against the
+       tool's own ngspice runs; the comparison with the row benches is not written
    * - R9
      - Johnson counter never leaves an illegal state
      - In a twisted ring of 16 plain flip-flops none of the 65,504 illegal states returns to the
@@ -231,11 +236,11 @@ The findings R1 to R15 of the design review and the case I1 from a second review
      - In a 12 x 8 pair-site array the centre lies on a drain row, and the nearest site for a
        single-pair branch is 2.23 um away, more than one pitch as a distance.
      - minor
-     - The tolerance is per axis in integer nanometres (abs(dx) at most 1570 nm, abs(dy) at
-       most 2090 nm), and the array has an odd number of pair rows.
+     - The tolerance is one drawn pitch per axis in integer nanometres (``doc/layout.rst``
+       section 2 gives it), and the array has an odd number of pair rows.
      - The placement test with a placement exactly at the tolerance, which passes, and one
        5 nm past it, which is refused.
-     - yes: tests/test_placement.py on each axis, at the drawn pitch of 1370 by 2060 nm
+     - yes: tests/test_placement.py on each axis, at the drawn pitch
    * - I1
      - Reference diode has no source switch
      - Every output branch has a source switch with about 20 mV drop at ss, 1.08 V, 85 degC,
@@ -311,9 +316,12 @@ plan that followed gave the findings R16 to R23 in the next table.
      - yes
    * - R19
      - The glitch prediction runs under the schematic
-     - The record's transient drives the switches with ideal edges and predicts 7.4, 9.3 and
-       6.6 fC at tt, ss and ff, while the schematic with its drivers gives 8.84, 9.83 and
-       8.03 fC, 19 to 22 % apart and inside the 25 % tolerance by 3 points.
+     - In the review's runs of the 1,468-device schematic, the record's transient drove the
+       switches with ideal edges and predicted 7.4, 9.3 and 6.6 fC at tt, ss and ff, while the
+       schematic with its drivers gave 8.84, 9.83 and 8.03 fC, 19 to 22 % apart and inside the
+       25 % tolerance by 3 points. The signoff run of 2026-12-23 05:47 on the 1,374-device
+       schematic gave 7.74, 9.12 and 6.89 fC against the current record's 7.86, 8.93 and
+       7.06 fC.
      - minor
      - The prediction takes the drivers' edges into account.
      - The glitch prediction against the tran bench at tt, ss and ff.
@@ -325,8 +333,8 @@ plan that followed gave the findings R16 to R23 in the next table.
        60 minutes on 2 cores for the benches alone.
      - blocker
      - Architecture section 6.5 counts every run (about 57) and holds one tran run at tt on the
-       extracted netlist to 75 s on one thread, with the simulator options and then the
-       sequencer's cost as levers. The prediction test reads signoff's figures.
+       extracted netlist to a ratio of today's schematic run (``doc/ci_budget.rst`` section 3),
+       with the simulator options and then the sequencer's cost as levers. The prediction test reads signoff's figures.
      - doc/ci_budget.rst with the whole run on 2 cores.
      - partly: the whole run is measured on 2 and 8 cores, but on the schematic; no extracted
        netlist exists
@@ -505,6 +513,86 @@ source-net record (project issue 15). The findings are given in the next table.
      - eisdrive layout refuses first through placement.check
      - yes
 
+The review after the array and the benches (architecture sections 1.7, 2.4, 5, 6.1, 6.3 and
+6.5) ran the drawn array's extracted netlist in the schematic, timed simulator settings side by
+side and drew planted faults at random into the measurement and placement code. Its findings
+R24 to R29 are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 12 30 7 26 22 6
+
+   * - ID
+     - Title
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Exists
+   * - R24
+     - The CI recount left out the layout work
+     - The tran and psrr runs alone were counted. drc, lvs and pex of the top cell, the KLayout
+       LVS stand-in, four layout faults and the expmirror sign-off add 10 to 12 minutes on
+       2 cores, so a tran run at 0.7 of today's gives about 55 minutes, past the 50-minute
+       trigger.
+     - blocker
+     - Architecture section 6.5 counts the fixed work and derives the tran-run target from the
+       whole run, about 0.6 of today's schematic run (``doc/ci_budget.rst`` section 3).
+     - doc/ci_budget.rst with the whole run on 2 cores after the top assembly.
+     - not yet: the top cell is not drawn
+   * - R25
+     - The named levers could not reach the target
+     - The single gate gives 0.91, fewer saved vectors 0.98, fewer forced points 0.84 but stops at
+       ss and on sample 5, and damped trapezoidal settings move the glitch by 6 to 17 %. The
+       psrr runs, a fifth of the simulation time, were touched by none.
+     - major
+     - The psrr bench's operating points start from the stopped states first, then the single
+       gate, and an integration setting is taken only against a converged reference (R29).
+     - The ratios recorded in doc/ci_budget.rst, each from one session.
+     - PSRR_STATUS
+   * - R26
+     - The prediction test ran before the report that it reads
+     - ``make test`` runs the unit tests before ``signoff run``, so on a clean clone the
+       comparisons with the benches find no report, and on a working tree they read the report
+       of an older netlist.
+     - major
+     - The comparisons with the benches run as their own make step after ``signoff run``, and a
+       missing report fails it. The comparisons with the tool's own ngspice runs stay unit tests
+       (architecture section 6.3).
+     - The step run on a tree without a report, which must fail.
+     - not yet: the comparisons with the benches are not written; the make step comes with them
+   * - R27
+     - The schematic record's hash left out the measurement
+     - A change like R23 or R18 to the measurement lands after ``make schematic-mc``; netlist,
+       decks, models and options are unchanged, so the check stays green while the table holds
+       figures of the old definition.
+     - major
+     - The record also hashes the source of ``eisdrive/measurement``, which the post scripts run,
+       and signoff's version, which sets the sample seeds (architecture section 6.1).
+     - tests/test_schematic_mc.py: a changed measurement module and another signoff version each
+       fail the check and are named, and a missing signoff fails it.
+     - yes
+   * - R28
+     - The glitch was paired against the wrong corner
+     - The glitch differs by 32 % between ss and ff on the schematic, under twice the 25 %
+       tolerance, so a correct ss prediction 13 % low lies nearer the ff bench and fails the
+       pairing.
+     - major
+     - The glitch leaves the pairing, and the record carries the source-net fall and switch
+       drop per corner, which mark it (architecture section 6.3).
+     - The ss/ff swap patch fails the comparison with the benches.
+     - not yet: built with the comparisons with the benches
+   * - R29
+     - The glitch figure had no converged reference
+     - The same deck at tt read the glitch at 7.74 fC with today's settings, 8.19 fC at trtol=3
+       and xmu=0.4, 9.03 fC at trtol=7 and xmu=0.3 and 7.96 fC at reltol=1e-4, while the other
+       figures agreed within 0.03 dB and 0.01 %.
+     - major
+     - The reltol=1e-4 run is the reference, and a setting is taken only within 5 % of it at
+       tt, ss and ff (architecture section 6.5).
+     - doc/benches.rst records the reference runs beside today's settings.
+     - REFERENCE_STATUS
+
 -----------------------------------------
 3 Review of the windowed self-correction
 -----------------------------------------
@@ -548,11 +636,12 @@ prefix Q.
        Verilog view written from that text would clear the counter, and a behavioural test of
        the legal cycle alone would not see it.
      - minor
-     - The project's documents and pending rows now describe the gated stage 7. The shared
-       architecture and review are outside the project and stand on the pending list.
+     - The project's documents and pending rows now describe the gated stage 7. Architecture
+       sections 1.7 and 6.5 describe the windowed correction too, and R9 of the shared review is
+       kept as the finding it was, so no shared text is still wrong.
      - Once the Verilog view exists, a d_cosim run from 0x1FE1 must give the nine words of
        the transistor-level recovery test.
-     - partly: the shared texts are listed in ``signoff/pending``
+     - partly: the texts agree; the Verilog view and its d_cosim run are not built
    * - Q3
      - The transistor tests missed ff and most detector patterns
      - The sequencer transient ran at tt and ss only, while the master-slave race is tightest
@@ -605,8 +694,9 @@ transistor level, metastability at the reset release and the crossing corners.
 --------------------------
 
 The fault list's "one output unit" is read as one of the sixteen weighted branches
-(architecture section 6.2). A single unit transistor is 1/388 of full scale, and doubling it
-moves the amplitude by 0.3 % and the distortion to about -54 dBc, which no row can see.
+(architecture section 6.2). In the study deck a single unit transistor was 1/388 of full scale,
+and doubling it moved the amplitude by 0.3 % and the distortion to about -54 dBc, which no row
+can see. The drawn array has 312 units, so a unit is 1/312 of full scale and the reading holds.
 
 A full signoff run does not fit inside a three-hour issue, and the layout generator spans
 several issues (unit cell, array and rings, control routing, flip-flop and driver cells, bias

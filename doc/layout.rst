@@ -112,26 +112,7 @@ whatever its other node, because the other nets stand still while a branch switc
 figures of the drawn array are given in the next table against the 5 fF that design review R12
 sets for branches 6 to 11.
 
-======  ===========  ==========
-branch  wiring (fF)  R12 limit
-======  ===========  ==========
-1       15.8
-2       7.6
-3       28.9
-4       17.2
-5       15.6
-6       21.6         5 fF, over
-7       6.7          5 fF, over
-8       13.4         5 fF, over
-9       16.3         5 fF, over
-10      18.7         5 fF, over
-11      20.9         5 fF, over
-12      22.3
-13      24.9
-14      30.9
-15      10.0
-16      29.4
-======  ===========  ==========
+.. include:: tables/source_nets.rst
 
 Branch 7's drawn tracks, stubs, pads and trunk at the kit's area and fringe capacitance to the
 substrate give 5.1 fF by hand against 6.7 fF extracted (``tests/test_array.py``). Of the

@@ -78,8 +78,9 @@ and ``make figures-schematic`` copies the three below into ``doc/figures``.
 
 .. figure:: figures/stepsine_dff.svg
 
-   The flip-flop, drawn left to right as the master latch, the slave latch and the
-   transmission gates that close them.
+   The flip-flop, drawn left to right as the master latch and the slave latch. In each latch
+   the pass gate and the NAND or NOR stand between the rails, and the inverter and the
+   feedback transmission gate below them lead back to the latch's input node.
 
 2 Sequencer
 ===========
@@ -190,8 +191,8 @@ wall time on one thread         2 min 26 s
 
 These figures are of the 1,468-device netlist with the clearing detector, and the bench
 has not been run again since; the tran bench's figures of the current netlist are in
-``doc/benches.rst``. The glitch is 1.5 fC above the record's transient at tt (7.4 fC), which
-drives the switches with ideal edges. The device count is inside the 1,500 of architecture section 6.5, but one
-period takes about 2.4 times the 60 s that the section allows a tran bench on one thread, so the
-row benches will not fit the CI budget at this size. That stands in ``signoff/pending`` with the
-rows the benches hold.
+``doc/benches.rst``. The glitch was 1.5 fC above the transient of the sizing record of that
+time at tt (7.4 fC), which drives the switches with ideal edges. The device count is inside the
+1,500 of architecture section 6.5, but the period's cost on one thread kept the row benches
+outside the CI budget, which ``doc/ci_budget.rst`` states. That stands in ``signoff/pending``
+with the rows the benches hold.

@@ -82,25 +82,7 @@ edge 150 ps after the switch's, and default step control at reltol 1e-3 and trto
 (``doc/schematic.rst``, section 2). Supply current is
 taken at VDD = 1.2 V at every corner, as the row asks.
 
-=============================  ==========  ==========  ==========
-figure                         tt          ss          ff
-=============================  ==========  ==========  ==========
-amplitude, tables              20.03 uA    20.15 uA    19.85 uA
-amplitude, transient           20.09 uA    20.16 uA    19.86 uA
-HD2..HD9, tables               -51.3 dBc   -54.8 dBc   -50.8 dBc
-HD2..HD9, transient            -54.1 dBc   -54.8 dBc   -51.4 dBc
-glitch, transient              7.9 fC      8.9 fC      7.1 fC
-glitch with source-net wiring  9.5 fC      11.6 fC     8.1 fC
-glitch against the bare edge   20.0 fC     21.2 fC     18.2 fC
-latency                        3.12 ns     3.17 ns     2.92 ns
-supply current at 1.2 V        49.5 uA     49.9 uA     49.0 uA
-supply to output               1.25 uA/V   0.73 uA/V   0.81 uA/V
-feed term (2A / I_ref) g_ds    0.61 uA/V   1.01 uA/V   0.44 uA/V
-unit gm/ID                     16.0        13.7        19.3
-unit current sigma             6.36 %      5.48 %      7.64 %
-switch drops                   11.2-12.3   19.5-19.9   6.8-7.9
-                               mV          mV          mV
-=============================  ==========  ==========  ==========
+.. include:: tables/sizing_predictions.rst
 
 At tt the mismatch share of HD2..HD9 is -48.0 dBc at the 99.7 % point and -54.9 dBc at the
 median. The transient includes the bias-line coupling and no mismatch. The glitch with
@@ -112,18 +94,7 @@ Each harmonic is recorded per corner (``harmonics_dbc`` from the tables and
 They are given in the next table in dBc (tables / transient). A harmonic below -200 dBc would be
 recorded as -200 dBc.
 
-=========  ===============  ===============  ===============
-harmonic   tt               ss               ff
-=========  ===============  ===============  ===============
-HD2        -71.1 / -70.9    -72.3 / -70.4    -81.3 / -70.7
-HD3        -53.6 / -60.0    -67.5 / -75.6    -52.8 / -53.7
-HD4        -101.1 / -89.7   -88.6 / -78.5    -112.7 / -87.0
-HD5        -56.3 / -57.3    -56.8 / -56.8    -56.5 / -56.8
-HD6        -100.1 / -90.4   -95.4 / -85.4    -107.6 / -87.9
-HD7        -62.2 / -61.0    -60.8 / -60.5    -61.1 / -61.1
-HD8        -111.0 / -94.1   -107.0 / -94.4   -120.7 / -92.2
-HD9        -68.3 / -68.5    -68.3 / -67.8    -68.5 / -68.8
-=========  ===============  ===============  ===============
+.. include:: tables/sizing_harmonics.rst
 
 The odd harmonics dominate. The third follows the output conductance, which bends the
 staircase symmetrically about mid-supply, and it is smallest at ss, the corner at which the
@@ -138,16 +109,7 @@ row's limit, as in the next table. The distortion share is the power sum of the 
 output, coupling and mismatch shares, and its prediction sums the mismatch share with the worse
 of the two staircases at any corner.
 
-=========================  ============  ============  ============
-figure                     share         prediction    row limit
-=========================  ============  ============  ============
-HD2..HD9                   -45.2 dBc     -46.2 dBc     -40 dBc
-glitch, schematic at ss    14 fC         8.9 fC        20 fC
-supply to output           2 uA/V        1.25 uA/V     4 uA/V
-supply current             49 uA         49.9 uA       60 uA
-area (estimate)            16,000 um2    7,534 um2     20,000 um2
-devices                    1,400         1,374         1,400
-=========================  ============  ============  ============
+.. include:: tables/sizing_budgets.rst
 
 The supply current lies 0.9 uA over its share, because the three cascode-gate bias branches
 draw 1 uA each beside the 24 uA reference, and the stage says so when it runs. The area is the

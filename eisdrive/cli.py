@@ -11,7 +11,7 @@ from eisdrive import spice
 from eisdrive.characterisation import lookup, mismatch, plan, tables
 from eisdrive.layout import array, cells, gates, placement, source_nets, switches, writer
 from eisdrive.schematic import sheets
-from eisdrive.sizing import record as sizing_record, spec, stage as sizing_stage
+from eisdrive.sizing import record as sizing_record, spec, stage as sizing_stage, swing
 from eisdrive.sizing.sizes import SizingError, unit_count
 from eisdrive.record import RecordError
 
@@ -40,6 +40,7 @@ def run_mismatch(arguments):
 
 def run_size(arguments):
     generator_spec = spec.read(arguments.spec)
+    swing.check(generator_spec)
     unit_count(generator_spec)
     characterisation = generator_spec.characterisation
     paths = tables.build(characterisation, arguments.tables, arguments.runs, arguments.jobs)

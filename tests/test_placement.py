@@ -109,6 +109,17 @@ def test_odd_counts_and_even_columns_are_refused():
         placement.place([4] * 16, 7, 22, PITCH)
 
 
+@pytest.mark.parametrize("columns", [4, 6])
+def test_even_columns_in_a_pair_row_are_refused(columns):
+    with pytest.raises(PlacementError, match=f"^{columns} columns in a pair row; the row needs an odd number"):
+        placement.place_row({1: 2, 2: 1}, columns, {}, {1: 2, 2: 1})
+
+
+def test_odd_columns_in_a_pair_row_place():
+    # branch 2's odd pair takes the centre, branch 1 the next sites out, a dummy pair the ends
+    assert placement.place_row({1: 2, 2: 1}, 5, {}, {1: 2, 2: 1}) == [DUMMY, 1, 2, 1, DUMMY]
+
+
 def test_map_lists_every_site_top_row_first():
     counts = [4, 2]
     text = placement.text(sites([[2, 1, DUMMY], [1, 1, DUMMY], [DUMMY] * 3]), counts, "record.toml")

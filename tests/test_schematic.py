@@ -249,7 +249,8 @@ def recovers(name, tmp_path, netlist):
 
     def stage_nodes(instance, held, following):
         # only nodes inside the flip-flop; its ports carry the sequencer's net names
-        for node, level in (("m1", following), ("m2", 1 - following), ("m3", following), ("s1", 1 - held)):
+        for node, level in (("master", following), ("master_b", 1 - following), ("master_fb", following),
+                            ("slave", 1 - held)):
             conditions.append(f"v(xseq.{instance}.{node})={level * vdd:g}")
 
     following = logic.step(start)

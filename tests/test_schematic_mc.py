@@ -13,9 +13,11 @@ import pytest
 from eisdrive.measurement import schematic_mc
 from eisdrive.record import RecordError
 
-CASES = Path(__file__).parent / "cases" / "schematic_mc"
-SAMPLES = 3
-RUN_TIME = datetime.datetime(2026, 12, 23, 4, 18, 27, tzinfo=datetime.timezone.utc)
+CASES           = Path(__file__).parent / "cases" / "schematic_mc"
+SAMPLES         = 3
+RUN_TIME        = datetime.datetime(2026, 12, 23, 4, 18, 27, tzinfo=datetime.timezone.utc)
+TOP_LEVEL       = "xtop VDD VDDD VSS IREF CLK RST_N OUT stepsine"
+OTHER_TOP_LEVEL = "xtop VDD VDDD VSS IREF CLK RST_N OUT_N stepsine"
 
 
 # ---------------------------------------------------------------- trees
@@ -128,6 +130,10 @@ def change_netlist(tree):
     tree.edit(tree.netlist, "XMS S1 CLK VDD VDD sg13_lv_pmos w=1u", "XMS S1 CLK VDD VDD sg13_lv_pmos w=2u")
 
 
+def change_top_level(tree):
+    tree.netlist.write_text(tree.netlist.read_text() + TOP_LEVEL + "\n")
+
+
 def change_deck(tree):
     tree.edit(tree.project / "benches" / "psrr.sp", "tran 50n 20u", "tran 50n 30u")
 
@@ -141,10 +147,26 @@ def change_models(tree):
     model.write_text(model.read_text() + "revised\n")
 
 
-@pytest.mark.parametrize("part, change", [("netlist", change_netlist), ("decks", change_deck),
-                                          ("spice", change_options), ("models", change_models)])
-def test_changed_part_fails_and_is_named(recorded, part, change):
-    change(recorded)
+def change_measurement(tree, monkeypatch):
+    copy = tree.project / "measurement"
+    shutil.copytree(schematic_mc.MEASUREMENT, copy, ignore=shutil.ignore_patterns("__pycache__"))
+    monkeypatch.setattr(schematic_mc, "MEASUREMENT", copy)
+    tree.edit(copy / "bench.py", "import", "import math\nimport")
+
+
+def change_signoff(tree, monkeypatch):
+    monkeypatch.setattr(schematic_mc, "signoff_version", lambda: "signoff 9.9z")
+
+
+@pytest.mark.parametrize("part, change", [("netlist", change_netlist), ("netlist", change_top_level),
+                                          ("decks", change_deck), ("spice", change_options),
+                                          ("models", change_models), ("measurement", change_measurement),
+                                          ("signoff", change_signoff)])
+def test_changed_part_fails_and_is_named(recorded, part, change, monkeypatch):
+    if part in ("measurement", "signoff"):
+        change(recorded, monkeypatch)
+    else:
+        change(recorded)
     passed, lines = recorded.check()
     assert not passed
     changed = [line for line in lines if "changed since the record" in line]
@@ -168,6 +190,32 @@ def test_netlist_change_fails_on_the_command_line(recorded, monkeypatch, capsys)
     assert any(line.startswith("eisdrive check (project's own, not signoff): netlist build/spice/stepsine.spice: "
                                "changed") for line in lines)
     assert lines[-1] == "eisdrive check (project's own, not signoff): FAIL"
+
+
+# ---------------------------------------------------------------- run netlist
+
+def add_top_level(tree, built, ran):
+    run_netlist = tree.run / "netlists" / "stepsine.schematic.spice"
+    tree.netlist.write_text(tree.netlist.read_text() + built + "\n")
+    run_netlist.write_text(run_netlist.read_text() + ran + "\n")
+
+
+@pytest.mark.parametrize("built, ran, passes", [
+    (TOP_LEVEL, TOP_LEVEL, True),
+    (TOP_LEVEL, OTHER_TOP_LEVEL, False),
+    (OTHER_TOP_LEVEL, TOP_LEVEL, False),
+    (TOP_LEVEL + "\n.end", TOP_LEVEL, True),
+    (TOP_LEVEL, TOP_LEVEL + "\n.END", True),
+], ids=["same", "changed in the run", "changed in the build", "end in the build", "end in the run"])
+def test_run_netlist_outside_the_subcircuits(tree, built, ran, passes):
+    # equal subcircuits in both; only the top-level lines and the .end differ
+    add_top_level(tree, built, ran)
+    run_netlist = tree.run / "netlists" / "stepsine.schematic.spice"
+    if passes:
+        schematic_mc.check_run_netlist(run_netlist, tree.netlist)
+    else:
+        with pytest.raises(RecordError, match="differs from .* in the lines outside the subcircuits,"):
+            schematic_mc.check_run_netlist(run_netlist, tree.netlist)
 
 
 # ---------------------------------------------------------------- limits
@@ -282,6 +330,10 @@ def run_on_other_netlist(tree):
     change_netlist(tree)
 
 
+def run_on_other_top_level(tree):
+    add_top_level(tree, TOP_LEVEL, OTHER_TOP_LEVEL)
+
+
 def run_on_other_options(tree):
     change_options(tree)
 
@@ -291,6 +343,8 @@ def run_on_other_options(tree):
     (missing_value, "values.csv: glitch_mc, tt sample 2: missing"),
     (missing_folder, r"spec/psrr: samples \[1, 3\]"),
     (run_on_other_netlist, "stepsine.schematic.spice: netlist: differs from .* in subcircuit stepsine,"),
+    (run_on_other_top_level, "stepsine.schematic.spice: netlist: differs from .* in the lines outside the "
+                             "subcircuits,"),
     (run_on_other_options, r"run.sp: .option: ran with 'trtol=1', the \[spice\] options are 'reltol=1e-4 trtol=1'"),
 ])
 def test_bad_run_is_not_recorded(tree, damage, message):
@@ -298,3 +352,15 @@ def test_bad_run_is_not_recorded(tree, damage, message):
     with pytest.raises(RecordError, match=message):
         tree.write_record()
     assert not tree.record.exists()
+
+
+def test_signoff_version_by_hand():
+    assert schematic_mc.signoff_version().startswith("signoff ")
+
+
+def test_missing_signoff_fails(recorded, monkeypatch, tmp_path):
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    with pytest.raises(RecordError, match="not on PATH"):
+        recorded.check()

@@ -2,11 +2,14 @@
 # test_spec.py  Specification of the generator: reading and refusals
 # ----------------------------------------------------------------------
 
+import re
+import tomllib
+
 import pytest
 
 from conftest import CASES, DESIGNS
 from eisdrive import cli
-from eisdrive.sizing import sizes, spec
+from eisdrive.sizing import sizes, spec, swing
 from eisdrive.record import RecordError
 
 
@@ -117,3 +120,81 @@ def test_stage_refuses_to_run_without_its_file(stage, tmp_path, capsys, monkeypa
     assert caught.value.code == 2
     assert "the following arguments are required: file" in capsys.readouterr().err
     assert not any(tmp_path.iterdir())
+
+
+# ---------------------------------------------------------------- amplitude target and swing
+
+def copied(folder, amplitude=None, load=None, row=None):
+    """The design's specification with its signoff folder in another place, with changes."""
+    (folder / "designs").mkdir(parents=True)
+    (folder / "signoff").mkdir()
+    for name in ("stepsine.toml", "characterisation.toml"):
+        (folder / "designs" / name).write_text((DESIGNS / name).read_text())
+    limits = (DESIGNS.parent / "signoff" / "stepsine.limits.toml").read_text()
+    if row is not None:
+        limits = re.sub(r'(name    = "amplitude(_mc)?"\nfigure  = "tran.amp_ua"\n)min     = 18\nmax     = 22',
+                        rf"\g<1>min     = {row[0]}\nmax     = {row[1]}", limits)
+    (folder / "signoff" / "stepsine.limits.toml").write_text(limits)
+    path = folder / "designs" / "stepsine.toml"
+    text = path.read_text()
+    if amplitude is not None:
+        text = text.replace("amplitude_ua  = 20.0", f"amplitude_ua  = {amplitude}")
+    if load is not None:
+        text = text.replace("resistance_kohm = 10.0", f"resistance_kohm = {load}")
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("amplitude, refused", [(17.9, True), (18.0, False), (22.0, False), (22.1, True)])
+def test_amplitude_target_lies_inside_its_row(amplitude, refused, tmp_path):
+    path = copied(tmp_path, amplitude=amplitude)
+    if refused:
+        with pytest.raises(RecordError) as caught:
+            spec.read(path)
+        assert caught.value.field == "signal.amplitude_ua" and "18 to 22 uA" in caught.value.message
+    else:
+        assert spec.read(path).amplitude_ua == pytest.approx(amplitude)
+
+
+def test_swing_by_hand():
+    # ss at 1.08 V, mid-supply 0.54 V, the row's 22 uA into 10 kOhm
+    found = swing.swing(spec.read(DESIGNS / "stepsine.toml"))
+    assert (found.top, found.bottom) == pytest.approx((0.76, 0.32))
+    assert found.needed == pytest.approx(8 * 0.02585 + 0.040)
+    assert found.pmos_left == pytest.approx(1.08 - 0.020 - 0.76)
+    assert found.load_kohm == pytest.approx((1.08 - 0.020 - found.needed - 0.54) / 22e-6 / 1e3)
+
+
+@pytest.mark.parametrize("past, refused", [(-0.01, False), (0.01, True)])
+def test_load_just_past_the_swing_limit(past, refused, tmp_path):
+    limit = swing.swing(spec.read(DESIGNS / "stepsine.toml")).load_kohm
+    generator = spec.read(copied(tmp_path, load=round(limit + past, 2)))
+    if refused:
+        with pytest.raises(sizes.SizingError) as caught:
+            swing.check(generator)
+        assert caught.value.field == "load.resistance_kohm"
+    else:
+        swing.check(generator)
+
+
+def test_impossible_load_is_refused_before_any_table(tmp_path, capsys):
+    path = copied(tmp_path, load=20.0)
+    out, tables = tmp_path / "sizing", tmp_path / "tables"
+    assert cli.main(["size", str(path), "--out", str(out), "--tables", str(tables), "--runs",
+                     str(tmp_path / "runs")]) == 2
+    message = capsys.readouterr().err
+    assert "load.resistance_kohm" in message and "12.42 kOhm" in message
+    assert "PMOS stack" in message and "brentq" not in message and "cascode_l" not in message
+    assert not out.exists() and not tables.exists() and not (tmp_path / "runs").exists()
+
+
+def test_fifteen_microamp_specification_sizes(tmp_path):
+    # the limits travel with the specification, here with their own amplitude row
+    path = copied(tmp_path, amplitude=15.0, row=(13.5, 16.5))
+    out = tmp_path / "sizing"
+    assert cli.main(["size", str(path), "--out", str(out), "--tables", str(DESIGNS.parent / "build" / "tables"),
+                     "--runs", str(tmp_path / "runs"), "--jobs", "3"]) == 0
+    data = tomllib.loads((out / "stepsine.toml").read_text())
+    assert data["conditions"]["amplitude_ua"] == 15.0
+    assert data["predictions"]["tt"]["amplitude_ua"] == pytest.approx(15.0, rel=0.01)
+    assert data["choices"]["centred_amplitude_ua"] == pytest.approx(15.0, rel=0.01)

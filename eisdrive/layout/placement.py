@@ -168,6 +168,9 @@ def place_row(counts, columns, moments, totals):
     centre. Dummy pairs come last, so an odd dummy pair may take an odd
     site near the centre.
     """
+    if columns % 2 == 0:
+        raise PlacementError(f"{columns} columns in a pair row; the row needs an odd number so that it has a "
+                             f"centre column")
     spare = columns - sum(counts.values())
     if spare < 0:
         raise PlacementError(f"{sum(counts.values())} pairs in a row of {columns} sites")
@@ -194,8 +197,6 @@ def place_row(counts, columns, moments, totals):
     distance += 1
     for branch, count in items:
         for _ in range(count // 2):
-            while row[centre - distance] is not None or row[centre + distance] is not None:
-                distance += 1
             row[centre - distance] = row[centre + distance] = branch
             distance += 1
     return row

@@ -6,6 +6,7 @@ import argparse
 import csv
 import datetime
 import hashlib
+import subprocess
 import json
 import math
 import re
@@ -25,7 +26,9 @@ RECORD = Path("records/schematic_mc.toml")
 BENCHES = ("tran", "psrr")
 CORNER = "tt"
 MODEL_FOLDERS = ("models", "osdi")
-PARTS = ("netlist", "decks", "spice", "models")
+PARTS = ("netlist", "decks", "spice", "models", "measurement", "signoff")
+# The post scripts run this package, and signoff's version sets the sample seeds.
+MEASUREMENT = Path(__file__).parent
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 GENERATOR = "python3 -m eisdrive.measurement.schematic_mc record"
 PREFIX = "eisdrive check (project's own, not signoff):"
@@ -41,6 +44,7 @@ class Sources:
     spice: dict
     models: tuple
     config: Path
+    measurement: Path
 
 
 @dataclass(frozen=True)
@@ -112,7 +116,7 @@ def sources(config=CONFIG, netlist=NETLIST, pdk_root=None, root=Path(".")):
         raise RecordError(config, "spice.options", f"must be a string, got {options!r}")
     ngspice = Path(pdk_root if pdk_root is not None else kit.pdk_root()) / kit.KIT / "libs.tech" / "ngspice"
     models = tuple(ngspice / folder for folder in MODEL_FOLDERS)
-    return Sources(Path(netlist), decks, spice, models, Path(config))
+    return Sources(Path(netlist), decks, spice, models, Path(config), MEASUREMENT)
 
 
 def digest(entries):
@@ -146,9 +150,26 @@ def hashes(source):
     base = source.models[0].parent
     models = digest((path.relative_to(base).as_posix(), read_file(path, "models"))
                     for path in model_files(source.models))
-    parts = dict(netlist=netlist, decks=decks, spice=spice, models=models)
+    measurement = digest((path.name, read_file(path, "measurement"))
+                         for path in sorted(source.measurement.glob("*.py")))
+    parts = dict(netlist=netlist, decks=decks, spice=spice, models=models, measurement=measurement,
+                 signoff=hashlib.sha256(signoff_version().encode()).hexdigest())
     parts["combined"] = combined(parts)
     return parts
+
+
+def signoff_version():
+    """The first line that signoff --version prints, for example 'signoff 1.6c'."""
+    try:
+        result = subprocess.run(["signoff", "--version"], capture_output=True, text=True, timeout=60)
+    except FileNotFoundError:
+        raise RecordError("signoff", "signoff", "the signoff command is not on PATH") from None
+    except OSError as error:
+        raise RecordError("signoff", "signoff", f"the signoff command cannot run ({error})") from None
+    line = (result.stdout or "").strip().splitlines()[:1]
+    if result.returncode != 0 or not line or not line[0].startswith("signoff "):
+        raise RecordError("signoff", "signoff", f"signoff --version printed no version (exit {result.returncode})")
+    return line[0]
 
 
 def combined(parts):
@@ -162,6 +183,10 @@ def part_paths(source, part):
         return " ".join(str(path) for path in source.decks.values())
     if part == "spice":
         return f"{source.config} [spice]"
+    if part == "measurement":
+        return f"{source.measurement}/*.py"
+    if part == "signoff":
+        return signoff_version()
     return " ".join(str(folder) for folder in source.models)
 
 
@@ -432,7 +457,7 @@ def read_record(path):
         if not isinstance(value, str) or not re.fullmatch(r"[0-9a-f]{64}", value):
             raise RecordError(path, f"hash.{name}", f"must be a sha256 in hex, got {value!r}")
     if combined(parts) != parts["combined"]:
-        raise RecordError(path, "hash.combined", "is not the hash of the four parts")
+        raise RecordError(path, "hash.combined", "is not the hash of its parts")
 
     samples = data["sample"]
     if not isinstance(samples, list) or not all(isinstance(sample, dict) for sample in samples):

@@ -140,8 +140,14 @@ class Drawing:
         self.frame = None
 
     # parts and pins
-    def place(self, name, x, y, mirror=False):
-        self.places[name] = (x, y, 2, 1) if mirror else (x, y, 0, 0)
+    def place(self, name, x, y, mirror=False, backward=False):
+        """A part at (x, y), upside down when mirrored, or facing left when backward."""
+        if mirror:
+            self.places[name] = (x, y, 2, 1)
+        elif backward:
+            self.places[name] = (x, y, 0, 1)
+        else:
+            self.places[name] = (x, y, 0, 0)
 
     def offsets(self, name):
         part = self.parts[name]
@@ -447,6 +453,85 @@ def gate_row(sheet, groups, x, y_mid):
 
 def logic_sheet(sheet):
     gate_row(sheet, sheet.cell.groups, 0, 0)
+
+
+def latch(sheet, groups, x, top, bottom, back):
+    """Pass gate and gate on the middle line, inverter and feedback gate drawn back below the ground rail.
+
+    The loop closes on the node between the pass gate and the gate.
+    Returns the gate's output net and the point where it leaves to the right.
+    """
+    (_, passing), (kind, forward), (_, inverse), (_, feedback) = groups
+    entry = transmission(sheet, passing, x, 0, top, bottom)
+    gate_x = entry.right + GAP
+    gate = GATES[kind][0](sheet, forward, gate_x, 0, top, bottom)
+
+    # node from the pass gate into the gate
+    node, (node_x, node_y) = entry.output
+    sheet.wire((node_x, node_y), (gate_x - 20, node_y))
+    sheet.tag((gate_x - 30, node_y), node)
+
+    # output, on to the right and down to the inverter
+    net, (out_x, out_y) = gate.output
+    inverter_x = gate_x + 2 * COLUMN + 40
+    drop = inverter_x + 20
+    sheet.wire((out_x, out_y), (drop, out_y))
+
+    # inverter facing left, its supplies by label
+    pull_up, pull_down = inverse
+    sheet.place(pull_up.name, inverter_x, back - FIRST, backward=True)
+    sheet.place(pull_down.name, inverter_x, back + FIRST, backward=True)
+    sheet.wire((drop, out_y), sheet.pin(pull_up.name, "g"), sheet.pin(pull_down.name, "g"))
+    for device, step in ((pull_up, -30), (pull_down, 30)):
+        source = sheet.pin(device.name, "s")
+        sheet.wire(source, (source[0], source[1] + step))
+        sheet.label((source[0], source[1] + step), device.source)
+        sheet.body(device)
+    drain = sheet.pin(pull_up.name, "d")
+    sheet.wire(drain, sheet.pin(pull_down.name, "d"))
+
+    # feedback gate under the gate, back to the node
+    passing_n, passing_p = feedback
+    middle = back + 60
+    sheet.place(passing_n.name, gate_x, middle)
+    sheet.place(passing_p.name, gate_x + COLUMN, middle, mirror=True)
+    for device in feedback:
+        drain, source = sheet.pin(device.name, "d"), sheet.pin(device.name, "s")
+        sheet.wire(drain, (drain[0], back))
+        sheet.wire(source, (source[0], middle + 60))
+        sheet.body(device, up=False)
+        sheet.gate_label(device)
+    sheet.wire((inverter_x - 20, back), (gate_x + 20, back))
+    sheet.tag((inverter_x - 30, back), pull_up.drain)
+    rise = node_x + 30
+    sheet.wire((gate_x + COLUMN + 20, middle + 60), (rise, middle + 60), (rise, node_y))
+    return net, (drop, out_y)
+
+
+def flipflop_sheet(sheet):
+    """Master latch and slave latch left to right, each drawn as its loop."""
+    groups = sheet.cell.groups
+    top = -FIRST - LEVEL - RAIL
+    bottom = FIRST + LEVEL + RAIL
+    back = bottom + 220
+
+    master, (master_x, master_y) = latch(sheet, groups[0:4], 0, top, bottom, back)
+    sheet.label((-60, -60), groups[0][1][0].drain)
+
+    # master output into the slave's pass gate
+    slave_x = master_x + 100
+    sheet.wire((master_x, master_y), (master_x, -60), (slave_x - 60, -60))
+    sheet.tag((master_x - 10, master_y), master)
+    output, (end_x, end_y) = latch(sheet, groups[4:8], slave_x, top, bottom, back)
+
+    # output and rails
+    end = end_x + 80
+    sheet.wire((end_x, end_y), (end, end_y))
+    sheet.label((end, end_y), output, "right")
+    supply, ground = groups[0][1][1].bulk, groups[0][1][0].bulk
+    for rail_y, net in ((top, supply), (bottom, ground)):
+        sheet.wire((-120, rail_y), (end + 40, rail_y))
+        sheet.label((-120, rail_y), net)
 
 
 def unit_sheet(sheet):
@@ -835,6 +920,7 @@ SHEETS = {
     "stepsine_array": array_sheet,
     "stepsine_switches": switches_sheet,
     "stepsine_drivers": drivers_sheet,
+    "stepsine_dff": flipflop_sheet,
 }
 
 

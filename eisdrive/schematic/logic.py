@@ -85,14 +85,14 @@ def flipflop(gates):
     low, so the branch of a reset stage is off.
     """
     build = Builder(gates, "VDDD", "VSS")
-    build.transmission("D", "M1", "CKN", "CK")
-    build.nand2("M1", "RN", "M2", "MN")
-    build.inverter("M2", "M3")
-    build.transmission("M3", "M1", "CK", "CKN")
-    build.transmission("M2", "S1", "CK", "CKN")
-    build.nor2("S1", "RST", "Q", "SN")
+    build.transmission("D", "MASTER", "CKN", "CK")
+    build.nand2("MASTER", "RN", "MASTER_B", "MASTER_MID")
+    build.inverter("MASTER_B", "MASTER_FB")
+    build.transmission("MASTER_FB", "MASTER", "CK", "CKN")
+    build.transmission("MASTER_B", "SLAVE", "CK", "CKN")
+    build.nor2("SLAVE", "RST", "Q", "SLAVE_MID")
     build.inverter("Q", "QB")
-    build.transmission("QB", "S1", "CKN", "CK")
+    build.transmission("QB", "SLAVE", "CKN", "CK")
     return Cell("stepsine_dff", "Static D flip-flop with asynchronous reset",
                 ["D", "CK", "CKN", "RN", "RST", "Q", "QB", "VDDD", "VSS"], build.devices, groups=build.groups,
                 note="Master latch with its NAND, slave latch with its NOR, each closed by a transmission gate. "

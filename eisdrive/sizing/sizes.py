@@ -23,7 +23,8 @@ MISMATCH_SEED = 1
 CASCODE_LENGTHS = (0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.8)
 NMOS_CASCODE_LENGTHS = (0.25, 0.35, 0.5, 0.7, 1.0)
 THERMAL_VOLTAGE = 0.02585
-# Sixteen branches of two units at least, and the most units a refusal searches for its least budget
+# Sixteen branches take two units each at least. A refused specification searches up to
+# MOST_UNITS for its least budget.
 LEAST_UNITS = 32
 MOST_UNITS = 20000
 
@@ -364,13 +365,13 @@ def design(spec, tables, fits, log=None):
     drop = spec.budget["switch_drop_mv"] * 1e-3
     finger = tt.pmos.w_um
 
-    # unit count within the device budget
+    # unit count in budget
     budget, choice = unit_count(spec)
     unit_current = spec.amplitude_ua * 1e-6 / choice.fundamental
     choices.update(unit_budget=budget, units=choice.units, rounding_dbc=choice.hd29_dbc)
     note(log, f"{choice.units} units within a budget of {budget}, rounding {choice.hd29_dbc:.2f} dBc")
 
-    # mirror length from the mismatch share
+    # mirror length from mismatch
     share = spec.budget["hd29_mismatch_dbc"]
     sigma_limit = unit_sigma_limit(choice.counts, share)
     if sigma_limit is None:
@@ -387,13 +388,13 @@ def design(spec, tables, fits, log=None):
     choices.update(unit_sigma_limit_pct=sigma_limit * 100)
     note(log, f"unit sigma at most {sigma_limit * 100:.2f} %, mirror {finger}/{mirror_l} um")
 
-    # switches for equal drops at ss
+    # branch switches at ss
     switches = tuple(switch_for(count * unit_current, 2, ss, drop) for count in choice.counts)
     i_ref = spec.reference_ua * 1e-6
     reference_fingers = round(i_ref / unit_current)
     reference_switch, reference_switch_fingers = reference_switch_for(reference_fingers * unit_current, ss, drop)
 
-    # nmos chain at one finger current
+    # nmos chain fingers
     finger_a = spec.nmos_finger_ua * 1e-6
     input_fingers = round(spec.iref_ua * 1e-6 / finger_a)
     feed_fingers = round(reference_fingers * unit_current / finger_a)
@@ -412,12 +413,12 @@ def design(spec, tables, fits, log=None):
                   gcn_source_fingers=bias_fingers, mirror_pmos=Switch(finger, mirror_l),
                   gcn_diode=Switch(tt.nmos.w_um, 1.0))
 
-    # cascode lengths and gates for the headroom at ss
+    # cascodes for headroom at ss
     amplitude_max = spec.amplitude_row.high * 1e-6
     top = ss.mid * ss.vdd + amplitude_max * ss.load_ohm
     bottom = ss.mid * ss.vdd - amplitude_max * ss.load_ohm
     vgn = circuit.diode(Device(ss.nmos, input_fingers, nmos_l), ss.iref, 0.0, 0.0)
-    # PMOS cascode first with the NMOS one at its middle length, then the NMOS one
+    # PMOS cascode, then NMOS cascode
     best = None
     for field, lengths in (("cascode_l", CASCODE_LENGTHS), ("nmos_cascode_l", NMOS_CASCODE_LENGTHS)):
         base = best[1] if best else sizes
@@ -440,13 +441,13 @@ def design(spec, tables, fits, log=None):
     note(log, f"cascodes {finger}/{sizes.cascode_l} and {tt.nmos.w_um}/{sizes.nmos_cascode_l} um, "
               f"HD2..HD9 at ss {best[0]:.1f} dBc")
 
-    # feed fingers for the reference current asked for, with the feed's own ratio error
+    # feed fingers for the reference
     point = circuit.bias(sizes, tt)
     feed_fingers = round(sizes.feed_fingers * i_ref / point["reference_current"])
     sizes = replace(sizes, feed_fingers=feed_fingers)
     choices.update(feed_fingers_centred=feed_fingers)
 
-    # amplitude centred at tt by the reference fingers, with switches for the currents reached
+    # amplitude centred at tt
     for _ in range(6):
         amplitude, _, _ = staircase_hd(sizes, tt)
         fingers = round(sizes.reference_fingers * amplitude / (spec.amplitude_ua * 1e-6))

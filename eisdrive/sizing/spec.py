@@ -143,10 +143,15 @@ def read(path):
     corners, rows = _limits(path, "limits", limits_path)
 
     signal = record.section(path, data, "signal")
-    record.check_keys(path, signal, {"frequency_khz", "steps", "amplitude_row"}, "signal.")
+    record.check_keys(path, signal, {"frequency_khz", "steps", "amplitude_row", "amplitude_ua"}, "signal.")
     frequency = record.number(path, signal, "frequency_khz", "signal.", 1.0, 10000.0, " kHz") * 1e3
     steps = record.integer(path, signal, "steps", "signal.", 32, 32)
     amplitude = _row(path, signal, "amplitude_row", "signal.", rows, limits_path, "both")
+    target = record.number(path, signal, "amplitude_ua", "signal.", unit=" uA")
+    if not amplitude.low <= target <= amplitude.high:
+        raise record.RecordError(path, "signal.amplitude_ua",
+                                 f"{target:g} uA lies outside row {amplitude.name!r} of {limits_path}, "
+                                 f"{amplitude.low:g} to {amplitude.high:g} uA")
 
     load = record.section(path, data, "load")
     record.check_keys(path, load, {"resistance_kohm", "mid_supply"}, "load.")
@@ -185,7 +190,7 @@ def read(path):
     logic_ua = record.number(path, gates, "current_ua", "logic.", 0.0, 1000.0, " uA")
 
     spec = Spec(str(path), str(limits_path), characterisation, corners, rows, frequency, steps, amplitude,
-                (amplitude.low + amplitude.high) / 2, load_ohm, mid_supply, iref, reference, decoupling,
+                target, load_ohm, mid_supply, iref, reference, decoupling,
                 finger, cascode_bias, shares, logic.Gates(**sizes), logic_ua)
     for name in corners:
         try:

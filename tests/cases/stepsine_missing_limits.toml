@@ -13,6 +13,7 @@ characterisation = "../../designs/characterisation.toml"
 frequency_khz = 100
 steps         = 32
 amplitude_row = "amplitude"
+amplitude_ua  = 20.0
 
 [load]
 resistance_kohm = 10.0

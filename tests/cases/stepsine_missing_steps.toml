@@ -12,6 +12,7 @@ characterisation = "../../designs/characterisation.toml"
 [signal]
 frequency_khz = 100
 amplitude_row = "amplitude"
+amplitude_ua  = 20.0
 
 [load]
 resistance_kohm = 10.0

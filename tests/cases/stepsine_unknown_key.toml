@@ -14,6 +14,7 @@ frequency_khz = 100
 steps         = 32
 wobble        = 1
 amplitude_row = "amplitude"
+amplitude_ua  = 20.0
 
 [load]
 resistance_kohm = 10.0

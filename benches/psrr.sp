@@ -1,4 +1,7 @@
-* psrr.sp  Supply-to-output transadmittance with the clock stopped
+psrr bench of the stepped-sine generator
+* ----------------------------------------------------------------------
+* psrr.sp  Supply ripple in both stopped states
+* ----------------------------------------------------------------------
 
 * ---------------------------------------------------------------- circuit
 * A 10 mV, 100 kHz ripple rides on both supplies; the mid-supply source of
@@ -23,6 +26,21 @@ VCLK  CLK   0 0
 .ic v(xdut.q5)={hold * vdd}  v(xdut.q6)={hold * vdd}  v(xdut.q7)={hold * vdd}  v(xdut.q8)={hold * vdd}
 .ic v(xdut.q9)={hold * vdd}  v(xdut.q10)={hold * vdd} v(xdut.q11)={hold * vdd} v(xdut.q12)={hold * vdd}
 .ic v(xdut.q13)={hold * vdd} v(xdut.q14)={hold * vdd} v(xdut.q15)={hold * vdd} v(xdut.q16)={hold * vdd}
+
+* ---------------------------------------------------------------- start
+* Each state's operating point starts near that state. Without a start
+* the all-off point at tt and on samples 1 and 2 failed gmin stepping and
+* took source stepping, 40 % of the run (doc/ci_budget.rst, section 3).
+* The gate line sits about 0.44 V under VDD. A branch source net sits
+* 10 mV under VDD behind its on switch and floats about 60 mV over the
+* gate line when its switch is off.
+
+.param source_start = {vdd - 0.38 + 0.37 * hold}
+.nodeset v(xdut.xcore.g)={vdd - 0.44}
+.nodeset v(xdut.xcore.s1)={source_start} v(xdut.xcore.s2)={source_start} v(xdut.xcore.s3)={source_start} v(xdut.xcore.s4)={source_start}
+.nodeset v(xdut.xcore.s5)={source_start} v(xdut.xcore.s6)={source_start} v(xdut.xcore.s7)={source_start} v(xdut.xcore.s8)={source_start}
+.nodeset v(xdut.xcore.s9)={source_start} v(xdut.xcore.s10)={source_start} v(xdut.xcore.s11)={source_start} v(xdut.xcore.s12)={source_start}
+.nodeset v(xdut.xcore.s13)={source_start} v(xdut.xcore.s14)={source_start} v(xdut.xcore.s15)={source_start} v(xdut.xcore.s16)={source_start}
 
 * ---------------------------------------------------------------- run
 * Two periods of the ripple in each state; the figure is taken from the

@@ -75,7 +75,10 @@ and sets the all-on word through the operating point, as in the tran bench. Each
 ripple periods, and the figure is the 100 kHz load current over the second, per volt of
 ripple. The post script checks that every stage output stays in its state throughout, and
 ``gy_uav`` is the larger of ``gy_off_uav`` and ``gy_on_uav``. The whole bias chain is the drawn
-one.
+one. Each state's operating point starts near that state. A ``.nodeset`` puts the gate line
+0.44 V under VDD and every branch source net 10 mV under VDD in the all-on state or 0.38 V under
+it in the all-off state, which took the tt run to 0.59 of its time with the figures unchanged
+within 0.21 % (``doc/ci_budget.rst``, section 3, design review R25).
 
 4 Time steps through the flip-flops and the aborted runs
 ========================================================
@@ -276,3 +279,36 @@ fundamental, with the staircase images 31 and 33 in grey.
 .. image:: figures/load.svg
 
 .. image:: figures/spectrum.svg
+
+9 Converged reference
+=====================
+
+The tran bench runs at ``trtol=1`` with ngspice's default ``reltol`` of 1e-3. Design review R29
+takes the same deck at ``reltol=1e-4`` as the converged reference of the glitch, and architecture
+section 6.5 takes an integration setting only if it reads the glitch within 5 % of that
+reference at tt, ss and ff. ``signoff sim signoff/stepsine.toml tran --schematic --corner X
+--samples 0`` wrote and ran the deck of each corner on 2026-12-23 at 17:40, on the schematic of
+1,374 devices. Each deck was then run again in a copy of its run folder with ``.options
+reltol=1e-4`` added (17:52) and unchanged (17:57), and the post script read every run. The runs
+took one thread each, three at a time on cores 2 to 7, while other ngspice runs shared the
+machine. The unchanged decks gave signoff's figures to every printed digit. The next table
+gives the figures of both settings, with the supply current at each corner's own supply.
+
+======  ======  ==========  ===========  ========  =========  ======  =====
+corner  reltol  amplitude   HD2..HD9     glitch    supply     points  time
+======  ======  ==========  ===========  ========  =========  ======  =====
+tt      1e-3    20.0920 uA  -53.969 dBc  7.739 fC  48.306 uA  4,701   139 s
+tt      1e-4    20.0919 uA  -53.970 dBc  7.957 fC  48.304 uA  6,469   202 s
+ss      1e-3    20.1563 uA  -54.857 dBc  9.115 fC  48.177 uA  4,589   150 s
+ss      1e-4    20.1563 uA  -54.854 dBc  9.401 fC  48.177 uA  6,242   203 s
+ff      1e-3    19.8587 uA  -51.226 dBc  6.890 fC  48.126 uA  4,771   152 s
+ff      1e-4    19.8587 uA  -51.227 dBc  6.896 fC  48.125 uA  6,835   213 s
+======  ======  ==========  ===========  ========  =========  ======  =====
+
+At ``reltol`` 1e-3 the bench reads the glitch 2.7 % under the reference at tt, 3.0 % under it
+at ss and 0.1 % under it at ff. That is within 5 % at every corner, so the benches keep it.
+The tt reference reads 7.96 fC, as in design review R29. Amplitude, HD2..HD9 and supply current
+agree within 0.001 %, 0.004 dB and 0.005 %. The glitch against the bare clock edges moves by at
+most 0.25 %, so the difference comes through the common latency, which the reference puts
+0.05 ns earlier at tt, 0.07 ns at ss and 0.004 ns at ff. The reference takes 36 to 43 % more
+time points and 1.36 to 1.45 times as long.

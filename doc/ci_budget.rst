@@ -132,6 +132,33 @@ corrects the counter with 46 devices fewer and took 9 % off a run, at the cost o
 within 87 clocks instead of 41. It was not taken, and it stands with the step control of the
 clock edges as the next lever.
 
+The psrr bench's operating points, the first lever of architecture section 6.5, now start from
+the stopped states (``benches/psrr.sp``). Before, the all-off point at tt and on samples 1 and 2
+failed dynamic and true gmin stepping and took source stepping, and at ss and ff it needed
+dynamic gmin stepping. It now converges directly at tt, ss, ff and on both samples. The whole
+all-off analysis at tt takes 871 Newton iterations, 814 of them in the transient, against 2,353
+before. The all-on point needs dynamic gmin stepping either way. The next table gives the wall
+time of one psrr run, the mean of four runs of each deck that ``signoff sim
+signoff/stepsine.toml psrr --schematic`` wrote before and after the change, on 2026-12-23
+between 18:39 and 18:50. Each run of the old deck ran beside the run of the new one at the same
+point, one thread each on cores 2 to 7.
+
+========  ======  ======  =====  ======================
+point     before  after   ratio  ratio of the four pairs
+========  ======  ======  =====  ======================
+tt        41.2 s  24.1 s  0.59   0.52 to 0.64
+ss        27.5 s  25.3 s  0.92   0.80 to 1.07
+ff        25.2 s  24.9 s  0.99   0.89 to 1.12
+sample 1  42.5 s  23.9 s  0.56   0.53 to 0.58
+========  ======  ======  =====  ======================
+
+At ss and ff the gain is within the spread of single runs. Sample 2 took 52 s before and 25 s
+after under ``signoff sim`` in the same session. ``gy_uav`` and ``gy_on_uav`` are unchanged to six
+digits at every point, and ``gy_off_uav`` by less than 0.001 % at ss and ff. At tt and on samples 1
+and 2 ``gy_off_uav`` rose by 0.18 to 0.21 %, because the old start left the all-off state
+drifting. At tt it read 0.3908 uA/V over the first ripple period and 0.3915 uA/V over the
+second, and the new start gives 0.3922 uA/V over both.
+
 4 Cost of the drawn edge cells
 ==============================
 

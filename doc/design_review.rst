@@ -549,7 +549,9 @@ R24 to R29 are listed in the next table.
      - The psrr bench's operating points start from the stopped states first, then the single
        gate, and an integration setting is taken only against a converged reference (R29).
      - The ratios recorded in doc/ci_budget.rst, each from one session.
-     - PSRR_STATUS
+     - partly: the psrr start took the tt run to 0.59 and a sample to 0.56 of its time
+       (``doc/ci_budget.rst`` section 3, session of 2026-12-23 18:39); the single gate is not
+       taken yet
    * - R26
      - The prediction test ran before the report that it reads
      - ``make test`` runs the unit tests before ``signoff run``, so on a clean clone the
@@ -591,7 +593,8 @@ R24 to R29 are listed in the next table.
      - The reltol=1e-4 run is the reference, and a setting is taken only within 5 % of it at
        tt, ss and ff (architecture section 6.5).
      - doc/benches.rst records the reference runs beside today's settings.
-     - REFERENCE_STATUS
+     - yes: ``doc/benches.rst`` section 9, runs of 2026-12-23 17:52; today's setting reads the
+       glitch 2.75, 3.04 and 0.09 % under the reference at tt, ss and ff
 
 -----------------------------------------
 3 Review of the windowed self-correction

@@ -13,7 +13,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := stepsine_unit stepsine_switch stepsine_tile
 VIEWS    := $(foreach cell,$(CELLS),build/views/$(cell).sch build/views/$(cell).sym build/views/$(cell).tcl)
-DRAWN    := stepsine_array stepsine_switches stepsine_drivers stepsine_driver stepsine_dff stepsine_detector
+DRAWN    := stepsine_array stepsine_switches stepsine_drivers stepsine_driver stepsine_dff stepsine_correction
 LAYOUTS  := $(foreach cell,$(DRAWN),build/views/$(cell).sch build/views/$(cell).sym build/views/$(cell).tcl) \
             build/views/stepsine_array.map
 PARTS    := stepsine stepsine_core stepsine_bias stepsine_sequencer

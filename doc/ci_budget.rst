@@ -9,32 +9,36 @@ CI budget
 1 Measured steps
 ================
 
-The steps of ``bash .ci/run`` took the times in the next table on a clean clone of commit
-872629b with an empty HOME on 2026-12-23 at 19:11, on the 8 cores of the machine with no other
-run beside it. It ended green with SIGNOFF OPEN. Wall time is the time the step took, and
-core time the user and system time of all its processes. The budget of the whole run is
-60 minutes on 2 cores.
+The steps of ``bash .ci/run`` took the times in the next table on clean clones with an empty
+HOME on 2026-12-23: commit 872629b at 19:11 on the 8 cores of the machine, and commit c673d2b
+(the same code and records, with only this file and ``signoff/pending`` changed) from 19:40 to
+20:38 held to 2 cores with ``taskset -c 0,1``. Both ended green with SIGNOFF OPEN. Wall time is
+the time the step took, and core time the user and system time of all its processes. The
+budget of the whole run is 50 minutes on 2 cores (architecture section 6.5), and the run
+exceeds it.
 
-=======================================================  ============  ============
-step                                                     wall time     core time
-=======================================================  ============  ============
-build (tables, mismatch, sizing, views, Magic, xschem)   3 min 01 s    6 min 20 s
-unit tests (pytest, 490 tests)                           6 min 56 s    8 min 45 s
-project checks (recorded samples, enclosure, original,   5 s           8 s
+=======================================================  ============  ============  ============
+step                                                     wall time,    core time,    wall time,
+                                                         8 cores       8 cores       2 cores
+=======================================================  ============  ============  ============
+build (tables, mismatch, sizing, views, Magic, xschem)   3 min 01 s    6 min 20 s    4 min 18 s
+unit tests (pytest, 490 tests)                           6 min 56 s    8 min 45 s    8 min 01 s
+project checks (recorded samples, enclosure, original,   5 s           8 s           6 s
 source nets)
-signoff run signoff/stepsine.toml                        13 min 58 s   97 min 03 s
-whole run                                                24 min 10 s   112 min 25 s
-=======================================================  ============  ============
+signoff run signoff/stepsine.toml                        13 min 58 s   97 min 03 s   46 min 02 s
+whole run                                                24 min 10 s   112 min 25 s  58 min 37 s
+=======================================================  ============  ============  ============
+
+On 2 cores the core time of the whole run was 105 min 05 s. Inside ``signoff run`` on 2 cores,
+spec took 2,719 s, drc 135 s, lvs 129 s, pex 127 s and faults 42 s.
 
 The unit tests run on one core, and their time grew from 2 min 04 s at e0399ac (329 tests)
 mostly by the 15 uA sizing of ``tests/test_spec.py`` (192 s with ``--jobs 3``) and the
-sequencer and flip-flop runs of section 4. From the core times, with the unit tests on one core
-and the rest shared evenly, the whole run would need about 59 minutes on 2 cores (3 for the
-build, 7 for the unit tests, 49 for ``signoff run``), past the 50 minutes of architecture
-section 6.5. The last measurement on 2 cores,
-held there with ``taskset -c 0,1``, was of commit e0399ac, with 45 min 49 s in all, 3 min 03 s
-for the build, 2 min 06 s for the unit tests and 40 min 33 s for ``signoff run``. This commit was
-not run on 2 cores.
+sequencer and flip-flop runs of section 4. The estimate from the 8-core core times, with the
+unit tests on one core and the rest shared evenly, was about 59 minutes on 2 cores, and the
+2-core run took 58 min 37 s. The previous 2-core run, of commit e0399ac, took 45 min 49 s in
+all: 3 min 03 s for the build, 2 min 06 s for the unit tests and 40 min 33 s for ``signoff
+run``.
 
 2 Runs of a CI run
 ==================

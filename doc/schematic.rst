@@ -35,7 +35,7 @@ The cells are given in the next table, with the device count of each once flatte
 ==================  =======================================================  =======
 cell                content                                                  devices
 ==================  =======================================================  =======
-stepsine            analog part, sixteen drivers, sequencer                  1,374
+stepsine            analog part, sixteen drivers, sequencer                  1,328
 stepsine_core       312 units, 88 dummy units, branch switches and dummies,  864
                     bias, two 2 pF MIM capacitors
 stepsine_bias       input diode, cascoded feed and sink, reference diode     14
@@ -43,14 +43,13 @@ stepsine_bias       input diode, cascoded feed and sink, reference diode     14
 stepsine_unit       mirror 0.3/1.05 um over cascode 0.3/0.4 um               2
 stepsine_driver     blocking inverter, two inverters to C, delay inverter    8
                     (L = 1.0 um) to NC
-stepsine_sequencer  clock and reset buffers, sixteen stages, detector        382
+stepsine_sequencer  clock and reset buffers, sixteen stages, correction gate 336
 stepsine_dff        static master-slave flip-flop with asynchronous reset    20
-stepsine_detector   two six-term AND-OR-invert gates, an OR-AND-invert gate  56
-                    and an inverter
+stepsine_correction four-input OR-AND-invert gate and an inverter             10
 ==================  =======================================================  =======
 
 RST_N must be held low until VDDD and CLK are stable. A counter that starts in an illegal
-word, as after a supply ramp with RST_N high, returns to the sine within 41 clocks (section 2).
+word, as after a supply ramp with RST_N high, returns to the sine within 87 clocks (section 2).
 RST_N drives the reset inputs of all sixteen flip-flops and one inverter with no buffer; the
 review run of 2026-12-23 measured 39.8 fC drawn from it at a release at ss, about 37 fF.
 
@@ -88,31 +87,29 @@ and ``make figures-schematic`` copies the three below into ``doc/figures``.
 The sixteen stages form a Johnson counter: stage 1 takes the inverse of stage 16, and each
 other stage takes the one before it. A legal word is monotonic, with at most one pair of
 neighbouring stages that differ, so a legal word never holds a 10 pair and a 01 pair at once.
-The detector looks at the six pairs of stages 1 to 7 only, and while they hold both kinds it
-loads a zero into stage 7 at the next clock in place of stage 6's output. A legal word never
-meets that condition, so the legal cycle is untouched. Every illegal word passes through the
-window as the counter shifts, and the zeros it loads merge the runs of ones until the word is
-legal. RST_N clears every stage at once. Each branch control comes straight from a stage
-output, through the branch's driver.
+The input of stage 7 is not Q6 but the output of one correction gate, D7 = Q6 and (Q8 or (Q2
+and Q5)). In a legal word Q6 is high only while the ones fill the counter, with Q2 and Q5 high,
+or while the zeros fill it, with Q8 high, so D7 follows Q6 and the legal cycle is untouched.
+Any other word with Q6 high loads a zero into stage 7, and the zeros it loads merge the runs of
+ones until the word is legal. RST_N clears every stage at once. Each branch control comes
+straight from a stage output, through the branch's driver.
 
-The window and the gated stage were found by ``logic.search()``, which tries the narrowest
-window first and, for each, every gated stage, and keeps the one that brings every start word
-back in the fewest clocks. A window of six stages leaves words that never return (0x0020 is the
-least), and a window of seven with stage 7 gated returns every one of the 65,536 start words
-within 41 clocks. The detector that it replaces saw all fifteen pairs and cleared the whole
-counter through a seventeenth flip-flop, so it returned within 2 clocks, with 94 devices more
-(476 against 382) that every time step of a tran run evaluates (``doc/ci_budget.rst``). No row
-depends on how soon an illegal word returns, because the counter meets one only after the
-digital supply ramps with RST_N high or after a runt clock pulse (``doc/design_review.rst``,
-Q1).
+Every one of the 65,536 start words returns to the legal cycle within 87 clocks, 0x24D4 being
+the least of the three slowest. The windowed detector that the gate replaces looked at the six
+pairs of stages 1 to 7 and returned every word within 41 clocks, with 46 devices more (382
+against 336 for the whole sequencer) that every time step of a tran run evaluates
+(``doc/ci_budget.rst`` section 3). No row depends on how soon an illegal word returns, because
+the counter meets one only after the digital supply ramps with RST_N high or after a runt
+clock pulse (``doc/design_review.rst``, Q1 and Q5), and 87 clocks are 27 us at 100 kHz.
 
 ``tests/test_schematic.py`` holds the logic to the model in ``eisdrive/schematic/logic.py``. The
-exhaustive check runs all 65,536 start words on the model, and the model's word-by-word step
-agrees with the array form that the check uses. The detector's transistors agree with the
-model on every pattern of stages 1 to 7, each followed by its complement, at tt, ss and ff.
-The sequencer started in 0x1FE1 at tt, ss and ff counts as the model does for nine clocks,
-through six gated loads, into the legal word 0x8000. 0x1FE1 is where 0x0F0F, the word of a
-supply ramp, first shows both pairs in the window, nine clocks after it starts. A reset
+exhaustive check runs all 65,536 start words on the model, refuses a gate that changes a step of
+the legal cycle or leaves a word outside it, and the model's word-by-word step agrees with the
+array form that the check uses. The gate's transistors agree with the model on all sixteen
+patterns of Q2, Q5, Q6 and Q8, each followed by its complement, at tt, ss and ff. The sequencer
+started in 0x1FE1 at tt, ss and ff counts as the model does for ten clocks, through four
+gated loads on clocks 6 to 9, into the legal word 0xC000 and one step on. The longer starts of
+the extracted sequencer (0x24D4, all ones and 0x5555) are given in ``doc/rows.rst``. A reset
 released 0.5 ns before, at or 0.5 ns after a clock edge at ss and ff leaves 0x0000 or 0x0001,
 from which the counter follows the model.
 

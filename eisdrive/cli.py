@@ -62,7 +62,7 @@ def run_schematic(arguments):
     sizes, widths, decoupling, data = sizing_record.read(arguments.record)
     top = sheets.top(sizes, widths, decoupling, data["floorplan"]["dummy_units"], generator_spec.gates)
     drawn = {"stepsine_unit", "stepsine_switch", "stepsine_tile", "stepsine_driver", "stepsine_dff",
-             "stepsine_detector"}
+             "stepsine_correction"}
     files = {}
     for cell in top.cells():
         if cell.name not in drawn:
@@ -89,12 +89,12 @@ def run_layout(arguments):
                                                    sizing_record.gates(arguments.spec, data))
     except gates.GateLayoutError as error:
         raise RecordError(arguments.spec, "logic", f"cannot be drawn: {error}") from None
-    for cell in (row, drivers, logic_cells["driver"], logic_cells["dff"], logic_cells["detector"]):
+    for cell in (row, drivers, logic_cells["driver"], logic_cells["dff"], logic_cells["correction"]):
         files.update(writer.render(cell, source, "layout"))
     writer.write(files, arguments.out)
     print(f"layout: {drawn.name}, {drawn.device_count()} devices, {sites.pair_rows} pair rows of "
           f"{sites.columns} sites", file=sys.stderr)
-    for cell in (row, drivers, logic_cells["driver"], logic_cells["dff"], logic_cells["detector"]):
+    for cell in (row, drivers, logic_cells["driver"], logic_cells["dff"], logic_cells["correction"]):
         print(f"layout: {cell.name}, {cell.device_count()} devices, {size_text(cell)}", file=sys.stderr)
 
 

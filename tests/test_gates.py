@@ -42,7 +42,7 @@ def magic(cell, folder):
 
 # ---------------------------------------------------------------- drawn cells
 
-@pytest.mark.parametrize("name", ["dff", "detector", "driver"])
+@pytest.mark.parametrize("name", ["dff", "correction", "driver"])
 def test_drawn_cell_has_no_magic_errors(name, tools, tmp_path):
     magic(gates.draw(logic_cells()[name]), tmp_path)
 

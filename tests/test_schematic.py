@@ -19,6 +19,9 @@ NETLIST = ROOT / "build" / "spice" / "stepsine.spice"
 RECORD = ROOT / "build" / "sizing" / "stepsine.toml"
 KIT_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd"}
 STEP = 312.5e-9
+# the least start word of the longest return, and two more of the issue
+SLOWEST = 0x24D4
+STARTS = {"slowest": SLOWEST, "all_ones": 0xFFFF, "alternating": 0x5555}
 
 
 # ---------------------------------------------------------------- netlist
@@ -115,7 +118,8 @@ def test_legal_cycle_is_the_johnson_sequence():
 
 
 def test_every_start_returns_to_the_cycle():
-    assert logic.check_correction(logic.WINDOW, logic.GATED) == logic.WORST
+    assert logic.check_correction() == logic.WORST
+    assert logic.slowest() == SLOWEST
 
 
 def test_exhaustive_check_follows_the_word_model():
@@ -124,37 +128,44 @@ def test_exhaustive_check_follows_the_word_model():
 
 
 def test_slow_start_returns_by_hand():
-    # 0x0F0F, as after a supply ramp with RST_N high, first shows both pairs
-    # in the window after nine clocks
-    word, clocks = 0x0F0F, 0
+    # 0x0F0F, as after a supply ramp with RST_N high, shifts plainly until its
+    # fourteenth word holds Q6 high with Q8 and Q2 low, and the gate clears
+    # stage 7 on four clocks
+    word, clocks, corrections = 0x0F0F, 0, []
     while word not in logic.legal_words():
+        if logic.step(word) != logic.shift(word):
+            corrections.append(clocks)
         word, clocks = logic.step(word), clocks + 1
-    assert (word, clocks) == (0x8000, 18)
+    assert (word, clocks, corrections) == (0xC000, 18, [14, 15, 16, 17])
 
 
-def test_search_finds_the_drawn_correction():
-    assert logic.search() == (logic.WINDOW, logic.GATED, logic.WORST)
-
-
-@pytest.mark.parametrize("window, gated, words", [
-    (6, 7, "leaves start word 0x0020"),
-    (7, 17, "within stages 2 to 16"),
-    (1, 7, "within stages 2 to 16"),
-])
-def test_correction_with_an_illegal_start_left_is_refused(window, gated, words):
+def test_plain_johnson_counter_is_refused():
     with pytest.raises(logic.CorrectionError) as caught:
-        logic.check_correction(window, gated)
-    assert words in str(caught.value)
+        logic.check_correction(lambda word: logic.bit(word, 6))
+    assert "leaves start word 0x0002 outside the legal cycle" in str(caught.value)
+
+
+def test_gate_that_breaks_the_legal_cycle_is_refused():
+    # without the Q2 and Q5 term the filling word 0x003f loses its stage 7
+    with pytest.raises(logic.CorrectionError) as caught:
+        logic.check_correction(lambda word: logic.bit(word, 6) & logic.bit(word, 8))
+    assert "legal word 0x003f to 0x003e" in str(caught.value) or "legal word 0x003f" in str(caught.value)
+
+
+@pytest.mark.parametrize("gated", [1, 17])
+def test_gated_stage_outside_the_counter_is_refused(gated):
+    with pytest.raises(logic.CorrectionError) as caught:
+        logic.check_correction(gated=gated)
+    assert "within stages 2 to 16" in str(caught.value)
 
 
 @pytest.mark.parametrize("word, expected", [
-    (0x0000, False), (0xFFFF, False), (0x00FF, False), (0xFF00, False), (0x0001, False), (0x7FFF, False),
-    (0x0F0F, False), (0x8001, False), (0x0040, False), (0x0060, False),
-    (0x0002, True), (0xFFFD, True), (0x0110, True), (0x5555, True), (0x0020, True), (0x0041, True),
+    (0x0000, 0), (0xFFFF, 1), (0x003F, 1), (0x0020, 0), (0x00A0, 1), (0x0032, 1), (0x0022, 0), (0x0030, 0),
+    (0xFF20, 0), (0x0012, 0),
 ])
-def test_detector_model_by_hand(word, expected):
-    # the window ends at stage 7: a one in stage 6 shows both pairs, one in stage 7 only a rise
-    assert logic.illegal(word) == expected
+def test_correction_model_by_hand(word, expected):
+    # stage k is bit k - 1: Q6 is 0x0020, Q8 0x0080, Q2 0x0002 and Q5 0x0010
+    assert logic.corrected(word) == expected
 
 
 # ---------------------------------------------------------------- transistor level
@@ -192,58 +203,76 @@ def counter_word(vectors, vdd, time):
     return sum(int(bit) << index for index, bit in enumerate(bits))
 
 
-# every pattern of stages 1 to 7, each followed by its complement, so that every
-# pull-up and pull-down path of the detector switches
-WINDOW_MASK = (1 << logic.WINDOW) - 1
-WORDS = [word for pattern in range(1 << logic.WINDOW) for word in (pattern, pattern ^ WINDOW_MASK)]
+# every pattern of the four inputs, each followed by its complement, so that
+# every pull-up and pull-down path of the gate switches
+PATTERNS = [word for pattern in range(16) for word in (pattern, pattern ^ 15)]
 
 
-def gated_input(word):
-    return bool(word >> (logic.GATED - 2) & 1) and not logic.illegal(word)
+def input_word(pattern):
+    """The counter word whose stages Q2, Q5, Q6 and Q8 hold the bits of pattern."""
+    return sum(((pattern >> index) & 1) << (stage - 1) for index, stage in enumerate(logic.INPUTS))
 
 
 @pytest.mark.parametrize("name", ["tt", "ss", "ff"])
-def test_detector_transistors_match_the_model(name, tmp_path):
+def test_correction_transistors_match_the_model(name, tmp_path):
     corner = spec.read(DESIGNS / "stepsine.toml").corners[name]
     vdd, slot = corner.vdd, 10e-9
     sources = []
-    for stage in range(1, logic.WINDOW + 1):
-        for port, invert in ((f"Q{stage}", False), (f"QB{stage}", True)):
-            points = []
-            for index, word in enumerate(WORDS):
-                level = ((word >> (stage - 1)) & 1) ^ invert
-                points += [f"{index * slot + 0.1e-9:.4g} {level * vdd:g}", f"{(index + 1) * slot:.4g} {level * vdd:g}"]
-            sources.append(f"V{port} {port} 0 PWL({' '.join(points)})")
-    window = range(1, logic.WINDOW + 1)
-    ports = " ".join(f"Q{stage}" for stage in window) + " " + " ".join(f"QB{stage}" for stage in window)
-    deck = "\n".join([f"* detector against its model, corner {name}", *header(corner),
-                      f"XDET {ports} D VDDD 0 stepsine_detector", f"VDDD VDDD 0 {vdd:g}", *sources,
+    for index, stage in enumerate(logic.INPUTS):
+        points = []
+        for position, pattern in enumerate(PATTERNS):
+            level = (pattern >> index) & 1
+            points += [f"{position * slot + 0.1e-9:.4g} {level * vdd:g}", f"{(position + 1) * slot:.4g} {level * vdd:g}"]
+        sources.append(f"VQ{stage} Q{stage} 0 PWL({' '.join(points)})")
+    ports = " ".join(f"Q{stage}" for stage in logic.INPUTS)
+    deck = "\n".join([f"* correction gate against its model, corner {name}", *header(corner),
+                      f"XCOR {ports} D VDDD 0 stepsine_correction", f"VDDD VDDD 0 {vdd:g}", *sources,
                       ".control", "set num_threads=1", "set filetype=binary", "save v(d)",
-                      f"tran 0.5n {len(WORDS) * slot:.4g}", "write detector.raw", ".endc", ".end", ""])
-    vectors = spice.read(spice.run(deck, tmp_path, "detector"))
-    for index, word in enumerate(WORDS):
-        level = np.interp((index + 0.9) * slot, vectors["time"], vectors["v(d)"])
-        assert (level > vdd / 2) == gated_input(word), f"word {word:04x}: D at {level:.3f} V"
-        assert min(level, vdd - level) < 0.1 * vdd, f"word {word:04x}: D at {level:.3f} V is no logic level"
+                      f"tran 0.5n {len(PATTERNS) * slot:.4g}", "write correction.raw", ".endc", ".end", ""])
+    vectors = spice.read(spice.run(deck, tmp_path, "correction"))
+    for position, pattern in enumerate(PATTERNS):
+        level = np.interp((position + 0.9) * slot, vectors["time"], vectors["v(d)"])
+        expected = logic.corrected(input_word(pattern))
+        assert (level > vdd / 2) == bool(expected), f"inputs {pattern:04b}: D at {level:.3f} V"
+        assert min(level, vdd - level) < 0.1 * vdd, f"inputs {pattern:04b}: D at {level:.3f} V is no logic level"
+
+
+def test_input_word_by_hand():
+    assert input_word(0b0001) == 0x0002 and input_word(0b1000) == 0x0080 and input_word(0b0110) == 0x0030
 
 
 @pytest.mark.parametrize("name", ["tt", "ss", "ff"])
 def test_sequencer_recovers_from_an_illegal_word(name, tmp_path):
-    recovers(name, tmp_path, NETLIST)
+    recovers(name, tmp_path, NETLIST, 0x1FE1)
 
 
 @pytest.mark.parametrize("name", ["tt", "ss", "ff"])
 def test_sequencer_with_the_extracted_flipflop_recovers(name, tmp_path):
-    recovers(name, tmp_path, with_extracted(tmp_path / "netlist"))
+    recovers(name, tmp_path, with_extracted(tmp_path / "netlist"), 0x1FE1)
 
 
-def recovers(name, tmp_path, netlist):
-    # 0x1FE1 is the word that 0x0F0F, as after a supply ramp with RST_N high, reaches
-    # after nine clocks; the detector acts on six of the next nine. The run steps as
-    # the benches do, with their tighter truncation tolerance, without which the
-    # trapezoidal rule rings on the flip-flops' nodes at such steps
+def returning(start):
+    """The words after each clock from start until two clocks past the legal cycle."""
+    words, word = [], start
+    while len(words) < 2 or words[-2] not in logic.legal_words():
+        word = logic.step(word)
+        words.append(word)
+    return words
+
+
+def test_returning_by_hand():
+    assert returning(0x0000) == [0x0001, 0x0003]
+    assert len(returning(SLOWEST)) == logic.WORST + 1
+    words = [0x1FE1] + returning(0x1FE1)
+    corrections = [clock for clock, word in enumerate(words) if logic.step(word) != logic.shift(word)]
+    assert len(words) == 11 and corrections == [5, 6, 7, 8]
+
+
+def recovers(name, tmp_path, netlist, start):
+    # The run steps as the benches do, with their tighter truncation tolerance,
+    # without which the trapezoidal rule rings on the flip-flops' nodes at such steps
     corner = spec.read(DESIGNS / "stepsine.toml").corners[name]
-    vdd, start = corner.vdd, 0x1FE1
+    vdd = corner.vdd
     # with the clock low each slave holds its stage and each master follows its input
     conditions = []
 
@@ -256,10 +285,11 @@ def recovers(name, tmp_path, netlist):
     following = logic.step(start)
     for stage in range(1, 17):
         stage_nodes(f"xff{stage}", (start >> (stage - 1)) & 1, (following >> (stage - 1)) & 1)
-    clocks = 9
+    expected = returning(start)
+    clocks = len(expected)
     outputs = " ".join(f"Q{stage}" for stage in range(1, 17))
     deck = "\n".join([
-        "* sequencer from an illegal word", *header(corner, netlist),
+        f"* sequencer from the word {start:#06x}", *header(corner, netlist),
         f"XSEQ CLK RST_N {outputs} VDDD 0 stepsine_sequencer",
         f"VDDD VDDD 0 {vdd:g}", f"VRST RST_N 0 {vdd:g}",
         f"VCLK CLK 0 PULSE(0 {vdd:g} {STEP / 2:.6g} 100p 100p {STEP / 2 - 100e-12:.6g} {STEP:.6g})",
@@ -269,15 +299,11 @@ def recovers(name, tmp_path, netlist):
         f"tran 15n {(clocks + 0.5) * STEP:.6g}", "write sequencer.raw", ".endc", ".end", ""])
     vectors = spice.read(spice.run(deck, tmp_path / "run", "sequencer"))
 
-    expected, word = [], start
-    for _ in range(clocks):
-        word = logic.step(word)
-        expected.append(word)
     # sample each step a quarter step before the next rising edge
     sampled = [counter_word(vectors, vdd, (index + 1.25) * STEP) for index in range(clocks)]
     assert counter_word(vectors, vdd, STEP / 4) == start
     assert sampled == expected, [f"{value:04x}" for value in sampled]
-    assert sum(logic.illegal(word) for word in [start] + expected[:-1]) == 6 and sampled[-1] in logic.legal_words()
+    assert sampled[-2] in logic.legal_words() and sampled[-1] == logic.shift(sampled[-2])
 
 
 @pytest.mark.parametrize("name", ["ss", "ff"])

@@ -252,8 +252,8 @@ def build(switches, counts, path, array, gate_sizes):
 
 
 def gates_cells(gate_sizes):
-    """The sequencer's flip-flop and detector and the branch driver, each drawn as one logic row."""
+    """The sequencer's flip-flop and correction gate and the branch driver, each drawn as one logic row."""
     drawn = logic.cells(gate_sizes)
-    for name in ("dff", "detector", "driver"):
+    for name in ("dff", "correction", "driver"):
         gates.draw(drawn[name])
     return drawn

@@ -46,7 +46,7 @@ RIGHT = {
     "stepsine_driver": ("C", "NC"),
     "stepsine_sequencer": tuple(f"Q{stage}" for stage in range(1, 17)),
     "stepsine_dff": ("Q", "QB"),
-    "stepsine_detector": ("D",),
+    "stepsine_correction": ("D",),
 }
 
 
@@ -397,6 +397,48 @@ def or_and_invert(sheet, devices, x, y_mid, top, bottom):
                 {series_up.gate: (x - 20, level(y_mid, series_up, 1), level(y_mid, series_down, 1))})
 
 
+def or_and_invert_nested(sheet, devices, x, y_mid, top, bottom):
+    """Output low for a and (b or (c and d)): a over b parallel to the c-d stack, a parallel to b over c or d."""
+    a_down, b_down, c_down, d_down, a_up, b_up, c_up, d_up = devices
+    other, third = x + COLUMN, x + 2 * COLUMN
+    sheet.place(a_up.name, x, level(y_mid, a_up, 1))
+    sheet.place(b_up.name, other, level(y_mid, b_up, 1))
+    sheet.place(c_up.name, other, level(y_mid, c_up, 2))
+    sheet.place(d_up.name, third, level(y_mid, d_up, 2))
+    sheet.place(a_down.name, x, level(y_mid, a_down, 1))
+    sheet.place(b_down.name, x, level(y_mid, b_down, 2))
+    sheet.place(c_down.name, other, level(y_mid, c_down, 2))
+    sheet.place(d_down.name, other, level(y_mid, d_down, 3))
+    for device in (a_up, c_up, d_up):
+        sheet.rail(device, top)
+    for device in (b_down, d_down):
+        sheet.rail(device, bottom)
+
+    # output node, then the pull-up's inner node with its parallel pair
+    sheet.wire(sheet.pin(a_up.name, "d"), sheet.pin(a_down.name, "d"))
+    sheet.wire(sheet.pin(b_up.name, "d"), (other + 20, y_mid - 30), (x + 20, y_mid - 30))
+    node = sheet.series(c_up, b_up)
+    drain = sheet.pin(d_up.name, "d")
+    sheet.wire(drain, (drain[0], node[1]), node)
+    sheet.body(b_up)
+
+    # pull-down: a over the node that b and the c-d stack share
+    node = sheet.series(a_down, b_down, label=False)
+    sheet.wire(node, (other + 20, node[1]), sheet.pin(c_down.name, "d"))
+    sheet.label((other + 20, node[1]), a_down.source, "right")
+    sheet.series(c_down, d_down)
+    sheet.body(a_down)
+    sheet.body(c_down)
+
+    sheet.wire(sheet.pin(a_up.name, "g"), sheet.pin(a_down.name, "g"))
+    for device in (b_down, c_down, d_down, b_up, c_up, d_up):
+        sheet.gate_label(device)
+    right = third + TEXT
+    sheet.wire((x + 20, y_mid), (right, y_mid))
+    return Gate(right, (a_up.drain, (right, y_mid)),
+                {a_up.gate: (x - 20, level(y_mid, a_up, 1), level(y_mid, a_down, 1))})
+
+
 GATES = {
     "inverter": (inverter, 1, 1),
     "nand2": (nand2, 1, 2),
@@ -404,6 +446,7 @@ GATES = {
     "transmission": (transmission, 1, 1),
     "and_or_invert": (and_or_invert, None, 2),
     "or_and_invert": (or_and_invert, 2, 2),
+    "or_and_invert_nested": (or_and_invert_nested, 2, 3),
 }
 
 
@@ -821,7 +864,7 @@ def sequencer_sheet(sheet):
     cell = sheet.cell
     end, _, bottom = gate_row(sheet, cell.groups, 0, 0)
     stages = [instance for instance in cell.instances if instance.name.startswith("xff")]
-    detect = next(instance for instance in cell.instances if not instance.name.startswith("xff"))
+    correct = next(instance for instance in cell.instances if not instance.name.startswith("xff"))
     pitch, row_pitch, per_row = 340, 320, 8
     first_y = bottom + 160
 
@@ -855,17 +898,17 @@ def sequencer_sheet(sheet):
         if not (index and stages[index - 1].nets["Q"] == instance.nets["D"] and index % per_row):
             sheet.label(sheet.pin(instance.name, "D"), instance.nets["D"])
 
-    # detector under the stages, near the stage it feeds
+    # correction under the stages, near the stage it feeds
     rows = -(-len(stages) // per_row)
-    sheet.place(detect.name, 200 + 5 * pitch, first_y + rows * row_pitch + 40)
-    for port in detect.cell.ports:
+    sheet.place(correct.name, 200 + 5 * pitch, first_y + rows * row_pitch + 40)
+    for port in correct.cell.ports:
         side = "right" if port == "D" else "left"
-        end_pin = sheet.pin(detect.name, port)
+        end_pin = sheet.pin(correct.name, port)
         if port in ("VDDD", "VSS"):
             step = -20 if port == "VDDD" else 20
             sheet.wire(end_pin, (end_pin[0], end_pin[1] + step))
             end_pin = (end_pin[0], end_pin[1] + step)
-        sheet.label(end_pin, detect.nets[port], side)
+        sheet.label(end_pin, correct.nets[port], side)
 
 
 def top_sheet(sheet):

@@ -11,12 +11,12 @@ from eisdrive.layout.cells import Cell, Device, Instance
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 STAGES = 16
-# The detector watches stages 1 to WINDOW and gates the input of stage GATED;
-# logic.search() finds them and check_correction() gives WORST, the most clocks
-# from any start word back to the legal cycle (tests/test_schematic.py).
-WINDOW = 7
+# The correction gate takes the stages INPUTS and drives the input of stage
+# GATED; check_correction() gives WORST, the most clocks from any start word
+# back to the legal cycle (tests/test_schematic.py).
+INPUTS = (2, 5, 6, 8)
 GATED = 7
-WORST = 41
+WORST = 87
 
 
 @dataclass(frozen=True)
@@ -99,50 +99,37 @@ def flipflop(gates):
                      "Q follows D at the rising edge of CK, and RN low with RST high clears it.")
 
 
-def detector(gates):
-    """The gated input D of stage GATED: Q of the stage before it, unless the window is illegal.
+def correction(gates):
+    """The input D of stage GATED: Q6 and (Q8 or (Q2 and Q5)).
 
-    A legal Johnson word has one neighbouring pair that differs at most, so
-    stages 1 to WINDOW never hold both a 10 and a 01 in a legal word. Each
-    AND-OR-invert gate takes the WINDOW - 1 pairs of one kind: its pull-down
-    has a series pair per term, its pull-up a series chain of parallel
-    pairs. The OR-AND-invert gate and its inverter give
-    D = Q(GATED - 1) and (N10 or N01).
+    In a legal word Q6 high comes with Q2 and Q5 high while the ones fill
+    the counter, or with Q8 high while the zeros fill it, so D follows Q6.
+    Any other word with Q6 high loads a zero into stage GATED. An
+    OR-AND-invert gate and its inverter give D.
     """
     build = Builder(gates, "VDDD", "VSS")
-    for out, first, second in (("N10", "Q", "QB"), ("N01", "QB", "Q")):
-        build.group("and_or_invert")
-        for stage in range(1, WINDOW):
-            a, b = f"{first}{stage}", f"{second}{stage + 1}"
-            build.mos(NMOS, out, a, f"{out}_D{stage}")
-            build.mos(NMOS, f"{out}_D{stage}", b, "VSS")
-            upper = "VDDD" if stage == 1 else f"{out}_U{stage - 1}"
-            lower = out if stage == WINDOW - 1 else f"{out}_U{stage}"
-            build.mos(PMOS, lower, a, upper)
-            build.mos(PMOS, lower, b, upper)
-    before = f"Q{GATED - 1}"
-    build.group("or_and_invert")
-    build.mos(NMOS, "DN", before, "DS")
-    build.mos(NMOS, "DS", "N10", "VSS")
-    build.mos(NMOS, "DS", "N01", "VSS")
-    build.mos(PMOS, "DN", before, "VDDD")
-    build.mos(PMOS, "DN", "N10", "DP")
-    build.mos(PMOS, "DP", "N01", "VDDD")
+    build.group("or_and_invert_nested")
+    build.mos(NMOS, "DN", "Q6", "DS")
+    build.mos(NMOS, "DS", "Q8", "VSS")
+    build.mos(NMOS, "DS", "Q2", "DT")
+    build.mos(NMOS, "DT", "Q5", "VSS")
+    build.mos(PMOS, "DN", "Q6", "VDDD")
+    build.mos(PMOS, "DN", "Q8", "DP")
+    build.mos(PMOS, "DP", "Q2", "VDDD")
+    build.mos(PMOS, "DP", "Q5", "VDDD")
     build.inverter("DN", "D")
-    ports = [f"Q{stage}" for stage in range(1, WINDOW + 1)] + [f"QB{stage}" for stage in range(1, WINDOW + 1)]
-    return Cell("stepsine_detector", f"Input of stage {GATED}, cleared on an illegal word in stages 1 to {WINDOW}",
-                ports + ["D", "VDDD", "VSS"], build.devices, groups=build.groups,
-                note=f"N10 and N01 fall while stages 1 to {WINDOW} hold a 10 pair or a 01 pair. "
-                     f"D follows Q{GATED - 1} unless both pairs are present.")
+    return Cell("stepsine_correction", f"Input of stage {GATED}, the counter's self-correction",
+                [f"Q{stage}" for stage in INPUTS] + ["D", "VDDD", "VSS"], build.devices, groups=build.groups,
+                note=f"D follows Q6 while Q8 or both Q2 and Q5 are high, and is low otherwise, so that every "
+                     f"illegal word returns to the legal cycle within {WORST} clocks.")
 
 
-def sequencer(gates, dff, detect):
-    """Self-correcting Johnson counter: sixteen stages and the detector on the input of stage GATED.
+def sequencer(gates, dff, correct):
+    """Self-correcting Johnson counter: sixteen stages and the correction on the input of stage GATED.
 
-    A word whose first WINDOW stages hold both a 10 and a 01 loads a zero
-    into stage GATED at the next clock. Every illegal word returns to the
-    legal cycle within WORST clocks (logic.check_correction), and RST_N
-    clears every stage at once, all branches off.
+    Every illegal word returns to the legal cycle within WORST clocks
+    (logic.check_correction), and RST_N clears every stage at once, all
+    branches off.
     """
     build = Builder(gates, "VDDD", "VSS")
     build.inverter("CLK", "CKN")
@@ -151,7 +138,7 @@ def sequencer(gates, dff, detect):
     cell = Cell("stepsine_sequencer", "Self-correcting Johnson counter",
                 ["CLK", "RST_N"] + [f"Q{stage}" for stage in range(1, STAGES + 1)] + ["VDDD", "VSS"],
                 build.devices, groups=build.groups,
-                note=f"Clock and reset buffers, the {STAGES} stages in order, and the detector that gives "
+                note=f"Clock and reset buffers, the {STAGES} stages in order, and the correction gate that gives "
                      f"the input D{GATED} of stage {GATED}.")
     for stage in range(1, STAGES + 1):
         if stage == 1:
@@ -163,9 +150,9 @@ def sequencer(gates, dff, detect):
         cell.instances.append(Instance(f"xff{stage}", dff, dict(
             D=source, CK="CK", CKN="CKN", RN="RST_N", RST="RST", Q=f"Q{stage}", QB=f"QB{stage}", VDDD="VDDD",
             VSS="VSS")))
-    nets = {port: port for port in detect.ports}
+    nets = {port: port for port in correct.ports}
     nets["D"] = f"D{GATED}"
-    cell.instances.append(Instance("xdetect", detect, nets))
+    cell.instances.append(Instance("xcorrect", correct, nets))
     return cell
 
 
@@ -189,21 +176,20 @@ def driver(gates):
 
 def cells(gates):
     dff = flipflop(gates)
-    detect = detector(gates)
-    return {"dff": dff, "detector": detect, "sequencer": sequencer(gates, dff, detect), "driver": driver(gates)}
+    correct = correction(gates)
+    return {"dff": dff, "correction": correct, "sequencer": sequencer(gates, dff, correct),
+            "driver": driver(gates)}
 
 
 # ---------------------------------------------------------------- model
 
-def illegal(word, window=WINDOW):
-    """The detector: a 10 and a 01 between neighbouring stages within stages 1 to window (bit k - 1 is stage k).
+def bit(word, stage):
+    return (word >> (stage - 1)) & 1
 
-    Takes a word or an array of words.
-    """
-    inner = (1 << (window - 1)) - 1
-    falls = word & ~(word >> 1) & inner
-    rises = ~word & (word >> 1) & inner
-    return (falls != 0) & (rises != 0)
+
+def corrected(word):
+    """The correction gate's output for a word or an array of words (bit k - 1 is stage k)."""
+    return bit(word, 6) & (bit(word, 8) | (bit(word, 2) & bit(word, 5)))
 
 
 def shift(word, stages=STAGES):
@@ -212,18 +198,18 @@ def shift(word, stages=STAGES):
     return ((word << 1) & ((1 << stages) - 1)) | (1 - last)
 
 
-def step(word, window=WINDOW, gated=GATED, stages=STAGES):
-    """The word after one clock edge: the shift, with stage `gated` loading 0 on an illegal window.
+def step(word, gate=corrected, gated=GATED, stages=STAGES):
+    """The word after one clock edge: the shift, with stage `gated` loading the gate's output.
 
     Takes a word or an array of words.
     """
     following = shift(word, stages)
-    following = np.where(illegal(word, window), following & ~(1 << (gated - 1)), following)
-    return int(following) if following.ndim == 0 else following
+    following = (following & ~(1 << (gated - 1))) | (gate(word) << (gated - 1))
+    return int(following) if np.ndim(following) == 0 else following
 
 
 class CorrectionError(ValueError):
-    """A self-correction that leaves some start word outside the legal cycle."""
+    """A self-correction that breaks the legal cycle or leaves some start word outside it."""
 
 
 def legal_words(stages=STAGES):
@@ -235,46 +221,43 @@ def legal_words(stages=STAGES):
     return words
 
 
-def check_correction(window, gated, stages=STAGES):
-    """Clocks within which every start word reaches the legal cycle, by an exhaustive run of all 2^stages.
+def returns(gate=corrected, gated=GATED, stages=STAGES):
+    """Clocks from every start word to the legal cycle, by an exhaustive run of all 2^stages.
 
-    A legal word never shows both pairs, so the legal cycle is kept. Raises
-    CorrectionError when some start word never reaches it, naming the least
-    such word.
+    Raises CorrectionError when the gate changes a step of the legal cycle or
+    when some start word never reaches it, naming the least such word.
     """
-    if not 2 <= window <= stages or not 2 <= gated <= stages:
-        raise CorrectionError(f"window {window} and gated stage {gated} must lie within stages 2 to {stages}")
-    following = step(np.arange(1 << stages, dtype=np.int64), window, gated, stages)
+    if not 2 <= gated <= stages:
+        raise CorrectionError(f"gated stage {gated} must lie within stages 2 to {stages}")
+    following = step(np.arange(1 << stages, dtype=np.int64), gate, gated, stages)
+    cycle = legal_words(stages)
+    for word, after in zip(cycle, cycle[1:] + cycle[:1]):
+        if following[word] != after:
+            raise CorrectionError(f"the gate on stage {gated} takes the legal word {word:#06x} to "
+                                  f"{int(following[word]):#06x} instead of {after:#06x}")
     legal = np.zeros(following.shape, bool)
-    legal[legal_words(stages)] = True
+    legal[cycle] = True
 
     # after 2^(stages + 1) clocks every word that ever reaches the cycle is in it
     far = following
     for _ in range(stages + 1):
         far = far[far]
     if not legal[far].all():
-        raise CorrectionError(f"window {window} with gated stage {gated} leaves start word "
+        raise CorrectionError(f"the gate on stage {gated} leaves start word "
                               f"{int(np.argmin(legal[far])):#06x} outside the legal cycle")
-    current, clocks = np.arange(following.size), 0
+    current, clocks = np.arange(following.size), np.zeros(following.size, int)
     while not legal[current].all():
-        current = following[current]
-        clocks += 1
+        outside = ~legal[current]
+        clocks[outside] += 1
+        current = np.where(outside, following[current], current)
     return clocks
 
 
-def search(stages=STAGES):
-    """The narrowest window, then the gated stage of fewest clocks, that corrects every start word.
+def check_correction(gate=corrected, gated=GATED, stages=STAGES):
+    """The most clocks from any start word back to the legal cycle."""
+    return int(returns(gate, gated, stages).max())
 
-    Returns (window, gated, clocks); the detector's devices grow with the window.
-    """
-    for window in range(2, stages + 1):
-        found = []
-        for gated in range(2, stages + 1):
-            try:
-                found.append((check_correction(window, gated, stages), gated))
-            except CorrectionError:
-                continue
-        if found:
-            clocks, gated = min(found)
-            return window, gated, clocks
-    raise CorrectionError(f"no window of stages 1 to k corrects a {stages}-stage counter")
+
+def slowest(gate=corrected, gated=GATED, stages=STAGES):
+    """The least start word of the longest return."""
+    return int(np.argmax(returns(gate, gated, stages)))

@@ -71,7 +71,7 @@ def estimate(units, pitch_um, switch_um, branches, bias_gate_um2, decoupling_pf,
     dummy = 2 * (columns + 2) + 2 * (2 * rows) + 2 * spare
     array = ((columns + 2) * pitch_x + 2 * RING_UM, (2 * rows + 2) * pitch_y + 2 * RING_UM)
     switch_row = (branches / 2 * max(switch_um[0], DRIVER_UM[0]), 2 * (switch_um[1] + DRIVER_UM[1]))
-    # the detector and the clock and reset buffers take one more row below stages 1 to 8
+    # the correction gate and the clock and reset buffers take one more row below stages 1 to 8
     sequencer = (2 * FLIPFLOP_UM[0] + 2 * RING_UM, (branches / 2 + 1) * FLIPFLOP_UM[1] + 2 * RING_UM)
     side = math.sqrt(BIAS_AREA_FACTOR * bias_gate_um2)
     bias = (side, side)

@@ -210,14 +210,21 @@ check-original: gds | $(INSTALL)
 	$(PYTHON) -m eisdrive.layout.original $(foreach cell,$(CELLS) $(DRAWN),build/gds/$(cell).gds)
 
 # The prediction tests read the record that the build writes.
+# The unit tests run on one core beside signoff run, which shares the
+# machine's cores among its simulations, so that no core stands idle on a
+# 2-core machine. Their output follows signoff's, and either failing fails.
 test: $(INSTALL)
 	time $(MAKE) --no-print-directory all
-	time $(MAKE) --no-print-directory unit
 	time $(MAKE) --no-print-directory check-schematic-mc
 	time $(MAKE) --no-print-directory check-enclosure
 	time $(MAKE) --no-print-directory check-original
 	time $(MAKE) --no-print-directory check-source-nets
-	time $(MAKE) --no-print-directory signoff
+	{ time $(MAKE) --no-print-directory unit; } > build/unit.log 2>&1 & unit=$$!; \
+	time $(MAKE) --no-print-directory signoff; status=$$?; \
+	wait $$unit; unit_status=$$?; \
+	echo; echo "unit tests (run beside signoff run):"; cat build/unit.log; \
+	if [ $$unit_status -ne 0 ]; then echo "unit tests failed"; exit $$unit_status; fi; \
+	exit $$status
 
 unit: $(INSTALL)
 	time $(PYTHON) -m pytest -q tests

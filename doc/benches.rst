@@ -69,16 +69,29 @@ route puts it above -80 dBc, else the post script fails the run.
 3 Supply rejection bench
 ========================
 
-``benches/psrr.sp`` stops the clock and adds a 10 mV, 100 kHz sine to VDD and VDDD together.
-In the first run RST_N holds the all-off word. In the second ``alterparam`` releases the reset
-and sets the all-on word through the operating point, as in the tran bench. Each run lasts two
-ripple periods, and the figure is the 100 kHz load current over the second, per volt of
-ripple. The post script checks that every stage output stays in its state throughout, and
-``gy_uav`` is the larger of ``gy_off_uav`` and ``gy_on_uav``. The whole bias chain is the drawn
-one. Each state's operating point starts near that state. A ``.nodeset`` puts the gate line
-0.44 V under VDD and every branch source net 10 mV under VDD in the all-on state or 0.38 V under
-it in the all-off state, which took the tt run to 0.59 of its time with the figures unchanged
-within 0.21 % (``doc/ci_budget.rst``, section 3, design review R25).
+``benches/psrr.sp`` stops the clock and puts the AC source on VDD and VDDD together, with the
+mid-supply source of the load quiet. In the first analysis RST_N holds the all-off word. In the
+second ``alterparam`` releases the reset and the all-on word is set through the operating
+point. Each analysis is one AC point at 100 kHz, and the figure is the magnitude of the load
+current per volt of supply. ``.options keepopinfo`` keeps each AC analysis's operating point as
+its own plot, from which the deck prints VDD and the sixteen stage outputs, and the post script
+fails the run unless they hold the stopped word. ``gy_uav`` is the larger of ``gy_off_uav`` and
+``gy_on_uav``. The whole bias chain is the drawn one.
+
+Each state's operating point starts near that state. Nodesets put every stage output, its
+complement and the four latch nodes of each flip-flop at their levels in the word. With the
+stage outputs alone the all-on point fell into other words at ff and on samples 1 to 3 at tt,
+ss and ff (``signoff sim`` of 2026-12-23 at about 22:30). Further nodesets put the gate line 0.44 V under
+VDD and every branch source net 10 mV under VDD in the all-on state or 0.38 V under it in the
+all-off state (design review R25).
+
+The AC point replaced a transient of two periods of a 10 mV, 100 kHz ripple in each state.
+The two agree within 0.02 %, 0.96852 against 0.96864 uA/V in the all-on state at tt, which
+``tests/test_benches.py`` holds within 1 % on every CI run against the ripple deck of
+``tests/cases/psrr_ripple.sp``. Over the corners the AC point gave 0.39222, 0.51631 and 0.32177
+uA/V in the all-off state and 0.96852, 1.4510 and 0.76264 uA/V in the all-on state at tt, ss and
+ff (``signoff sim`` of 22:33), against 0.3922, 0.52 and 0.32 and 0.9686, 1.455 and 0.76 uA/V by the
+ripple. A run takes 0.28 of the ripple run's time (``doc/ci_budget.rst`` section 3).
 
 4 Time steps through the flip-flops and the aborted runs
 ========================================================

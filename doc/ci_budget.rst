@@ -141,12 +141,45 @@ that the whole CI run stays within 50 minutes on 2 cores. This is the one statem
 target, and the other documents refer to it. One tran run on the schematic now takes 92 s at tt,
 and no extracted run exists yet, so ``ci_budget:tran`` stays in ``signoff/pending``. The time is
 set by the roughly 140 time points of each step, three quarters of them in the 2 ns after the
-two clock edges, and by the 1,374 devices that every point evaluates, of which the 864 of the
-analog part and its dummies are fixed by the sizing. The design review of section 3 of
-``doc/design_review.rst`` found a single four-input gate on the input of stage 7 that
-corrects the counter with 46 devices fewer and took 9 % off a run, at the cost of a return
-within 87 clocks instead of 41. It was not taken, and it stands with the step control of the
-clock edges as the next lever.
+two clock edges, and by the devices that every point evaluates, of which the 864 of the analog
+part and its dummies are fixed by the sizing.
+
+The single correction gate on the input of stage 7 (``doc/schematic.rst`` section 2) took the
+sequencer from 382 to 336 devices and the generator from 1,374 to 1,328. The tran deck that
+``signoff sim signoff/stepsine.toml tran --schematic --corner tt --samples 0`` wrote before the
+change (21:27) and after it (22:02) were run again on 2026-12-23 at 22:05 in copies of their run
+folders, each pair side by side on cores 0 and 1 and then with the cores swapped, while other
+workers' runs shared cores 2 to 7. The next table gives the wall times.
+
+==========  ========  ==========  ===========  ======
+pair        before    after       points       ratio
+==========  ========  ==========  ===========  ======
+first       139.6 s   132.0 s     4,701/4,703  0.95
+second      130.4 s   121.3 s     4,701/4,703  0.93
+==========  ========  ==========  ===========  ======
+
+The gate takes about 6 % off a run, less than the 9 % of the design review. The figures of the
+row benches at tt moved from 7.74 to 7.78 fC of glitch, from -53.97 to -53.98 dBc and from
+48.31 to 48.29 uA, with the amplitude unchanged at 20.09 uA.
+
+Three more levers of architecture section 6.5 were measured in the same session on the
+1,328-device netlist, each side by side on cores 0 and 1 with the deck it would replace.
+
+- The damped trapezoidal rule at ``trtol=3`` and ``xmu=0.4`` (22:15 to 22:24) took 1.02, 0.92
+  and 0.90 of the time at tt, ss and ff, with 6 to 8 % fewer points. It read the glitch at 8.24,
+  9.67 and 7.39 fC against the converged reference (``reltol=1e-4``) of 8.01, 9.44 and 6.88 fC,
+  2.9, 2.4 and 7.3 % over it, where today's setting reads 7.78, 9.19 and 6.86 fC (2.9, 2.7 and
+  0.4 % under). It misses the 5 % of architecture section 6.5 at ff and was not taken.
+- Saving only the five vectors that the post script reads (``.save``) took 1.04 and 1.02 of
+  the time in two pairs (22:40) and was not taken.
+- The psrr bench as one AC point per stopped state in place of the two-period ripple transient
+  (``doc/benches.rst`` section 3) took 9.0 s against 31.6 s at tt, a ratio of 0.28 (two pairs,
+  22:35). It was taken.
+
+A reference built from 185 instances of the array's unit in place of the two 185-finger devices
+of ``stepsine_bias`` was tried on the same deck at 22:12, beside the deck after the change on
+the other core: 141.7 s against 105.6 s, a ratio of 1.34 for 368 more devices and 185 more
+nodes with the same 4,703 points.
 
 The psrr bench's operating points, the first lever of architecture section 6.5, now start from
 the stopped states (``benches/psrr.sp``). Before, the all-off point at tt and on samples 1 and 2

@@ -550,8 +550,8 @@ R24 to R29 are listed in the next table.
        gate, and an integration setting is taken only against a converged reference (R29).
      - The ratios recorded in doc/ci_budget.rst, each from one session.
      - partly: the psrr start took the tt run to 0.59 and a sample to 0.56 of its time
-       (``doc/ci_budget.rst`` section 3, session of 2026-12-23 18:39); the single gate is not
-       taken yet
+       (``doc/ci_budget.rst`` section 3, session of 2026-12-23 18:39), and the single gate took
+       a tran run to 0.93 and 0.95 in two pairs (session of 2026-12-23 22:05)
    * - R26
      - The prediction test ran before the report that it reads
      - ``make test`` runs the unit tests before ``signoff run``, so on a clean clone the
@@ -671,10 +671,13 @@ prefix Q.
        keep the legal cycle and return every start word within 87 clocks; the tran bench took
        9 % less time with it (81.5 against 89.5 s, run side by side).
      - minor
-     - Not taken: the return bound would double, and ``logic.search()`` only tries windows
-       from stage 1. It stands as the next lever of ``ci_budget:tran``.
-     - ``doc/ci_budget.rst``, section 3
-     - not yet
+     - Taken: ``stepsine_correction`` replaces the windowed detector, the exhaustive check
+       passes on it with 87 clocks, and the sequencer's transistor tests pass at tt, ss and ff.
+       The return time does not matter at start-up (27 us). It took a tran run to 0.93 and 0.95
+       of its time.
+     - ``test_every_start_returns_to_the_cycle``, ``test_correction_transistors_match_the_model``,
+       ``doc/ci_budget.rst`` section 3
+     - yes
    * - Q6
      - The floorplan estimate had no place for the detector
      - The estimate sized the sequencer as two columns of eight flip-flops and left out the

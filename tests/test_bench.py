@@ -282,15 +282,14 @@ def test_bad_fourier_table_fails(tmp_path, text, words):
 
 # ---------------------------------------------------------------- psrr
 
-def psrr_file(folder, state, gy, word=None, vdd=1.2):
-    time = np.linspace(0.0, 20e-6, 4001)
-    supply = vdd + bench.RIPPLE_V * np.sin(2 * math.pi * bench.RIPPLE_HZ * time)
+def psrr_file(folder, state, gy, word=None, vdd=1.2, frequencies=(1e5,), names=None):
+    """One stopped state's AC point and the print of its operating point, as the psrr deck writes them."""
+    write(folder / f"psrr_{state}.data", {"frequency": np.array(frequencies),
+                                          "gy": np.full(len(frequencies), gy)})
     level = (vdd if state == "on" else 0.0) if word is None else word
-    columns = {"time": time, "load": gy * bench.RIPPLE_V * np.sin(2 * math.pi * bench.RIPPLE_HZ * time + 0.3),
-               "v(vdd)": supply}
-    for stage in range(1, bench.BRANCHES + 1):
-        columns[f"v(xdut.q{stage})"] = np.full_like(time, level)
-    return write(folder / f"psrr_{state}.data", columns)
+    names = names or ["v(vdd)"] + [f"v(xdut.q{stage})" for stage in range(1, bench.BRANCHES + 1)]
+    values = {name: (vdd if name == "v(vdd)" else level) for name in names}
+    (folder / f"psrr_{state}_op.data").write_text("".join(f"{name} = {value:.12e}\n" for name, value in values.items()))
 
 
 @pytest.mark.parametrize("off, on", [(0.4e-6, 1.0e-6), (1.0e-6, 0.4e-6)])
@@ -298,9 +297,9 @@ def test_psrr_takes_the_larger_state(tmp_path, off, on):
     psrr_file(tmp_path, "off", off)
     psrr_file(tmp_path, "on", on)
     figures = bench.psrr(tmp_path)
-    assert figures["gy_off_uav"] == pytest.approx(off * 1e6, rel=1e-3)
-    assert figures["gy_on_uav"] == pytest.approx(on * 1e6, rel=1e-3)
-    assert figures["gy_uav"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["gy_off_uav"] == pytest.approx(off * 1e6, rel=1e-9)
+    assert figures["gy_on_uav"] == pytest.approx(on * 1e6, rel=1e-9)
+    assert figures["gy_uav"] == pytest.approx(1.0, rel=1e-9)
 
 
 @pytest.mark.parametrize("values, state", [({"off": 2.0, "on": 3.0}, "on"), ({"off": 3.0, "on": 2.0}, "off")])
@@ -318,4 +317,42 @@ def test_psrr_refuses_a_wrong_word(tmp_path):
 def test_psrr_missing_state_fails(tmp_path):
     psrr_file(tmp_path, "off", 0.4e-6)
     with pytest.raises(bench.BenchError, match="no such data file"):
+        bench.psrr(tmp_path)
+
+
+@pytest.mark.parametrize("frequencies, words", [((1.001e5,), "one AC point at 100 kHz"),
+                                                ((1e5, 2e5), "one AC point at 100 kHz")])
+def test_psrr_refuses_another_frequency(tmp_path, frequencies, words):
+    psrr_file(tmp_path, "off", 0.4e-6, frequencies=frequencies)
+    psrr_file(tmp_path, "on", 1.0e-6)
+    with pytest.raises(bench.BenchError, match=words):
+        bench.psrr(tmp_path)
+
+
+def test_psrr_refuses_a_missing_operating_point(tmp_path):
+    psrr_file(tmp_path, "off", 0.4e-6)
+    psrr_file(tmp_path, "on", 1.0e-6)
+    (tmp_path / "psrr_on_op.data").unlink()
+    with pytest.raises(bench.BenchError, match="psrr_on_op.data: no such data file"):
+        bench.psrr(tmp_path)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("v(vdd) = 1.2\nv(xdut.q1) = garbled\n", "is not a printed value"),
+    ("v(vdd) 1.2\n", "is not a printed value"),
+    ("v(vdd) = 1.2\n", "the print names v\\(vdd\\), not"),
+])
+def test_psrr_refuses_a_garbled_print(tmp_path, text, words):
+    psrr_file(tmp_path, "off", 0.4e-6)
+    psrr_file(tmp_path, "on", 1.0e-6)
+    (tmp_path / "psrr_off_op.data").write_text(text)
+    with pytest.raises(bench.BenchError, match=words):
+        bench.psrr(tmp_path)
+
+
+def test_psrr_refuses_controls_out_of_order(tmp_path):
+    names = ["v(vdd)"] + [f"v(xdut.q{stage})" for stage in range(bench.BRANCHES, 0, -1)]
+    psrr_file(tmp_path, "off", 0.4e-6, names=names)
+    psrr_file(tmp_path, "on", 1.0e-6)
+    with pytest.raises(bench.BenchError, match="the print names"):
         bench.psrr(tmp_path)

@@ -8,10 +8,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import DESIGNS
 from eisdrive import spice
+from eisdrive.measurement import bench as row_bench, measure
+from eisdrive.sizing import spec
 from eisdrive.spice import statements
 
 ROOT = Path(__file__).parent.parent
+NETLIST = ROOT / "build" / "spice" / "stepsine.spice"
+CASES = Path(__file__).parent / "cases"
 VDD = 1.2
 STEP = 312.5e-9
 EDGE = 100e-12
@@ -62,3 +67,33 @@ def test_a_plain_pulse_fails_the_breakpoint_check(tmp_path):
     middle = BENCHES["tran.sp"] + EDGE / 2 + STEP
     assert np.max(np.abs(vectors["v(clk)"] - ideal(time, BENCHES["tran.sp"]))) < 1e-9
     assert min(np.min(np.abs(time - (middle + offset))) for offset in VERTICES[3:]) > 1e-15
+
+
+# ---------------------------------------------------------------- psrr
+
+def psrr_run(deck, folder, name, raws):
+    """A bench deck at tt on the built netlist, with the corner libraries as signoff gives them."""
+    corner = spec.read(DESIGNS / "stepsine.toml").corners["tt"]
+    assert NETLIST.is_file(), f"no netlist at {NETLIST}; the build writes it (make spice)"
+    lines = deck.read_text().splitlines()
+    header = [lines[0], f".lib cornerMOSlv.lib mos_{corner.process}", f".lib cornerCAP.lib cap_{corner.cap}",
+              f".lib cornerRES.lib res_{corner.cap}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}",
+              f".include {NETLIST}"]
+    spice.run("\n".join(header + lines[1:]) + "\n", folder, name, raws)
+    return corner
+
+
+def test_psrr_ac_point_agrees_with_a_ripple_transient(tmp_path):
+    # the AC point of the bench against the 10 mV ripple transient that it
+    # replaced, in the all-on state at tt (the larger state)
+    psrr_run(ROOT / "benches" / "psrr.sp", tmp_path / "ac", "psrr", ["psrr_off.data", "psrr_on.data"])
+    ac = row_bench.psrr(tmp_path / "ac")["gy_on_uav"]
+
+    psrr_run(CASES / "psrr_ripple.sp", tmp_path / "ripple", "psrr_ripple", ["ripple.data"])
+    columns = row_bench.read_columns(tmp_path / "ripple" / "ripple.data",
+                                     ("time", "load", "v(vdd)") + tuple(f"v(xdut.q{k})" for k in range(1, 17)))
+    time = columns["time"]
+    assert all(np.min(columns[f"v(xdut.q{k})"]) > 0.6 for k in range(1, 17))
+    ripple = measure.harmonics(time, columns["load"], 1e5, time[-1] - 1e-5, highest=1)[0] / 10e-3 * 1e6
+    print(f"all-on at tt: {ac:.5g} uA/V by the AC point, {ripple:.5g} uA/V by the ripple transient")
+    assert ac == pytest.approx(ripple, rel=0.01)

@@ -16,7 +16,6 @@ BRANCHES = 16
 FIRST_EDGE = 3
 TRAN_COLUMNS = ("time", "load", "supply_vdd", "supply_vddd", "v(clk)")
 PSRR_STATES = ("off", "on")
-RIPPLE_V = 10e-3
 RIPPLE_HZ = 100e3
 FOURIER_FLOOR_DBC = -80.0
 
@@ -170,29 +169,50 @@ def larger_state(values):
     return state, values[state]
 
 
-def psrr_state(path, state, ripple=RIPPLE_V, frequency=RIPPLE_HZ):
-    """Load current per volt of supply ripple over the last ripple period of one stopped state."""
-    names = ("time", "load", "v(vdd)") + tuple(f"v(xdut.q{stage})" for stage in range(1, BRANCHES + 1))
-    columns = read_columns(path, names)
-    time = columns["time"]
-    start = time[-1] - 1 / frequency
-    if start < 1 / frequency - 1e-12:
-        raise BenchError(f"{path}: the run holds {time[-1] * 1e6:.3g} us, two ripple periods are needed")
-    controls = np.array([columns[f"v(xdut.q{stage})"] for stage in range(1, BRANCHES + 1)])
-    half = columns["v(vdd)"] / 2
+def read_printed(path, names):
+    """The values of an ngspice print written as one "name = value" line each, in the given order."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such data file")
+    values = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, text = line.partition(" = ")
+        try:
+            value = float(text)
+        except ValueError:
+            value = None
+        if not equals or value is None or not np.isfinite(value):
+            raise BenchError(f"{path}, line {number}: '{line.strip()}' is not a printed value")
+        values[name.strip()] = value
+    if tuple(values) != tuple(names):
+        raise BenchError(f"{path}: the print names {' '.join(values) or 'nothing'}, not {' '.join(names)}")
+    return values
+
+
+def psrr_state(folder, state, frequency=RIPPLE_HZ):
+    """Load current per volt of supply at the ripple frequency in one stopped state, from its AC point."""
+    folder = Path(folder)
+    path = folder / f"psrr_{state}.data"
+    columns = read_columns(path, ("frequency", "gy"))
+    if len(columns["gy"]) != 1 or abs(columns["frequency"][0] / frequency - 1) > 1e-6:
+        raise BenchError(f"{path}: one AC point at {frequency / 1e3:g} kHz is due, not "
+                         f"{', '.join(f'{value / 1e3:g}' for value in columns['frequency'])} kHz")
+    names = ("v(vdd)",) + tuple(f"v(xdut.q{stage})" for stage in range(1, BRANCHES + 1))
+    point = read_printed(folder / f"psrr_{state}_op.data", names)
+    controls = np.array([point[f"v(xdut.q{stage})"] for stage in range(1, BRANCHES + 1)])
+    half = point["v(vdd)"] / 2
     held = np.all(controls > half) if state == "on" else np.all(controls < half)
     if not held:
-        raise BenchError(f"{path}: the stage outputs leave the all-{state} word")
-    try:
-        amplitude = measure.harmonics(time, columns["load"], frequency, start, highest=1)[0]
-    except measure.MeasureError as error:
-        raise BenchError(f"{path}: {error}") from None
-    return amplitude / ripple
+        raise BenchError(f"{folder / f'psrr_{state}_op.data'}: the stage outputs at the operating point are "
+                         f"not the all-{state} word")
+    return columns["gy"][0]
 
 
 def psrr(folder):
     """Load current per volt of supply at 100 kHz in both stopped states, in uA/V."""
-    values = {state: psrr_state(Path(folder) / f"psrr_{state}.data", state) * 1e6 for state in PSRR_STATES}
+    values = {state: psrr_state(folder, state) * 1e6 for state in PSRR_STATES}
     figures = {f"gy_{state}_uav": value for state, value in values.items()}
     figures["gy_uav"] = larger_state(values)[1]
     return figures

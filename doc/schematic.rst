@@ -37,9 +37,10 @@ cell                content                                                  dev
 ==================  =======================================================  =======
 stepsine            analog part, sixteen drivers, sequencer                  1,374
 stepsine_core       312 units, 88 dummy units, branch switches and dummies,  864
-                    bias, two 2 pF MIM capacitors
+                    bias, decoupling
 stepsine_bias       input diode, cascoded feed and sink, reference diode     14
                     with cascode and always-on switch, cascode-gate bias
+stepsine_decap      one 2 pF cap_cmim on G and one on GC, 37.03 x 36.005 um  2
 stepsine_unit       mirror 0.3/1.05 um over cascode 0.3/0.4 um               2
 stepsine_driver     blocking inverter, two inverters to C, delay inverter    8
                     (L = 1.0 um) to NC
@@ -74,7 +75,7 @@ and ``make figures-schematic`` copies the three below into ``doc/figures``.
 .. figure:: figures/stepsine_core.svg
 
    The core, with one column per branch of switches, charge dummy and units on the branch
-   source, the dummy units on the right and the bias with its decoupling capacitors on the left.
+   source, the dummy units on the right and the bias with its decoupling cell on the left.
 
 .. figure:: figures/stepsine_dff.svg
 

@@ -64,12 +64,16 @@ sink and cascode        81 x 0.5/2.8 and 81 x 0.5/0.5              20.1 uA
 GC bias                 diode 0.3/0.81, source 4 x 0.5/2.8          1.0 uA
 GCN bias                diode 0.5/4.535, mirror 2 x 0.3/1.05,       1.0 uA in each branch
                         source 4 x 0.5/2.8
-decoupling              cap_cmim 36.5 x 36.5 on G and on GC        2 pF each
+decoupling              cap_cmim of 1,333 um2 on G and on GC       2 pF each
 ======================  =========================================  ===============================
 
 The record also carries the gate sizes of the sequencer and the drivers from the
 specification's ``[logic]`` table (``nmos_w_um``, ``pmos_w_um``, ``length_um`` and
 ``delay_length_um``), so that ``eisdrive layout`` draws the logic cells from the record alone.
+
+The staircase deck of the sizing holds each line's capacitor as a square of that area, 36.515
+um a side, because it runs before the array is placed. ``eisdrive layout`` and ``eisdrive
+schematic`` draw it 37.03 by 36.005 um to fit the array's height (``doc/layout.rst`` section 6).
 
 3 Predictions
 =============

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from eisdrive import spice
 from eisdrive.characterisation import lookup, mismatch, plan, tables
-from eisdrive.layout import array, cells, gates, placement, source_nets, switches, writer
+from eisdrive.layout import array, cells, decap, gates, placement, source_nets, switches, writer
 from eisdrive.schematic import sheets
 from eisdrive.sizing import record as sizing_record, spec, stage as sizing_stage, swing
 from eisdrive.sizing.sizes import SizingError, unit_count
@@ -57,12 +57,28 @@ def run_size(arguments):
     print(path)
 
 
+def placed_array(path, sizes, widths, data):
+    """The record's unit, placement, counts and drawn array."""
+    unit = sheets.unit(sizes, widths)
+    counts = list(sizes.counts)
+    plan = data["floorplan"]
+    try:
+        sites = placement.place(counts, plan["pair_rows"], plan["columns"], unit.pitch)
+        placement.check(sites, counts, unit.pitch)
+    except placement.PlacementError as error:
+        raise RecordError(path, "counts.branches", f"cannot be placed: {error}") from None
+    return unit, sites, counts, array.array_cell(unit, sites, counts)
+
+
 def run_schematic(arguments):
     generator_spec = spec.read(arguments.spec)
     sizes, widths, decoupling, data = sizing_record.read(arguments.record)
-    top = sheets.top(sizes, widths, decoupling, data["floorplan"]["dummy_units"], generator_spec.gates)
+    decap.check(arguments.record, decoupling)
+    unit, _, _, drawn_array = placed_array(arguments.record, sizes, widths, data)
+    top = sheets.top(sizes, widths, decoupling, data["floorplan"]["dummy_units"], generator_spec.gates,
+                     decap.footprint(drawn_array, unit))
     drawn = {"stepsine_unit", "stepsine_switch", "stepsine_tile", "stepsine_driver", "stepsine_dff",
-             "stepsine_detector"}
+             "stepsine_detector", decap.NAME}
     files = {}
     for cell in top.cells():
         if cell.name not in drawn:
@@ -72,16 +88,9 @@ def run_schematic(arguments):
 
 
 def run_layout(arguments):
-    sizes, widths, _, data = sizing_record.read(arguments.spec)
-    unit = sheets.unit(sizes, widths)
-    counts = list(sizes.counts)
-    plan = data["floorplan"]
-    try:
-        sites = placement.place(counts, plan["pair_rows"], plan["columns"], unit.pitch)
-        placement.check(sites, counts, unit.pitch)
-    except placement.PlacementError as error:
-        raise RecordError(arguments.spec, "counts.branches", f"cannot be placed: {error}") from None
-    drawn = array.array_cell(unit, sites, counts)
+    sizes, widths, decoupling, data = sizing_record.read(arguments.spec)
+    decap.check(arguments.spec, decoupling)
+    unit, sites, counts, drawn = placed_array(arguments.spec, sizes, widths, data)
     source = Path(arguments.spec).as_posix()
     files = array.render(drawn, unit, sites, counts, source)
     try:
@@ -89,13 +98,26 @@ def run_layout(arguments):
                                                    sizing_record.gates(arguments.spec, data))
     except gates.GateLayoutError as error:
         raise RecordError(arguments.spec, "logic", f"cannot be drawn: {error}") from None
-    for cell in (row, drivers, logic_cells["driver"], logic_cells["dff"], logic_cells["detector"]):
+    footprint = decap.footprint(drawn, unit)
+    decoupling_cell = decap.decap_cell(decoupling, footprint)
+    others = (row, drivers, logic_cells["driver"], logic_cells["dff"], logic_cells["detector"], decoupling_cell)
+    for cell in others:
         files.update(writer.render(cell, source, "layout"))
     writer.write(files, arguments.out)
     print(f"layout: {drawn.name}, {drawn.device_count()} devices, {sites.pair_rows} pair rows of "
-          f"{sites.columns} sites", file=sys.stderr)
-    for cell in (row, drivers, logic_cells["driver"], logic_cells["dff"], logic_cells["detector"]):
+          f"{sites.columns} sites, {writer.um(footprint[2] - footprint[0])} x "
+          f"{writer.um(footprint[3] - footprint[1])} um", file=sys.stderr)
+    for cell in others:
         print(f"layout: {cell.name}, {cell.device_count()} devices, {size_text(cell)}", file=sys.stderr)
+    plates = decap.plates(decoupling, footprint)
+    for capacitor in decoupling_cell.capacitors:
+        over = decap.within(plates[capacitor.plus], footprint) / 1e6
+        print(f"layout: {decoupling_cell.name}, {capacitor.name} {capacitor.plus} to {capacitor.minus}, "
+              f"{writer.um(capacitor.w)} x {writer.um(capacitor.l)} um, {decap.drawn_pf(capacitor):.5f} pF, "
+              f"{over:.2f} um2 over the array", file=sys.stderr)
+    beyond = footprint[0] - min(shape[1] for shape in decoupling_cell.shapes)
+    print(f"layout: {decoupling_cell.name} reaches {writer.um(beyond)} um beyond the array's left edge",
+          file=sys.stderr)
 
 
 def size_text(cell):
@@ -130,7 +152,7 @@ STAGES = {
              "generator specification (TOML)", "build/sizing"),
     "schematic": (run_schematic, "writes the xschem schematics and symbols of the whole generator",
                   "generator specification (TOML)", "build/views"),
-    "layout": (run_layout, "places and draws the output array from the sizing record",
+    "layout": (run_layout, "places and draws the output array, its rows and its decoupling from the sizing record",
                "sizing record (TOML), as eisdrive size writes it", "build/views"),
 }
 

@@ -16,7 +16,7 @@ VIEWS = ROOT / "build" / "views"
 RECORD = ROOT / "build" / "sizing" / "stepsine.toml"
 CELLS_RECORD = ROOT / "build" / "sizing" / "cells.toml"
 SHEETS = ["stepsine", "stepsine_core", "stepsine_bias", "stepsine_driver", "stepsine_sequencer", "stepsine_dff",
-          "stepsine_detector", "stepsine_unit", "stepsine_switch", "stepsine_tile"]
+          "stepsine_detector", "stepsine_unit", "stepsine_switch", "stepsine_tile", "stepsine_decap"]
 
 
 def built_cells():

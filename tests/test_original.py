@@ -68,4 +68,23 @@ def test_empty_cell_fails(tmp_path, capsys):
     path = tmp_path / "empty.gds"
     layout.write(str(path))
     assert original.main([str(path)]) == 2
-    assert "no diffusion, poly or first metal" in capsys.readouterr().err
+    assert "no diffusion, poly, first metal or MIM" in capsys.readouterr().err
+
+
+def copied_capacitor(folder, name="stepsine_capacitor"):
+    """The kit's MIM capacitor cell written under an own name."""
+    source = db.Layout()
+    source.read(str(kit.kit_path() / "libs.ref" / "sg13g2_pr" / "gds" / "sg13g2_pr.gds"))
+    target = db.Layout()
+    target.dbu = source.dbu
+    cell = target.create_cell(name)
+    cell.copy_tree(source.cell("cmim"))
+    cell.flatten(True)
+    path = folder / f"{name}.gds"
+    target.write(str(path))
+    return path
+
+
+def test_copy_of_the_kit_capacitor_fails(tmp_path, capsys):
+    assert original.main([str(copied_capacitor(tmp_path))]) == 1
+    assert "sg13g2_pr/cmim" in capsys.readouterr().out

@@ -12,6 +12,8 @@ from eisdrive import kit
 
 # Activ, GatPoly and Metal1 of the kit's layer map
 LAYERS = ((1, 0), (5, 0), (8, 0))
+# MIM, Metal5 and TopMetal1, for a cell that holds none of the above
+MIM_LAYERS = ((36, 0), (67, 0), (126, 0))
 LIBRARIES = ("sg13g2_stdcell", "sg13g2_pr", "sg13g2_io", "sg13g2_sram")
 
 
@@ -33,10 +35,10 @@ def read(path):
     return layout
 
 
-def signature(layout, cell):
-    """The cell's diffusion, poly and first metal, flattened and merged, with the box's corner at the origin."""
+def signature(layout, cell, layers=LAYERS):
+    """The cell's shapes on the layers, flattened and merged, with the box's corner at the origin."""
     regions = []
-    for number, datatype in LAYERS:
+    for number, datatype in layers:
         index = layout.find_layer(number, datatype)
         region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
         regions.append(region.merged())
@@ -63,17 +65,17 @@ def same(first, second):
     return all((a ^ b).is_empty() for a, b in zip(first[0], second[0]))
 
 
-def size(layout, cell):
+def size(layout, cell, layers=LAYERS):
     """Width and height of the box of the compared layers, without merging any shape."""
     box = db.Box()
-    for number, datatype in LAYERS:
+    for number, datatype in layers:
         index = layout.find_layer(number, datatype)
         if index is not None:
             box += cell.bbox_per_layer(index)
     return box.width(), box.height()
 
 
-def kit_cells(sizes, libraries=LIBRARIES):
+def kit_cells(sizes, libraries=LIBRARIES, layers=LAYERS):
     """Signatures of the kit's cells whose box has one of the given sizes; the others cannot be equal."""
     found = {}
     for library in libraries:
@@ -84,31 +86,45 @@ def kit_cells(sizes, libraries=LIBRARIES):
         for path in paths:
             layout = read(path)
             for cell in layout.each_cell():
-                if size(layout, cell) in sizes:
-                    found[f"{library}/{cell.name}"] = signature(layout, cell)
+                if size(layout, cell, layers) in sizes:
+                    found[f"{library}/{cell.name}"] = signature(layout, cell, layers)
     return found
 
 
 def copies(paths, libraries=LIBRARIES):
-    """(drawn cell, kit cell) for every top cell of paths that equals a kit cell in some orientation."""
-    drawn = []
+    """(drawn cell, kit cell) for every top cell of paths that equals a kit cell in some orientation.
+
+    A cell with no diffusion, poly or first metal, such as a MIM capacitor,
+    is compared on MIM, Metal5 and TopMetal1 instead.
+    """
+    drawn = {LAYERS: [], MIM_LAYERS: []}
     for path in paths:
         layout = read(path)
         for cell in layout.top_cells():
-            shapes = signature(layout, cell)
-            if all(region.is_empty() for region in shapes[0]):
-                raise OriginalError(f"{path}: {cell.name} has no diffusion, poly or first metal")
-            drawn.append((f"{Path(path).name}:{cell.name}", [oriented(shapes, rotation) for rotation in range(8)]))
-    sizes = {(turn[1], turn[2]) for _, turns in drawn for turn in turns}
-    kits = kit_cells(sizes, libraries)
-    return [(name, other) for name, turns in drawn for other, shapes in kits.items()
-            if any(same(turn, shapes) for turn in turns)]
+            for layers in (LAYERS, MIM_LAYERS):
+                shapes = signature(layout, cell, layers)
+                if not all(region.is_empty() for region in shapes[0]):
+                    break
+            else:
+                raise OriginalError(f"{path}: {cell.name} has no diffusion, poly, first metal or MIM")
+            turns = [oriented(shapes, rotation) for rotation in range(8)]
+            drawn[layers].append((f"{Path(path).name}:{cell.name}", turns))
+    found = []
+    for layers, cells in drawn.items():
+        if not cells:
+            continue
+        sizes = {(turn[1], turn[2]) for _, turns in cells for turn in turns}
+        kits = kit_cells(sizes, libraries, layers)
+        found += [(name, other) for name, turns in cells for other, shapes in kits.items()
+                  if any(same(turn, shapes) for turn in turns)]
+    return found
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m eisdrive.layout.original",
                                      description="Fails when a drawn cell equals a kit cell in diffusion, poly "
-                                                 "and first metal.")
+                                                 "and first metal, or in MIM, Metal5 and TopMetal1 where it has "
+                                                 "none of those.")
     parser.add_argument("gds", nargs="+", help="GDS files of the drawn cells")
     arguments = parser.parse_args(argv)
     try:

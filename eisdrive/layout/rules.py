@@ -22,6 +22,18 @@ VIA1 = 200          # V1.a with M2.c, as Magic draws it
 VIA1_END = 45       # V1.c1 and M2.c1 beyond the drawn via
 M2_WIDTH = 200      # M2.a
 M2_SPACE = 210      # M2.b
+PSD_TAP = 30        # pSD.c1, as Magic writes it around p-tap diffusion
+
+# MIM capacitor between Metal5 and TopMetal1
+MIM_WIDTH = 1140    # MIM.a
+MIM_SPACE = 600     # MIM.b
+M5_MIM = 600        # MIM.c
+TM1_MIM = 600       # MIM.e
+TM1_WIDTH = 1640    # TM1.a
+TM1_SPACE = 1640    # TM1.b
+
+# Area capacitance of cap_cmim in the kit's models, fF/um2
+MIM_FF_PER_UM2 = 1.5
 
 PAD = CONT + 2 * POLY_ENC_CONT
 LINE = CONT + 2 * M1_END

@@ -729,18 +729,29 @@ def core_sheet(sheet):
     sheet.wire(reference, (reference[0] - 40, reference[1]))
     sheet.label((reference[0] - 40, reference[1]), "IREF")
     sheet.label(sheet.pin(bias.name, "OUT"), "OUT", "right")
-    # The capacitor symbol writes its value far to the left, so the two
-    # capacitors are placed one below the other.
-    places = {"CGC": (330, 700), "CG": (550, 880)}
-    for capacitor in cell.capacitors:
-        line = sheet.pin(bias.name, capacitor.plus)
-        x, y = places[capacitor.name]
-        sheet.place(capacitor.name, x, y)
+    decoupling = next((instance for instance in cell.instances if instance.name == "xdecap"), None)
+    if decoupling:
+        sheet.place(decoupling.name, 450, 520)
+        for port in ("G", "GC"):
+            start, end = sheet.pin(bias.name, port), sheet.pin(decoupling.name, port)
+            sheet.wire(start, end)
+            sheet.tag((end[0] - 30, end[1]), port)
+        supply = sheet.pin(decoupling.name, "VDD")
+        sheet.wire(supply, (supply[0], 0))
+
+
+def decap_sheet(sheet):
+    """Each line's capacitor from its label down to the supply wire."""
+    for index, capacitor in enumerate(sheet.cell.capacitors):
+        # The capacitor symbol writes its value far to the left.
+        sheet.place(capacitor.name, 300 + index * 850, 0)
         plus, minus = sheet.pin(capacitor.name, "plus"), sheet.pin(capacitor.name, "minus")
-        sheet.wire(line, (plus[0], line[1]), plus)
-        sheet.tag((plus[0] - 20, line[1]), capacitor.plus)
-        sheet.wire(minus, (minus[0], minus[1] + 30))
-        sheet.label((minus[0], minus[1] + 30), capacitor.minus)
+        sheet.wire(plus, (plus[0], plus[1] - 30))
+        sheet.label((plus[0], plus[1] - 30), capacitor.plus, "right")
+        sheet.wire(minus, (minus[0], 80))
+    last = sheet.pin(sheet.cell.capacitors[-1].name, "minus")
+    sheet.wire((0, 80), (last[0], 80))
+    sheet.label((0, 80), "VDD")
 
 
 def switch_columns(sheet, branches, left, top, step=BRANCH):
@@ -918,6 +929,7 @@ SHEETS = {
     "stepsine_switch": switch_sheet,
     "stepsine_tile": tile_sheet,
     "stepsine_array": array_sheet,
+    "stepsine_decap": decap_sheet,
     "stepsine_switches": switches_sheet,
     "stepsine_drivers": drivers_sheet,
     "stepsine_dff": flipflop_sheet,

@@ -2,15 +2,12 @@
 # sheets.py  Cells of the whole generator from its sizes
 # ----------------------------------------------------------------------
 
-import math
-
-from eisdrive.layout import cells
-from eisdrive.layout.cells import Capacitor, Cell, Device, Instance
+from eisdrive.layout import cells, decap
+from eisdrive.layout.cells import Cell, Device, Instance
 from eisdrive.schematic import logic
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
-MIM_FF_PER_UM2 = 1.5
 PORTS = ["VDD", "VDDD", "VSS", "IREF", "CLK", "RST_N", "OUT"]
 BIAS_DEVICES = 14
 
@@ -54,18 +51,19 @@ def bias(sizes, widths):
                      "The feed sets the mirror gate G through the reference diode MRM and its cascode MRC.")
 
 
-def core(sizes, widths, decoupling_pf, dummy_units):
+def core(sizes, widths, decoupling_pf, dummy_units, footprint=None):
     """The analog part: units, dummies, branch switches with their dummies, bias and decoupling.
 
     Each unit is its own instance. Dummy units sit with every terminal on
-    VDD. C and NC of each branch come from outside.
+    VDD. C and NC of each branch come from outside. The decoupling cell
+    takes its plates from the drawn array's footprint where one is given.
     """
     branches = len(sizes.counts)
     controls = [name for m in range(1, branches + 1) for name in (f"C{m}", f"NC{m}")]
     cell = Cell("stepsine_core", "Output array, switches and bias", ["VDD", "VSS", "IREF", "OUT"] + controls, [],
                 note=f"One column per branch: the two switches and the charge dummy on top, then the units of the "
                      f"branch on its source net (S1 to S{branches}). The {dummy_units} dummy units, the bias and "
-                     f"the decoupling capacitors are placed beside the array.")
+                     f"the decoupling cell are placed beside the array.")
     array = unit(sizes, widths)
     for m, count in enumerate(sizes.counts, start=1):
         for index in range(1, count + 1):
@@ -81,16 +79,15 @@ def core(sizes, widths, decoupling_pf, dummy_units):
     cell.instances.append(Instance("xbias", bias(sizes, widths), dict(VDD="VDD", VSS="VSS", IREF="IREF", OUT="OUT",
                                                                      G="G", GC="GC")))
     if decoupling_pf:
-        side = nm(math.sqrt(decoupling_pf * 1000 / MIM_FF_PER_UM2))
-        for line in ("G", "GC"):
-            cell.capacitors.append(Capacitor(f"C{line}", line, "VDD", side, side))
+        cell.instances.append(Instance("xdecap", decap.decap_cell(decoupling_pf, footprint),
+                                       dict(G="G", GC="GC", VDD="VDD")))
     return cell
 
 
-def top(sizes, widths, decoupling_pf, dummy_units, gates):
+def top(sizes, widths, decoupling_pf, dummy_units, gates, footprint=None):
     """The generator with its ports: analog part, one driver per branch and the sequencer."""
     logic_cells = logic.cells(gates)
-    analog = core(sizes, widths, decoupling_pf, dummy_units)
+    analog = core(sizes, widths, decoupling_pf, dummy_units, footprint)
     branches = len(sizes.counts)
     cell = Cell("stepsine", "Stepped-sine current generator", list(PORTS), [],
                 note="Stage m of the sequencer switches branch m of the core through its own driver. "

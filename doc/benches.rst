@@ -262,10 +262,17 @@ written from that record by ``python -m eisdrive.datasheet``.
 
 .. include:: tables/schematic_samples.rst
 
-The amplitude row has the least margin, 0.42 uA at sample 10. The same sample draws the most
-supply current, 6.8 % over the median, and has the largest glitch, as a larger bias of the
-whole array would give; which device of the bias chain sets it was not looked into. It is the
-first figure to watch when the layout is extracted.
+The amplitude row has the least margin, 0.28 uA at sample 4 (run of 2026-12-23 23:22). The
+same sample draws the most supply current, 6.6 % over the median, and has the largest glitch,
+as a larger bias of the whole array would give; which device of the bias chain sets it was not
+looked into. It is the first figure to watch when the layout is extracted.
+
+The run before it (2026-12-23 19:06) gave 0.42 uA at sample 10. Between the two runs the two
+capacitors moved from ``stepsine_core`` into ``stepsine_decap`` with the same area, and the
+nominal run at tt gave the same figures to every printed digit (20.092 uA, -53.969 dBc,
+7.7389 fC, 48.306 uA), while every sample moved. cap_cmim draws a mismatch parameter of its
+own, so the likely cause is that each seed now draws its values in another order; this was
+not traced further.
 
 8 Load current and spectrum
 ===========================

@@ -227,7 +227,8 @@ def test_footprint_takes_the_outermost_of_grown_psd_and_metal(metal_left, left):
 
 # ---------------------------------------------------------------- small plates
 
-@pytest.mark.parametrize("decoupling_pf, least_width", [(0.05, True), (0.1, False)])
+# At the record's footprint a plate narrower than 1637.5 nm rounds below the least width; that is 0.088437 pF.
+@pytest.mark.parametrize("decoupling_pf, least_width", [(0.05, True), (0.0884, True), (0.0885, False), (0.1, False)])
 def test_small_plate_keeps_the_least_width(decoupling_pf, least_width):
     footprint = (0, 0, 50000, 37205)
     plates = decap.plates(decoupling_pf, footprint)

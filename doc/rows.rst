@@ -9,7 +9,7 @@ Switch row, driver row and logic cells
 1 Logic cells
 =============
 
-The flip-flop ``stepsine_dff``, the correction detector ``stepsine_detector`` and the branch
+The flip-flop ``stepsine_dff``, the correction gate ``stepsine_correction`` and the branch
 driver ``stepsine_driver`` are drawn by ``eisdrive layout`` from their schematics, at the gate
 sizes that the sizing record carries in its ``[logic]`` table. Each is one PMOS row over one
 NMOS row with a Metal2 channel between them. A PMOS and an NMOS with the same gate net share a
@@ -22,15 +22,19 @@ the n-tap row at the top and VSS over the p-tap row at the bottom, and every oth
 labelled on its Metal2 track.
 
 The drawn cells are given in the next table. Sizes, areas and wiring are those of ``signoff
-run signoff/stepsine.toml --only drawn`` of 2026-12-23 16:52.
+run signoff/stepsine.toml --only drawn`` of 2026-12-23 16:52, and for the correction gate of
+``signoff run signoff/stepsine.toml --only drc,lvs,pex,rebuilt`` of 22:02.
 
-=================  =======  =======  ==================  ==========  ===========
-cell               devices  tracks   bounding box (um)   area (um2)  wiring (fF)
-=================  =======  =======  ==================  ==========  ===========
-stepsine_dff       20       5        14.8 x 5.7          84.80       18.60
-stepsine_detector  56       14       34.0 x 10.2         347.82      73.65
-stepsine_driver    8        3        6.0 x 4.7           28.38       4.28
-=================  =======  =======  ==================  ==========  ===========
+===================  =======  =======  ==================  ==========  ===========
+cell                 devices  tracks   bounding box (um)   area (um2)  wiring (fF)
+===================  =======  =======  ==================  ==========  ===========
+stepsine_dff         20       5        14.8 x 5.7          84.80       18.60
+stepsine_correction  10       4        6.0 x 5.2           31.38       5.34
+stepsine_driver      8        3        6.0 x 4.7           28.38       4.28
+===================  =======  =======  ==================  ==========  ===========
+
+The windowed detector that the correction gate replaced was 34.0 x 10.2 um with 56 devices and
+14 tracks (347.82 um2, 73.65 fF).
 
 The widths are 1.0 um for PMOS and 0.5 um for NMOS at 0.13 um, and 1.0 um for the driver's
 delay inverter. A gate longer than 0.42 um takes four columns between its contacts instead of

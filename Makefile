@@ -13,10 +13,11 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := stepsine_unit stepsine_switch stepsine_tile
 VIEWS    := $(foreach cell,$(CELLS),build/views/$(cell).sch build/views/$(cell).sym build/views/$(cell).tcl)
-DRAWN    := stepsine_array stepsine_switches stepsine_drivers stepsine_driver stepsine_dff stepsine_detector
+DRAWN    := stepsine_array stepsine_switches stepsine_drivers stepsine_driver stepsine_dff stepsine_detector \
+            stepsine_bias
 LAYOUTS  := $(foreach cell,$(DRAWN),build/views/$(cell).sch build/views/$(cell).sym build/views/$(cell).tcl) \
             build/views/stepsine_array.map
-PARTS    := stepsine stepsine_core stepsine_bias stepsine_sequencer
+PARTS    := stepsine stepsine_core stepsine_sequencer
 SCHEMATICS := $(foreach cell,$(PARTS),build/views/$(cell).sch build/views/$(cell).sym)
 SVGS     := $(foreach cell,$(PARTS) $(CELLS) $(DRAWN),build/svg/$(cell).svg)
 FIGURES  := stepsine stepsine_core stepsine_dff
@@ -57,7 +58,7 @@ views: $(VIEWS) $(LAYOUTS) $(SCHEMATICS)
 $(VIEWS) &: build/sizing/cells.toml $(SOURCES) | $(INSTALL)
 	$(PYTHON) -m eisdrive cells build/sizing/cells.toml --out build/views
 
-# The array, the switch and driver rows and the logic cells, drawn from the record.
+# The array, the switch and driver rows, the logic cells and the bias chain, drawn from the record.
 $(LAYOUTS) &: build/sizing/stepsine.toml $(SOURCES) | $(INSTALL)
 	$(PYTHON) -m eisdrive layout build/sizing/stepsine.toml --out build/views
 

@@ -13,8 +13,9 @@ Stepped-sine generator: the schematic
 sizing record (``doc/sizing.rst``) and the logic sizes of ``designs/stepsine.toml``, and xschem
 netlists the top cell ``stepsine`` in batch into ``build/spice/stepsine.spice``. The same cell
 objects give the SPICE netlist of the tool's own decks, so the record's device count and the
-schematic's are one count. The generated views are committed under ``views/`` and held to the
-rebuilt ones by signoff.
+schematic's are one count, except that the record of 2026-12-23 was sized before the bias was
+drawn and counts its reference as two devices (``signoff/pending``). The generated views are
+committed under ``views/`` and held to the rebuilt ones by signoff.
 
 The top cell's ports are given in the next table.
 
@@ -35,11 +36,12 @@ The cells are given in the next table, with the device count of each once flatte
 ==================  =======================================================  =======
 cell                content                                                  devices
 ==================  =======================================================  =======
-stepsine            analog part, sixteen drivers, sequencer                  1,374
-stepsine_core       312 units, 88 dummy units, branch switches and dummies,  864
+stepsine            analog part, sixteen drivers, sequencer                  1,762
+stepsine_core       312 units, 88 dummy units, branch switches and dummies,  1,252
                     bias, two 2 pF MIM capacitors
-stepsine_bias       input diode, cascoded feed and sink, reference diode     14
-                    with cascode and always-on switch, cascode-gate bias
+stepsine_bias       input diode, cascoded feed and sink, reference of 185    402
+                    units and 10 dummy units behind its always-on switch,
+                    cascode-gate bias
 stepsine_unit       mirror 0.3/1.05 um over cascode 0.3/0.4 um               2
 stepsine_driver     blocking inverter, two inverters to C, delay inverter    8
                     (L = 1.0 um) to NC
@@ -55,7 +57,9 @@ RST_N drives the reset inputs of all sixteen flip-flops and one inverter with no
 review run of 2026-12-23 measured 39.8 fC drawn from it at a release at ss, about 37 fF.
 
 Every unit is its own instance, and no instance of an own cell carries m=. The dummy units
-have every terminal on VDD. The branch switches and their charge dummies are placed in
+of ``stepsine_core`` have every terminal on VDD. The reference of ``stepsine_bias`` is made of
+the same unit, and its dummy units have source, drain and G on G and GC on GC, as the layout
+draws them (``doc/bias.rst``). The branch switches and their charge dummies are placed in
 ``stepsine_core`` with the sizes of the record, one pair and one dummy per branch.
 
 1.1 Sheets

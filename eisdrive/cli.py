@@ -9,7 +9,7 @@ from pathlib import Path
 
 from eisdrive import spice
 from eisdrive.characterisation import lookup, mismatch, plan, tables
-from eisdrive.layout import array, cells, gates, placement, source_nets, switches, writer
+from eisdrive.layout import array, bias as bias_layout, cells, gates, placement, source_nets, switches, writer
 from eisdrive.schematic import sheets
 from eisdrive.sizing import record as sizing_record, spec, stage as sizing_stage, swing
 from eisdrive.sizing.sizes import SizingError, unit_count
@@ -60,9 +60,12 @@ def run_size(arguments):
 def run_schematic(arguments):
     generator_spec = spec.read(arguments.spec)
     sizes, widths, decoupling, data = sizing_record.read(arguments.record)
-    top = sheets.top(sizes, widths, decoupling, data["floorplan"]["dummy_units"], generator_spec.gates)
+    try:
+        top = sheets.top(sizes, widths, decoupling, data["floorplan"]["dummy_units"], generator_spec.gates)
+    except bias_layout.BiasLayoutError as error:
+        raise RecordError(arguments.record, "reference", f"the bias chain cannot be drawn: {error}") from None
     drawn = {"stepsine_unit", "stepsine_switch", "stepsine_tile", "stepsine_driver", "stepsine_dff",
-             "stepsine_detector"}
+             "stepsine_detector", "stepsine_bias"}
     files = {}
     for cell in top.cells():
         if cell.name not in drawn:
@@ -91,15 +94,35 @@ def run_layout(arguments):
         raise RecordError(arguments.spec, "logic", f"cannot be drawn: {error}") from None
     for cell in (row, drivers, logic_cells["driver"], logic_cells["dff"], logic_cells["detector"]):
         files.update(writer.render(cell, source, "layout"))
+    chain = bias_cell(arguments.spec, sizes, widths, unit)
+    files.update(bias_layout.render(chain, unit, source))
     writer.write(files, arguments.out)
     print(f"layout: {drawn.name}, {drawn.device_count()} devices, {sites.pair_rows} pair rows of "
           f"{sites.columns} sites", file=sys.stderr)
     for cell in (row, drivers, logic_cells["driver"], logic_cells["dff"], logic_cells["detector"]):
         print(f"layout: {cell.name}, {cell.device_count()} devices, {size_text(cell)}", file=sys.stderr)
+    plan = chain.plan
+    print(f"layout: {chain.name}, {chain.device_count()} devices, "
+          f"{size_text(chain, bias_layout.flat_shapes(chain, unit))}, reference of "
+          f"{plan.reference_rows} rows of {len(plan.sites) - 2} units and {len(plan.nmos)} NMOS rows",
+          file=sys.stderr)
 
 
-def size_text(cell):
-    shapes = [shape for shape in cell.shapes]
+def bias_cell(path, sizes, widths, unit):
+    """The drawn bias chain of a record, refused with the record's field where it cannot be drawn."""
+    chosen = bias_layout.bias_sizes(sizes, widths)
+    bias_layout.check_sizes(path, chosen)
+    try:
+        schematic = sheets.bias(sizes, widths)
+        chain = bias_layout.bias_cell(unit, schematic, chosen, schematic.plan)
+    except bias_layout.BiasLayoutError as error:
+        raise RecordError(path, "reference", f"the bias chain cannot be drawn: {error}") from None
+    chain.plan = schematic.plan
+    return chain
+
+
+def size_text(cell, shapes=None):
+    shapes = cell.shapes if shapes is None else shapes
     x1, y1 = min(shape[1] for shape in shapes), min(shape[2] for shape in shapes)
     x2, y2 = max(shape[3] for shape in shapes), max(shape[4] for shape in shapes)
     return f"{writer.um(x2 - x1)} x {writer.um(y2 - y1)} um"

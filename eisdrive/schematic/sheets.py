@@ -4,7 +4,7 @@
 
 import math
 
-from eisdrive.layout import cells
+from eisdrive.layout import bias as bias_layout, cells
 from eisdrive.layout.cells import Capacitor, Cell, Device, Instance
 from eisdrive.schematic import logic
 
@@ -30,13 +30,17 @@ def fingers(name, model, drain, gate, source, bulk, width_um, length_um, count):
 
 
 def bias(sizes, widths):
-    """Input diode, feed and sink with their cascodes, reference diode, and cascode-gate bias."""
-    n, p = widths[NMOS], widths[PMOS]
+    """Input diode, feed and sink with their cascodes, reference units with their dummies, and cascode-gate bias.
+
+    The reference is made of the output array's own unit, one instance per
+    unit, in the rows that the layout draws, with a dummy unit at each end
+    of every row. A dummy has its source, drain and G on G and its cascode
+    gate on GC, as the drawn lines and drain straps join them.
+    """
+    n = widths[NMOS]
     devices = [
         fingers("MRS", PMOS, "RS", "VSS", "VDD", "VDD", sizes.reference_switch.width_um,
                 sizes.reference_switch.length_um, sizes.reference_switch_fingers),
-        fingers("MRM", PMOS, "RM", "G", "RS", "VDD", p, sizes.mirror_l, sizes.reference_fingers),
-        fingers("MRC", PMOS, "G", "GC", "RM", "VDD", p, sizes.cascode_l, sizes.reference_fingers),
         fingers("MIN", NMOS, "IREF", "IREF", "VSS", "VSS", n, sizes.nmos_l, sizes.input_fingers),
         fingers("MFM", NMOS, "FM", "IREF", "VSS", "VSS", n, sizes.nmos_l, sizes.feed_fingers),
         fingers("MFC", NMOS, "G", "GCN", "FM", "VSS", n, sizes.nmos_cascode_l, sizes.feed_fingers),
@@ -49,9 +53,25 @@ def bias(sizes, widths):
         fingers("MP2", PMOS, "GCN", "PB", "VDD", "VDD", sizes.mirror_pmos.width_um, sizes.mirror_pmos.length_um, 1),
         fingers("MND", NMOS, "GCN", "GCN", "VSS", "VSS", sizes.gcn_diode.width_um, sizes.gcn_diode.length_um, 1),
     ]
-    return Cell("stepsine_bias", "Bias chain of the generator", ["VDD", "VSS", "IREF", "OUT", "G", "GC"], devices,
+    cell = Cell("stepsine_bias", "Bias chain of the generator", ["VDD", "VSS", "IREF", "OUT", "G", "GC"], devices,
                 note="The input diode MIN mirrors IREF into the feed, the sink and the two cascode-gate sources. "
-                     "The feed sets the mirror gate G through the reference diode MRM and its cascode MRC.")
+                     "The feed sets the mirror gate G through the reference units, each an output array unit, "
+                     "behind the always-on switch MRS.")
+    reference_unit = unit(sizes, widths)
+    plan = bias_layout.choose(bias_layout.bias_sizes(sizes, widths), reference_unit)
+    units = dummies = 0
+    for column in plan.sites:
+        for kind in column:
+            if kind == bias_layout.REFERENCE:
+                units += 1
+                nets = dict(S="RS", G="G", GC="GC", D="G", VDD="VDD")
+                cell.instances.append(Instance(f"xref{units}", reference_unit, nets))
+            else:
+                dummies += 1
+                nets = dict(S="G", G="G", GC="GC", D="G", VDD="VDD")
+                cell.instances.append(Instance(f"xdummy{dummies}", reference_unit, nets))
+    cell.plan = plan
+    return cell
 
 
 def core(sizes, widths, decoupling_pf, dummy_units):

@@ -10,7 +10,7 @@ eisdrive turns a specification into device sizes, an xschem schematic, ngspice t
 
 `eisdrive layout build/sizing/stepsine.toml` places the record's units about the array centre and draws the whole output array, `stepsine_array`, with its ring of dummy units, its n-tap and p-tap rings and its source, gate and output routing (see `doc/layout.rst`). `make check-enclosure` fails unless closed tap rings enclose the array, and `make check-source-nets` holds the committed record of the extracted source-net capacitance, `records/source_nets.toml`, to the layout. The sizing stage predicts the glitch with that wiring as well.
 
-The same stage draws the cells that stand beside the array (see `doc/rows.rst`): the switch row `stepsine_switches` with each branch's switch at its recorded size and at its source trunk's height where the pitch allows, the branch driver `stepsine_driver` and the driver row `stepsine_drivers`, and the sequencer's flip-flop `stepsine_dff` and correction detector `stepsine_detector`, each as one PMOS row over one NMOS row. `make extracted` writes the flip-flop's extracted netlist, which the sequencer tests run in place of its schematic. `make check-original`, the project's own check, fails when a drawn cell equals a cell of the kit.
+The same stage draws the cells that stand beside the array (see `doc/rows.rst`): the switch row `stepsine_switches` with each branch's switch at its recorded size and at its source trunk's height where the pitch allows, the branch driver `stepsine_driver` and the driver row `stepsine_drivers`, and the sequencer's flip-flop `stepsine_dff` and correction detector `stepsine_detector`, each as one PMOS row over one NMOS row. It also draws the bias chain `stepsine_bias` below the array (see `doc/bias.rst`), with its reference built from the array's own unit between dummy units and its feed and sink interdigitated in NMOS rows. `make extracted` writes the flip-flop's extracted netlist, which the sequencer tests run in place of its schematic. `make check-original`, the project's own check, fails when a drawn cell equals a cell of the kit.
 
 ## 1 Set-up
 

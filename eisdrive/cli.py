@@ -106,8 +106,8 @@ def run_layout(arguments):
     others = (row, drivers, logic_cells["driver"], logic_cells["dff"], logic_cells["correction"], decoupling_cell)
     for cell in others:
         files.update(writer.render(cell, source, "layout"))
-    chain = bias_cell(arguments.spec, sizes, widths, unit)
-    files.update(bias_layout.render(chain, unit, source))
+    chain = bias_cell(arguments.spec, sizes, widths)
+    files.update(bias_layout.render(chain, chain.unit, source))
     writer.write(files, arguments.out)
     print(f"layout: {drawn.name}, {drawn.device_count()} devices, {sites.pair_rows} pair rows of "
           f"{sites.columns} sites, {writer.um(footprint[2] - footprint[0])} x "
@@ -125,21 +125,23 @@ def run_layout(arguments):
           file=sys.stderr)
     plan = chain.plan
     print(f"layout: {chain.name}, {chain.device_count()} devices, "
-          f"{size_text(chain, bias_layout.flat_shapes(chain, unit))}, reference of "
+          f"{size_text(chain, bias_layout.flat_shapes(chain, chain.unit))}, reference of "
           f"{plan.reference_rows} rows of {len(plan.sites) - 2} units and {len(plan.nmos)} NMOS rows",
           file=sys.stderr)
 
 
-def bias_cell(path, sizes, widths, unit):
+def bias_cell(path, sizes, widths):
     """The drawn bias chain of a record, refused with the record's field where it cannot be drawn."""
     chosen = bias_layout.bias_sizes(sizes, widths)
     bias_layout.check_sizes(path, chosen)
+    unit = sheets.reference_unit(sizes, widths)
     try:
         schematic = sheets.bias(sizes, widths)
         chain = bias_layout.bias_cell(unit, schematic, chosen, schematic.plan)
     except bias_layout.BiasLayoutError as error:
         raise RecordError(path, "reference", f"the bias chain cannot be drawn: {error}") from None
     chain.plan = schematic.plan
+    chain.unit = unit
     return chain
 
 

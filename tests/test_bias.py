@@ -11,6 +11,7 @@ import pytest
 
 from eisdrive import cli, kit
 from eisdrive.layout import bias, writer
+from eisdrive.layout.cells import placed
 from eisdrive.schematic import sheets
 from eisdrive.sizing import record as sizing_record
 from test_drawn import gate_area_um2
@@ -32,16 +33,13 @@ def record_with(folder, table, key, value):
 
 def drawn(path):
     sizes, widths, _, _ = sizing_record.read(path)
-    unit = sheets.unit(sizes, widths)
-    return cli.bias_cell(path, sizes, widths, unit), unit
+    cell = cli.bias_cell(path, sizes, widths)
+    return cell, cell.unit
 
 
 def netlisted(cell, folder):
     """The cell's subcircuit as xschem netlists it, each element line split into words."""
-    sizes, widths, _, _ = sizing_record.read(folder / "stepsine.toml")
-    unit = sheets.unit(sizes, widths)
-    files = dict(writer.render(unit, "stepsine.toml", "layout", layout=False))
-    files.update(bias.render(cell, unit, "stepsine.toml"))
+    files = bias.render(cell, cell.unit, "stepsine.toml")
     writer.write(files, folder)
     home = folder / "home"
     (home / ".xschem").mkdir(parents=True)
@@ -69,14 +67,18 @@ def netlisted(cell, folder):
 @pytest.mark.parametrize("count", [185, 61])
 def test_reference_holds_the_recorded_units(count, tmp_path):
     path = record_with(tmp_path, "reference", "fingers", count)
-    cell, _ = drawn(path)
+    cell, unit = drawn(path)
     lines = netlisted(cell, tmp_path)
-    units = [words for words in lines if words[-1] == "stepsine_unit"]
-    assert sum(words[1:6] == ["RS", "G", "GC", "G", "VDD"] for words in units) == count
-    assert sum(words[1:6] == ["G", "G", "GC", "G", "VDD"] for words in units) == bias.dummy_count(cell.plan.sites)
-    assert len(units) == len(cell.plan.sites) * len(cell.plan.sites[0])
-    assert not any(word.startswith("m=") for words in units for word in words)
-    assert cell.device_count() == 2 * len(units) + 12
+    reference = {words[0]: words[1:] for words in lines if words[0] in ("XMRM", "XMRC")}
+    width = f"w={unit.devices[0].w * count / 1000:g}u"
+    assert reference["XMRM"][:5] == ["RM", "G", "RS", "VDD", "sg13_lv_pmos"]
+    assert reference["XMRC"][:5] == ["G", "GC", "RM", "VDD", "sg13_lv_pmos"]
+    for words in reference.values():
+        assert width in words and f"ng={count}" in words
+    assert not any(words[-1].startswith("stepsine_") for words in lines)
+    assert len(cell.units) == count
+    assert len(cell.dummies) == bias.dummy_count(cell.plan.sites)
+    assert cell.device_count() == 14
 
 
 @pytest.mark.parametrize("count, words", [
@@ -142,21 +144,36 @@ def test_empty_reference_is_refused(count, rows):
 
 
 def test_drawn_dummies_stand_at_both_ends_of_each_row(tmp_path):
-    cell, unit = drawn(record_with(tmp_path, "reference", "fingers", 185))
-    kinds = [kind for column in cell.plan.sites for kind in column]
-    assert len(kinds) == len(cell.units) == len(cell.instances)
+    cell, _ = drawn(record_with(tmp_path, "reference", "fingers", 185))
     rows = {}
-    for (x, y, flip), kind, instance in zip(cell.units, kinds, cell.instances):
-        rows.setdefault((y, flip), []).append((x, kind, instance))
+    for kind, places in ((bias.REFERENCE, cell.units), (bias.DUMMY, cell.dummies)):
+        for x, y, flip in places:
+            rows.setdefault((y, flip), []).append((x, kind))
     assert len(rows) == cell.plan.reference_rows == 5
     for sites in rows.values():
         sites.sort()
         assert sites[0][1] == sites[-1][1] == bias.DUMMY
-        assert all(kind == bias.REFERENCE for _, kind, _ in sites[1:-1])
-        for _, kind, instance in sites:
-            assert instance.name.startswith("xdummy" if kind == bias.DUMMY else "xref")
-            expected = dict(S="G" if kind == bias.DUMMY else "RS", G="G", GC="GC", D="G", VDD="VDD")
-            assert instance.nets == expected
+        assert all(kind == bias.REFERENCE for _, kind in sites[1:-1])
+
+
+@pytest.mark.parametrize("count", [185, 61])
+def test_every_middle_node_is_on_rm(count, tmp_path):
+    cell, unit = drawn(record_with(tmp_path, "reference", "fingers", count))
+    bars = [shape for layer, net, *shape in cell.netted
+            if layer == "m1" and net == "RM" and shape[2] - shape[0] > unit.pitch[0]]
+    middles = [placed(unit.port_shape("M"), x, y, cell.mirror_about if flip else None) for x, y, flip in cell.units]
+    for pad in middles:
+        assert any(bar[0] <= pad[0] and pad[2] <= bar[2] and bar[1] == pad[1] and bar[3] == pad[3] for bar in bars), pad
+    # one Metal2 strap crosses every bar, and no dummy's middle pad lies under a bar
+    assert {(bar[1], bar[3]) for bar in bars} == {(pad[1], pad[3]) for pad in middles}
+    straps = [shape for layer, net, *shape in cell.netted if layer == "m2" and net == "RM"]
+    assert len(straps) == 1
+    strap = straps[0]
+    for bar in bars:
+        assert bar[0] <= strap[0] and strap[2] <= bar[2] and strap[1] <= bar[1] and bar[3] <= strap[3]
+    dummies = [placed(unit.port_shape("M"), x, y, cell.mirror_about if flip else None) for x, y, flip in cell.dummies]
+    for pad in dummies:
+        assert not any(bar[0] < pad[2] and pad[0] < bar[2] and bar[1] < pad[3] and pad[1] < bar[3] for bar in bars)
 
 
 # ---------------------------------------------------------------- geometry
@@ -199,7 +216,7 @@ def test_short_check_finds_a_crossing_on_the_same_layer_only():
 
 def test_feed_and_sink_share_the_rows():
     sizes, widths, _, _ = sizing_record.read(RECORD)
-    plan = bias.choose(bias.bias_sizes(sizes, widths), sheets.unit(sizes, widths))
+    plan = bias.choose(bias.bias_sizes(sizes, widths), sheets.reference_unit(sizes, widths))
     fingers = {"MFM": 0, "MKM": 0, "MIN": 0, "MGS": 0, "MNS": 0, "MND": 0}
     mixed = 0
     for row in plan.nmos:
@@ -219,7 +236,9 @@ def test_drawn_gate_area_equals_the_schematic(tools, tmp_path):
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), f"{cell.name}.tcl"],
                             cwd=tmp_path, capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, f"magic failed on {cell.name}:\n{result.stderr[-2000:]}"
-    assert gate_area_um2(tmp_path / f"{cell.name}.gds", cell.name) == pytest.approx(cell.gate_area_um2(), abs=1e-6)
+    # the dummies are drawn but left out of the schematic
+    expected = cell.gate_area_um2() + len(cell.dummies) * unit.gate_area_um2()
+    assert gate_area_um2(tmp_path / f"{cell.name}.gds", cell.name) == pytest.approx(expected, abs=1e-6)
 
 
 def test_feed_sink_and_input_diode_share_a_centre():

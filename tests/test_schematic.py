@@ -60,9 +60,6 @@ def flat_count(found, name):
     return count
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss eisdrive:stepsine:device_budget: the record counts the "
-                                       "reference as two devices; sized with its 185 drawn units and 10 "
-                                       "dummies it would hold 1762 devices, over the budget of 1400")
 def test_netlist_has_the_recorded_device_count():
     found = subcircuits(NETLIST)
     _, _, _, data = sizing_record.read(RECORD)

@@ -152,9 +152,6 @@ def test_unit_sigma_limit_at_its_ends():
 
 # ---------------------------------------------------------------- netlist and record
 
-@pytest.mark.xfail(strict=True, reason="listed miss eisdrive:stepsine:device_budget: the record counts the "
-                                       "reference as two devices; sized with its 185 drawn units and 10 "
-                                       "dummies it would hold 1762 devices, over the budget of 1400")
 def test_cells_count_every_device():
     sizes, widths, decoupling, data = sizing_record.read(RECORD)
     gates = spec.read(DESIGNS / "stepsine.toml").gates

@@ -188,9 +188,6 @@ def test_impossible_load_is_refused_before_any_table(tmp_path, capsys):
     assert not out.exists() and not tables.exists() and not (tmp_path / "runs").exists()
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss eisdrive:stepsine:device_budget: with the drawn reference "
-                                       "of 246 units and its dummies the generator holds 1888 devices, and "
-                                       "the sizing refuses them at budget.devices")
 def test_fifteen_microamp_specification_sizes(tmp_path):
     # the limits travel with the specification, here with their own amplitude row
     path = copied(tmp_path, amplitude=15.0, row=(13.5, 16.5))

@@ -327,6 +327,35 @@ def pmos_strips(sizes):
     return [mirror, diode, switch]
 
 
+# ---------------------------------------------------------------- dummy unit
+
+def dummy_shapes(unit, line_end=None):
+    """The reference unit drawn as a dummy: its cascode gate joined to the mirror gate, so every terminal is on G.
+
+    The cascode's poly contact is left out and a poly bridge over the tap
+    column joins the two gates, so the GC line passes over the dummy
+    without touching it. line_end shortens the GC line, as the last
+    column's must be to stay clear of the G spine.
+    """
+    gates = sorted((shape for layer, *shape in unit.shapes if layer == "poly" and shape[0] < 0),
+                   key=lambda shape: shape[1])
+    pads = sorted((shape for layer, *shape in unit.shapes if layer == "poly" and shape[0] > 0),
+                  key=lambda shape: shape[1])
+    contacts = sorted((shape for layer, *shape in unit.shapes if layer == "pc"), key=lambda shape: shape[1])
+    cascode, mirror = gates[0], gates[-1]
+    bridge = (pads[0][0], cascode[3], pads[0][2], mirror[1])
+    line = tuple(unit.port_shape("GC"))
+    shapes = []
+    for layer, *shape in unit.shapes:
+        shape = tuple(shape)
+        if layer == "pc" and shape == tuple(contacts[0]):
+            continue
+        if layer == "m1" and shape == line and line_end is not None:
+            shape = (shape[0], shape[1], line_end, shape[3])
+        shapes.append((layer, *shape))
+    return shapes + [("poly", *bridge)]
+
+
 # ---------------------------------------------------------------- plan
 
 @dataclass
@@ -373,6 +402,8 @@ def choose(sizes, unit):
     best = None
     for rows in range(1, min(sizes.reference_fingers, 40) + 1):
         sites = reference_sites(sizes.reference_fingers, rows)
+        if rows > 1 and sum(all(kind == REFERENCE for kind in kinds) for kinds in sites) < 2:
+            continue
         ref_width, ref_height = reference_extent(unit, sites)
         for index, (nmos_width, nmos_height, plans) in enumerate(options):
             width = max(ref_width, nmos_width)
@@ -543,8 +574,9 @@ def bias_cell(unit, schematic, sizes, plan):
 
     The reference's units sit as in the output array, mirrored about every
     shared row, with G lines run right to a spine and GC lines left to
-    another. Each column's drains and G line meet on a Metal2 strap. Below
-    it the PMOS row holds the always-on switch and the PMOS of the
+    another. Each column's drains and G line meet on a Metal2 strap, and
+    the middle contacts of the reference units meet on Metal1 bars and a
+    Metal2 strap as RM. Below it the PMOS row holds the always-on switch and the PMOS of the
     cascode-gate stacks, and the NMOS rows below the n-tap ring hold the
     feed, sink, input diode and the NMOS of the cascode-gate stacks. Every
     net that leaves a row runs on a Metal2 track to a Metal3 collector
@@ -689,13 +721,19 @@ def bias_cell(unit, schematic, sizes, plan):
     offset_x = nx0 + (ring_inner - reference_width) // 2 - spine_left[0]
     offset_x = 5 * (offset_x // 5)
     offset_y = 5 * -(-offset_y // 5)
-    cell.units = []
-    cell.cuts = []
+    cell.units, cell.dummies, cell.cuts = [], [], []
     cell.mirror_about = source_mid
+    contact_right = max(shape[2] for layer, *shape in unit.shapes if layer == "pc") + M1_END
     for column in range(columns):
         for row in range(rows):
             dx, dy, flip = site_places[(column, row)]
-            cell.units.append((offset_x + dx, offset_y + dy, flip))
+            place = (offset_x + dx, offset_y + dy, flip)
+            if sites[column][row] == REFERENCE:
+                cell.units.append(place)
+                continue
+            cell.dummies.append(place)
+            for layer, *shape in dummy_shapes(unit, contact_right if column == columns - 1 else None):
+                cell.rect(layer, *placed(shape, place[0], place[1], source_mid if flip else None))
 
     def site_shape(name, column, row):
         dx, dy, flip = site_places[(column, row)]
@@ -705,20 +743,19 @@ def bias_cell(unit, schematic, sizes, plan):
     for column in range(columns):
         for row in range(rows):
             kind = sites[column][row]
-            nets = dict(S="RS" if kind == REFERENCE else "G", D="G", G="G", GC="GC", VDD="well")
+            reference = kind == REFERENCE
+            nets = dict(S="RS" if reference else "G", M="RM" if reference else "G", D="G", G="G", GC="GC",
+                        VDD="well")
             for name, net in nets.items():
                 canvas.netted.append(("m1", net, *site_shape(name, column, row)))
 
-    # gate line spines, the last GC line cut as in the array
-    contact_right = max(shape[2] for layer, *shape in unit.shapes if layer == "pc") + M1_END
+    # gate line spines
     gate_rows = [(site_shape("G", 0, row), site_shape("GC", 0, row)) for row in range(rows)]
     left_x = (offset_x + spine_left[0], offset_x + spine_left[1])
     right_x = (offset_x + spine_right[0], offset_x + spine_right[1])
-    last = offset_x + (columns - 1) * pitch_x
     for g_line, gc_line in gate_rows:
         canvas.rect("m1", "GC", left_x[0], gc_line[1], offset_x, gc_line[3])
         canvas.rect("m1", "G", offset_x + line_right, g_line[1], right_x[1], g_line[3])
-        cell.cuts.append(("m1", last + contact_right, gc_line[1], last + pitch_x, gc_line[3]))
     # spine exits
     g_exit, gc_exit = gate_rows[rows // 2]
     exits = {"GC": (left_x, (gc_exit[1] + gc_exit[3]) // 2), "G": (right_x, (g_exit[1] + g_exit[3]) // 2)}
@@ -739,6 +776,7 @@ def bias_cell(unit, schematic, sizes, plan):
                 heights.add(centre(site_shape("G", column, row))[1])
             if sites[column][row] == DUMMY:
                 heights.add(centre(site_shape("S", column, row))[1])
+                heights.add(centre(site_shape("M", column, row))[1])
         for y in sorted(heights):
             canvas.via("via1", x, y)
         canvas.wire("m2", "G", x, min(heights), x, max(heights))
@@ -775,6 +813,31 @@ def bias_cell(unit, schematic, sizes, plan):
         canvas.via("via1", rs_x, y)
     canvas.wire("m2", "RS", rs_x, rs_track, rs_x, rs_heights[-1])
     pmos_row.contacts["RS"].append(rs_x)
+
+    # middle bars and the RM strap
+    middle_rows = {}
+    for column in range(columns):
+        for row in range(rows):
+            if sites[column][row] == REFERENCE:
+                shape = site_shape("M", column, row)
+                middle_rows.setdefault(shape[1::2], []).append(shape)
+    # The bars run over the strap's column, so that column holds no dummy.
+    others = [column for column in full if column != rs_column]
+    if rows > 1 and not others:
+        raise BiasLayoutError("a reference of one column leaves no column for the RM strap")
+    rm_candidates = [column for column in candidates if column != rs_column] or others or [rs_column]
+    rm_column = min(rm_candidates, key=lambda column: (abs(column - rs_column), column))
+    rm_x = offset_x + rm_column * pitch_x + tap_x
+    for (y1, y2), shapes in middle_rows.items():
+        left, right = min(shape[0] for shape in shapes), max(shape[2] for shape in shapes)
+        if rows > 1:
+            left, right = min(left, rm_x - REACH), max(right, rm_x + REACH)
+        canvas.rect("m1", "RM", left, y1, right, y2)
+    if rows > 1:
+        rm_heights = sorted((y1 + y2) // 2 for (y1, y2) in middle_rows)
+        for y in rm_heights:
+            canvas.via("via1", rm_x, y)
+        canvas.wire("m2", "RM", rm_x, rm_heights[0], rm_x, rm_heights[-1])
 
     # ---------------------------------------------------------------- n-tap ring and its well
     reference_top = max(placed(shape, offset_x + dx, offset_y + dy, source_mid if flip else None)[3]
@@ -883,7 +946,7 @@ def finger_centres(cell):
 
 
 def flat_shapes(cell, unit):
-    """Every shape as drawn, the units placed, cuts left out."""
+    """Every shape as drawn, the reference units placed and the dummies among the cell's own shapes."""
     units = [(layer, *placed(shape, dx, dy, cell.mirror_about if flip else None))
              for dx, dy, flip in cell.units for layer, *shape in unit.shapes]
     return units + list(cell.shapes)

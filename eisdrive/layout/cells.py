@@ -138,18 +138,23 @@ def read_sizes(path):
 
 # ---------------------------------------------------------------- unit cell
 
-def unit_cell(sizes):
+def unit_cell(sizes, middle=False):
     """Mirror over cascode in one vertical strip, drain row at the bottom.
 
     Neighbours above and below are mirrored copies, so the source row is
     shared with the unit above and the drain row with the unit below.
+    With middle set, the unit gets a contact row on the node between the
+    two gates (port M), and the mirror and source row move up by the least
+    that the contact and its Metal1 need.
     """
     width, lc, lm = sizes.mirror_w, sizes.cascode_l, sizes.mirror_l
+    ports = ["S", "G", "GC", "D", "VDD"] + (["M"] if middle else [])
+    name = "stepsine_reference_unit" if middle else "stepsine_unit"
     cell = Cell(
-        "stepsine_unit", "Output array unit, mirror over cascode",
-        ["S", "G", "GC", "D", "VDD"],
-        [Device("M1", "sg13_lv_pmos", "mid", "G", "S", "VDD", width, lm),
-         Device("M2", "sg13_lv_pmos", "D", "GC", "mid", "VDD", width, lc)],
+        name, "Output array unit, mirror over cascode",
+        ports,
+        [Device("M1", "sg13_lv_pmos", "M" if middle else "mid", "G", "S", "VDD", width, lm),
+         Device("M2", "sg13_lv_pmos", "D", "GC", "M" if middle else "mid", "VDD", width, lc)],
         note="One unit of the output array: the mirror M1 over its cascode M2. "
              "S comes from the branch switch and D goes to the output.")
 
@@ -172,6 +177,11 @@ def unit_cell(sizes):
     mirror_mid = max(cascode_y + lc + POLY_SPACE + lm / 2,
                      cascode_mid + pad_c / 2 + POLY_SPACE + pad_m / 2,
                      cascode_mid + LINE + M1_SPACE)
+    if middle:
+        cascode_line_top = snap(cascode_mid - CONT / 2) + CONT + M1_END
+        middle_y = max(cascode_y + lc + CONT_GATE, cascode_line_top + M1_SPACE + M1_END)
+        mirror_mid = max(mirror_mid, middle_y + CONT + CONT_GATE + lm / 2,
+                         middle_y + CONT + M1_END + M1_SPACE + LINE / 2)
     mirror_y = snap(mirror_mid - lm / 2)
     mirror_mid = mirror_y + lm / 2
     source_y = max(mirror_y + lm + CONT_GATE,
@@ -182,6 +192,8 @@ def unit_cell(sizes):
     cell.rect("pdiff", 0, 0, width, top)
     cell.rect("pdc", ACT_ENC_CONT, drain_y, width - ACT_ENC_CONT, drain_y + CONT)
     cell.rect("pdc", ACT_ENC_CONT, source_y, width - ACT_ENC_CONT, source_y + CONT)
+    if middle:
+        cell.rect("pdc", ACT_ENC_CONT, middle_y, width - ACT_ENC_CONT, middle_y + CONT)
 
     # gates with their poly contacts right of the strip
     lines = []
@@ -213,6 +225,10 @@ def unit_cell(sizes):
     cell.port("GC", "m1", *cascode_line)
     cell.port("D", "m1", *drain_pad)
     cell.port("VDD", "m1", *tap_pad)
+    if middle:
+        middle_pad = (pad_left, middle_y - M1_END, width - 20, middle_y + CONT + M1_END)
+        cell.rect("m1", *middle_pad)
+        cell.port("M", "m1", *middle_pad)
     return cell
 
 

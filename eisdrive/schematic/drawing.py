@@ -28,7 +28,6 @@ PIN = 20            # symbol pin pitch
 LEAD = 20           # symbol pin lead
 ROW = 160           # branch rows of the top sheet
 UNIT = 130          # units stacked in a column
-REFERENCE_COLUMN = 20   # reference units per column of the bias sheet
 BRANCH = 460        # branch columns of the core
 CHAR = 11           # label text width per character
 TITLE = 0.8         # title and note text sizes
@@ -655,8 +654,9 @@ def tile_sheet(sheet):
 
 def bias_sheet(sheet):
     parts = {device.name: device for device in sheet.cell.devices}
-    columns = [["MIN"], ["MRS", "MFC", "MFM"], ["MKC", "MKM"], ["MGD", "MGS"], ["MP1", "MNS"], ["MP2", "MND"]]
-    steps = {"MRS": 3, "MGD": 1, "MP1": 1, "MP2": 1, "MFC": 1, "MKC": 1}
+    columns = [["MIN"], ["MRS", "MRM", "MRC", "MFC", "MFM"], ["MKC", "MKM"], ["MGD", "MGS"], ["MP1", "MNS"],
+               ["MP2", "MND"]]
+    steps = {"MRS": 3, "MRM": 2, "MRC": 1, "MGD": 1, "MP1": 1, "MP2": 1, "MFC": 1, "MKC": 1}
     pitch = COLUMN + 40
     x = {name: index * pitch for index, names in enumerate(columns) for name in names}
     for name, device in parts.items():
@@ -675,17 +675,18 @@ def bias_sheet(sheet):
     for name in ("MIN", "MFM", "MKM", "MGS", "MNS", "MND"):
         sheet.rail(parts[name], bottom)
 
-    # switch to RS, cascoded feed from G
-    switch = pin("MRS", "d")
-    sheet.wire(switch, (switch[0], switch[1] + 30))
-    sheet.label((switch[0], switch[1] + 30), "RS", "right")
+    # reference branch: switch, diode and cascode over the cascoded feed
+    sheet.series(parts["MRS"], parts["MRM"])
+    sheet.series(parts["MRM"], parts["MRC"])
+    sheet.wire(pin("MRC", "d"), pin("MFC", "d"))
     sheet.series(parts["MFC"], parts["MFM"])
-    for name in ("MFC", "MKC"):
+    for name in ("MRM", "MRC", "MFC", "MKC"):
         sheet.body(parts[name])
-    feed = pin("MFC", "d")
-    sheet.wire(feed, (feed[0], 0))
-    sheet.label((feed[0], 0), "G", "right")
-    for name in ("MRS", "MFC", "MKC"):
+    node = (pin("MRC", "d")[0], 0)
+    gate = pin("MRM", "g")
+    sheet.wire(node, (gate[0] - 60, 0), (gate[0] - 60, gate[1]), gate)
+    sheet.label(node, "G", "right")
+    for name in ("MRS", "MRC", "MFC", "MKC"):
         sheet.gate_label(parts[name])
 
     # sink with its cascode
@@ -713,23 +714,6 @@ def bias_sheet(sheet):
         gate = pin(name, "g")
         sheet.wire(gate, (gate[0], line))
     sheet.wire((pin("MIN", "g")[0], line), (pin("MNS", "g")[0], line))
-
-    # reference units, then dummy units, in columns on their source wires, every drain on G
-    units = [instance for instance in sheet.cell.instances if not instance.name.startswith("xdummy")]
-    dummies = [instance for instance in sheet.cell.instances if instance.name.startswith("xdummy")]
-    per_column = REFERENCE_COLUMN
-    source_top, unit_y = top, top + 80
-    drain_y = unit_y + per_column * UNIT + 20
-    left = end + 250
-    groups = [units[start:start + per_column] for start in range(0, len(units), per_column)]
-    groups += [dummies[start:start + per_column] for start in range(0, len(dummies), per_column)]
-    drains = []
-    for index, members in enumerate(groups):
-        source_x, drain_x = unit_column(sheet, members, left + index * 300, unit_y, source_top, drain_y)
-        sheet.label((source_x, source_top), members[0].nets["S"])
-        drains.append(drain_x)
-    sheet.wire((drains[0], drain_y), (drains[-1] + 40, drain_y))
-    sheet.label((drains[-1] + 40, drain_y), "G", "right")
 
 
 # ---------------------------------------------------------------- block sheets

@@ -22,22 +22,31 @@ def unit(sizes, widths):
     return cells.unit_cell(cells.Sizes("", width, nm(sizes.mirror_l), width, nm(sizes.cascode_l), width, 130))
 
 
+def reference_unit(sizes, widths):
+    """The array's unit with a contact row on its middle node, as the bias chain draws its reference."""
+    width = nm(widths[PMOS])
+    return cells.unit_cell(cells.Sizes("", width, nm(sizes.mirror_l), width, nm(sizes.cascode_l), width, 130),
+                           middle=True)
+
+
 def fingers(name, model, drain, gate, source, bulk, width_um, length_um, count):
     return Device(name, model, drain, gate, source, bulk, nm(width_um) * count, nm(length_um), count)
 
 
 def bias(sizes, widths):
-    """Input diode, feed and sink with their cascodes, reference units with their dummies, and cascode-gate bias.
+    """Input diode, feed and sink with their cascodes, reference diode, and cascode-gate bias.
 
-    The reference is made of the output array's own unit, one instance per
-    unit, in the rows that the layout draws, with a dummy unit at each end
-    of every row. A dummy has its source, drain and G on G and its cascode
-    gate on GC, as the drawn lines and drain straps join them.
+    The drawn reference is a block of array units whose middle nodes are
+    strapped to RM, so it is netlisted as the two devices MRM and MRC of
+    the record's finger count. Its dummy units have every terminal on G
+    and drop out of the match as shorted devices.
     """
-    n = widths[NMOS]
+    n, p = widths[NMOS], widths[PMOS]
     devices = [
         fingers("MRS", PMOS, "RS", "VSS", "VDD", "VDD", sizes.reference_switch.width_um,
                 sizes.reference_switch.length_um, sizes.reference_switch_fingers),
+        fingers("MRM", PMOS, "RM", "G", "RS", "VDD", p, sizes.mirror_l, sizes.reference_fingers),
+        fingers("MRC", PMOS, "G", "GC", "RM", "VDD", p, sizes.cascode_l, sizes.reference_fingers),
         fingers("MIN", NMOS, "IREF", "IREF", "VSS", "VSS", n, sizes.nmos_l, sizes.input_fingers),
         fingers("MFM", NMOS, "FM", "IREF", "VSS", "VSS", n, sizes.nmos_l, sizes.feed_fingers),
         fingers("MFC", NMOS, "G", "GCN", "FM", "VSS", n, sizes.nmos_cascode_l, sizes.feed_fingers),
@@ -52,22 +61,8 @@ def bias(sizes, widths):
     ]
     cell = Cell("stepsine_bias", "Bias chain of the generator", ["VDD", "VSS", "IREF", "OUT", "G", "GC"], devices,
                 note="The input diode MIN mirrors IREF into the feed, the sink and the two cascode-gate sources. "
-                     "The feed sets the mirror gate G through the reference units, each an output array unit, "
-                     "behind the always-on switch MRS.")
-    reference_unit = unit(sizes, widths)
-    plan = bias_layout.choose(bias_layout.bias_sizes(sizes, widths), reference_unit)
-    units = dummies = 0
-    for column in plan.sites:
-        for kind in column:
-            if kind == bias_layout.REFERENCE:
-                units += 1
-                nets = dict(S="RS", G="G", GC="GC", D="G", VDD="VDD")
-                cell.instances.append(Instance(f"xref{units}", reference_unit, nets))
-            else:
-                dummies += 1
-                nets = dict(S="G", G="G", GC="GC", D="G", VDD="VDD")
-                cell.instances.append(Instance(f"xdummy{dummies}", reference_unit, nets))
-    cell.plan = plan
+                     "The feed sets the mirror gate G through the reference diode MRM and its cascode MRC.")
+    cell.plan = bias_layout.choose(bias_layout.bias_sizes(sizes, widths), reference_unit(sizes, widths))
     return cell
 
 

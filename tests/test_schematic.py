@@ -251,6 +251,20 @@ def test_sequencer_with_the_extracted_flipflop_recovers(name, tmp_path):
     recovers(name, tmp_path, with_extracted(tmp_path / "netlist"), 0x1FE1)
 
 
+def bench_clock():
+    """The tran bench's timing parameters and clock, whose vertices after each edge bound the time steps.
+
+    With a plain pulse clock the run from 0x1FE1 on the extracted flip-flop
+    stopped at ss with a time step too small at the third edge, as the
+    benches did before their clock carried the vertices (design review R17).
+    """
+    lines = statements((ROOT / "benches" / "tran.sp").read_text())
+    params = [line for line in lines if line.lower().startswith(".param")]
+    clocks = [line for line in lines if line.startswith("VCLK")]
+    assert params and len(clocks) == 1, "benches/tran.sp: expected its .param lines and one VCLK source"
+    return params + clocks
+
+
 def returning(start):
     """The words after each clock from start until two clocks past the legal cycle."""
     words, word = [], start
@@ -291,8 +305,7 @@ def recovers(name, tmp_path, netlist, start):
     deck = "\n".join([
         f"* sequencer from the word {start:#06x}", *header(corner, netlist),
         f"XSEQ CLK RST_N {outputs} VDDD 0 stepsine_sequencer",
-        f"VDDD VDDD 0 {vdd:g}", f"VRST RST_N 0 {vdd:g}",
-        f"VCLK CLK 0 PULSE(0 {vdd:g} {STEP / 2:.6g} 100p 100p {STEP / 2 - 100e-12:.6g} {STEP:.6g})",
+        f"VDDD VDDD 0 {vdd:g}", f"VRST RST_N 0 {vdd:g}", f".param vdd={vdd:g}", *bench_clock(),
         ".ic " + " ".join(conditions), ".options trtol=1",
         ".control", "set num_threads=1", "set filetype=binary",
         "save " + " ".join(f"v(q{stage})" for stage in range(1, 17)),

@@ -13,10 +13,11 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := stepsine_unit stepsine_switch stepsine_tile
 VIEWS    := $(foreach cell,$(CELLS),build/views/$(cell).sch build/views/$(cell).sym build/views/$(cell).tcl)
-DRAWN    := stepsine_array stepsine_switches stepsine_drivers stepsine_driver stepsine_dff stepsine_correction
+DRAWN    := stepsine_array stepsine_switches stepsine_drivers stepsine_driver stepsine_dff stepsine_correction \
+            stepsine_sequencer
 LAYOUTS  := $(foreach cell,$(DRAWN),build/views/$(cell).sch build/views/$(cell).sym build/views/$(cell).tcl) \
             build/views/stepsine_array.map
-PARTS    := stepsine stepsine_core stepsine_bias stepsine_sequencer
+PARTS    := stepsine stepsine_core stepsine_bias
 SCHEMATICS := $(foreach cell,$(PARTS),build/views/$(cell).sch build/views/$(cell).sym)
 SVGS     := $(foreach cell,$(PARTS) $(CELLS) $(DRAWN),build/svg/$(cell).svg)
 FIGURES  := stepsine stepsine_core stepsine_dff
@@ -24,7 +25,7 @@ SOURCES  := $(wildcard eisdrive/*.py eisdrive/*/*.py eisdrive/templates/*.j2)
 INSTALL  := build/install.stamp
 
 .PHONY: all views gds spice extracted datasheet svg tables mismatch sizing period figures figures-schematic schematic-mc \
-        check-schematic-mc check-enclosure check-original source-nets check-source-nets test unit signoff pending commit-views \
+        sequencer-starts sequencer-clock check-schematic-mc check-enclosure check-original source-nets check-source-nets test unit signoff pending commit-views \
         lock clean
 .DELETE_ON_ERROR:
 
@@ -57,7 +58,7 @@ views: $(VIEWS) $(LAYOUTS) $(SCHEMATICS)
 $(VIEWS) &: build/sizing/cells.toml $(SOURCES) | $(INSTALL)
 	$(PYTHON) -m eisdrive cells build/sizing/cells.toml --out build/views
 
-# The array, the switch and driver rows and the logic cells, drawn from the record.
+# The array, the switch and driver rows, the logic cells and the sequencer, drawn from the record.
 $(LAYOUTS) &: build/sizing/stepsine.toml $(SOURCES) | $(INSTALL)
 	$(PYTHON) -m eisdrive layout build/sizing/stepsine.toml --out build/views
 
@@ -107,12 +108,41 @@ build/doc/tables/sizing_predictions.rst: views/sizing/stepsine.toml records/sche
 
 # ---------------------------------------------------------------- extraction
 
-# The flip-flop's extracted netlist, which the sequencer tests run in place
-# of its schematic.
-extracted: build/extracted/stepsine_dff.spice
+# The extracted flip-flop and sequencer, which the sequencer tests run in
+# place of their schematics.
+extracted: build/extracted/stepsine_dff.spice build/extracted/stepsine_sequencer.spice
 
 build/extracted/stepsine_dff.spice: build/gds/stepsine_dff.gds build/spice/stepsine_dff.spice
 	signoff extract signoff/stepsine.toml stepsine_dff
+
+build/extracted/stepsine_sequencer.spice: build/gds/stepsine_sequencer.gds build/spice/stepsine_sequencer.spice
+	signoff extract signoff/stepsine.toml stepsine_sequencer
+
+# Not part of CI: the sequencer extracted with wire resistance, for its
+# clock skew only. Its supply nets come out as a mesh of 0.01 Ohm to 1e14
+# Ohm resistors on which the transient crawls, so the signed-off extraction
+# keeps to capacitance and the skew run shorts every net but CK and CKN.
+# The configuration is written here, since signoff sets parasitics per cell.
+build/extracted/rc/stepsine_sequencer.spice: build/gds/stepsine_sequencer.gds build/spice/stepsine_sequencer.spice
+	mkdir -p build/extracted/rc
+	{ echo 'include = "signoff/stepsine.limits.toml"'; echo '[[cell]]'; \
+	  echo 'name = "stepsine_sequencer"'; echo 'layout = "build/gds/stepsine_sequencer.gds"'; \
+	  echo 'schematic = "build/spice/stepsine_sequencer.spice"'; \
+	  echo 'ports = "CLK RST_N Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 VDDD VSS"'; \
+	  echo 'parasitics = "rc"'; } > build/extracted/rc/sequencer.toml
+	signoff extract build/extracted/rc/sequencer.toml stepsine_sequencer --to build/extracted/rc --out build/signoff/rc
+
+# ---------------------------------------------------------------- sequencer runs
+
+# Not part of CI, one line per run: the long starts of the extracted
+# sequencer at tt, ss and ff (up to 150 s each, 3 min in all on 3 cores),
+# and its clock skew and clock-to-output delay at ss against the schematic.
+sequencer-starts: build/extracted/stepsine_sequencer.spice build/spice/stepsine.spice | $(INSTALL)
+	time $(PYTHON) -m eisdrive.schematic.counter --jobs 3 starts
+
+sequencer-clock: build/extracted/stepsine_sequencer.spice build/extracted/rc/stepsine_sequencer.spice \
+                 build/spice/stepsine.spice | $(INSTALL)
+	time $(PYTHON) -m eisdrive.schematic.counter --jobs 3 clock --corner ss
 
 # ---------------------------------------------------------------- sheet drawings
 

@@ -1,15 +1,15 @@
 .. ----------------------------------------------------------------------
-.. rows.rst  Datasheet of the switch row, driver row and logic cells
+.. rows.rst  Datasheet of the rows beside the array and the sequencer
 .. ----------------------------------------------------------------------
 
-=========================================
-Switch row, driver row and logic cells
-=========================================
+===================================================
+Switch row, driver row, logic cells and sequencer
+===================================================
 
 1 Logic cells
 =============
 
-The flip-flop ``stepsine_dff``, the correction detector ``stepsine_detector`` and the branch
+The flip-flop ``stepsine_dff``, the correction gate ``stepsine_correction`` and the branch
 driver ``stepsine_driver`` are drawn by ``eisdrive layout`` from their schematics, at the gate
 sizes that the sizing record carries in its ``[logic]`` table. Each is one PMOS row over one
 NMOS row with a Metal2 channel between them. A PMOS and an NMOS with the same gate net share a
@@ -21,16 +21,16 @@ with each column's PMOS net kept above its NMOS net. The supply rail (VDDD or VD
 the n-tap row at the top and VSS over the p-tap row at the bottom, and every other port is
 labelled on its Metal2 track.
 
-The drawn cells are given in the next table. Sizes, areas and wiring are those of ``signoff
-run signoff/stepsine.toml --only drawn`` of 2026-12-23 16:52.
+The drawn cells are given in the next table. Areas and wiring are those of ``signoff run
+signoff/stepsine.toml --only drc,lvs,pex`` of 2026-12-23 23:04.
 
-=================  =======  =======  ==================  ==========  ===========
-cell               devices  tracks   bounding box (um)   area (um2)  wiring (fF)
-=================  =======  =======  ==================  ==========  ===========
-stepsine_dff       20       5        14.8 x 5.7          84.80       18.60
-stepsine_detector  56       14       34.0 x 10.2         347.82      73.65
-stepsine_driver    8        3        6.0 x 4.7           28.38       4.28
-=================  =======  =======  ==================  ==========  ===========
+===================  =======  =======  ==================  ==========  ===========
+cell                 devices  tracks   bounding box (um)   area (um2)  wiring (fF)
+===================  =======  =======  ==================  ==========  ===========
+stepsine_dff         20       5        14.8 x 5.7          84.80       18.60
+stepsine_correction  10       4        6.0 x 5.2           31.38       5.34
+stepsine_driver      8        3        6.0 x 4.7           28.38       4.28
+===================  =======  =======  ==================  ==========  ===========
 
 The widths are 1.0 um for PMOS and 0.5 um for NMOS at 0.13 um, and 1.0 um for the driver's
 delay inverter. A gate longer than 0.42 um takes four columns between its contacts instead of
@@ -96,7 +96,63 @@ side, and Metal2 bars below and above the drivers join the spines of both column
 m's own Metal2 tracks, and VDD and VSS on the spines of the near column. The wiring from the
 driver row to the switch row is drawn with the top cell.
 
-4 Extracted flip-flop
+4 Sequencer
+===========
+
+``stepsine_sequencer`` is drawn by ``eisdrive layout`` from the sequencer cell of
+``eisdrive/schematic/logic.py`` and the driver row's heights, in
+``eisdrive/layout/sequencer.py``. It holds flat copies of sixteen drawn flip-flops and of the
+drawn correction gate, and draws its own clock and reset buffers (CLK to CKN to CK, RST_N to
+RST) as one more logic row. Stages 1 to 8 stand in the far column from the bottom up and
+stages 9 to 16 in the near column from the top down, so that each stage stands beside the one
+it feeds. Neighbouring rows are mirrored and share their rails, and the two columns, 14.76 um
+apart, share each rail, so the eight rows take 41.28 um at the flip-flop's rail pitch of
+5.16 um. The ninth row, above stages 8 and 9, holds the correction gate and the buffers. A
+p-tap ring on VSS surrounds the cell, the cells' own n-tap rows carry VDDD, and the VDDD rails
+meet a Metal2 spine right of the stages. The layout stage, not ``eisdrive schematic``, writes
+the cell's sheet and symbol, and the netlist of the whole generator is the same as before
+(``build/spice/stepsine.spice`` compared line by line).
+
+The rows are centred on the driver row's IN tracks. The output of stage m leaves on Metal4 at
+the cell's right side at the height of driver m's IN track, so that the top cell joins each
+pair with a straight wire across the driver row, and the outputs follow the drivers when the
+record's counts or switch sizes change their order. The layout stage refuses a switch row whose
+IN tracks span more than the eight rows, which at the recorded logic sizes is a switch pitch
+above 2.75 um, naming the record and its field (``tests/test_sequencer.py``).
+
+Each stage's output reaches the next stage's D on a Metal2 track 0.41 um above the rail line
+between their rows, where the cells have no Metal2, and stage 16's QB returns to stage 1 along
+the bottom rail. RST_N and RST run on one Metal3 spine per column over the stages' RN and RST
+pins. CK and CKN each run as a balanced tree from a root between the columns. A Metal3 trunk
+comes down from the buffers to the middle rail line, and three levels follow, each splitting
+at the middle of the one below, the CK tree turning on Metal4 and the CKN tree on Metal2 along
+the rail lines. Every stage is reached over 54.86 um of CK wire and 57.27 um of CKN wire from
+the buffer's pin. The layout stage measures these along the drawn wires and refuses a tree in
+which two stages differ by more than 5 nm. The remaining nets (outputs, the correction gate's
+inputs and output, the buffers' connections and the two inputs) are routed by a shortest-path
+search on a 0.41 um grid of Metal3 columns and Metal4 rows that keeps Mn.b to every drawn
+shape, and each finished route is checked whole before it is drawn.
+
+The cell's ports are given in the next table. Every port stands at the right side, which
+faces the driver row and the array.
+
+=========  ======  ==========================================================
+port       layer   place
+=========  ======  ==========================================================
+Q1..Q16    Metal4  output of stage m, at the height of driver m's IN track
+CLK        Metal4  clock input, on the ninth row
+RST_N      Metal4  active-low reset input, on the ninth row
+VDDD       Metal2  supply spine right of the stages
+VSS        Metal1  right side of the p-tap ring
+=========  ======  ==========================================================
+
+The cell is 31.94 by 48.53 um (1549.6 um2, signoff's ``stepsine_sequencer.area_um2`` in the run
+of section 7). The estimate of ``eisdrive/sizing/floorplan.py``, two columns of a 13.0 by 3.8 um
+flip-flop with a ninth row inside a 1.5 um ring, is 29.0 by 37.2 um (1078.8 um2). The drawn cell
+is 2.9 um wider and 11.3 um taller, 1.44 times the area, and the drawn flip-flop's rail pitch of
+5.16 um against the estimate's 3.8 um accounts for 10.9 um of the height.
+
+5 Extracted flip-flop
 =====================
 
 ``make extracted`` writes the flip-flop's extracted netlist with ``signoff extract``, and
@@ -121,12 +177,97 @@ alone, because the bench removes the common latency, but the difference between 
 falling Q adds to the skew of up-steps against down-steps. It grows by 49 ps at ss, against
 the 0.25 ns that would move the glitch row by 1 fC, and the test holds it below that.
 
-5 Checks
+6 Extracted sequencer
+=====================
+
+``make extracted`` writes the sequencer's extracted netlist with ``signoff extract``. Like
+every other cell it carries its wiring as capacitance only (465.0 fF). The transistor runs of
+``eisdrive/schematic/counter.py`` put it in place of the schematic sequencer in the
+generator's netlist. Their clock is the tran benches' clock (``doc/benches.rst``, section 4)
+with vertices up to 4.0 ns after each edge instead of 1.6 ns, since the extracted stages
+switch up to 3.8 ns after CLK at ss. It is written out period by period, because in its
+repeating form every long run of the extracted sequencer stopped with a time step too small at
+the start of a period (0x24D4 at tt after 0.47 us).
+
+``tests/test_schematic.py`` starts the extracted sequencer in 0x1FE1 at tt, ss and ff, and it
+follows the model for ten clocks into the legal cycle, as the schematic does. It also starts
+both in 0xC000, where stage 16 falls on the second clock and stage 1 must take the QB16 held
+before that edge. The schematic gives 0x8000 and then 0x0000 at all three corners. The
+extracted sequencer gives 0x8000 and then 0x0001 at all three. This is a listed miss (an xfail
+of the test and ``eisdrive:stepsine:sequencer_clock_race`` in ``signoff/pending``).
+
+The cause is in the clock buffers. The minimum-size CKN and CK inverters of the record's
+``[logic]`` sizes drive 16 stages and 120 fF of CK wiring and 137 fF of CKN wiring, of which
+66 fF and 77 fF lie inside the flip-flops themselves. At ss CKN falls 0.98 ns after CLK and CK
+rises 3.01 ns after it. In between, each stage's slave already conducts through its PMOS while
+its master still passes D through its PMOS. A falling Q passes that PMOS weakly, but the
+outputs fall from 1.81 ns after CLK (the table below), QB16 rises one inverter after Q16, and
+stage 1 takes it. Without the wiring, on the schematic, stage 1 holds. The counter then runs a
+cycle of 31 words without the all-off word, so every branch loses one step of its period.
+
+``make sequencer-starts`` runs the three long starts of the issue on the extracted sequencer
+at tt, ss and ff, three at a time, and prints one line per run. The run of 2026-12-23 23:22
+(``taskset -c 2-7``, 2 min 55 s in all) gave the results in the next table, read from the
+words that it printed against the model.
+
+=====================  ======  ======================================  ============  =======
+start                  corner  result                                   model         seconds
+=====================  ======  ======================================  ============  =======
+0x24D4 (slowest)       tt      leaves the model at clock 3 (26A7)      87 clocks     140
+0x24D4 (slowest)       ss      leaves the model at clock 3 (26A7)      87 clocks     147
+0x24D4 (slowest)       ff      leaves the model at clock 3 (26A7)      87 clocks     133
+0xFFFF (all ones)      tt      legal word, counts as the model          legal         3
+0xFFFF (all ones)      ss      legal word, counts as the model          legal         4
+0xFFFF (all ones)      ff      legal word, counts as the model          legal         4
+0x5555 (alternating)   tt      leaves the model at clock 2 (5557)      21 clocks     30
+0x5555 (alternating)   ss      leaves the model at clock 2 (5557)      21 clocks     30
+0x5555 (alternating)   ff      leaves the model at clock 2 (5557)      21 clocks     28
+=====================  ======  ======================================  ============  =======
+
+Each departure is the wrap above, at the first edge on which stage 16 falls, where the model
+has 26A6 and 5556. From there the runs of 0x24D4 reach the 31-word cycle (0x8000 followed by
+0x0001) and the runs of 0x5555 end on its words. All ones is a legal word, and its two clocks
+run do not reach a fall of stage 16.
+
+``make sequencer-clock`` measures the clock skew and the clock-to-output delay at ss. The skew
+needs the wires' resistance, which the signed-off extraction leaves out, so the target
+extracts the sequencer a second time with ``parasitics = "rc"`` into ``build/extracted/rc/``
+and shorts the resistors of every net but CK and CKN. With all of them kept, an earlier
+drawing of the cell gave supply nets as a mesh of 0.009 Ohm to 7e14 Ohm resistors, on which
+the 0x1FE1 run at tt reached 0.47 us in 129 s and stopped. The clock at each stage is the mean crossing of the stage's four
+CK or CKN gate nodes after the second and third rising edges. The clock-to-output delay runs
+one period from the all-off word and takes each stage's rising output at edge m and its
+falling output at edge 16 + m. The run of 2026-12-23 23:28 gave the figures in the next table.
+
+==============================  ====================  ====================
+figure at ss                    schematic             extracted
+==============================  ====================  ====================
+CK at the stages after CLK      not run               3010.4 to 3011.5 ps
+CK skew between stages          not run               1.13 ps
+CKN at the stages after CLK     not run               980.0 to 981.2 ps
+CKN skew between stages         not run               1.23 ps
+CLK to Q rising                 1228.5 to 1268.3 ps   3564.9 to 3753.3 ps
+CLK to Q falling                692.7 to 770.5 ps     1808.8 to 2339.7 ps
+mean rising less mean falling   498.4 ps              1458.4 ps
+==============================  ====================  ====================
+
+The skew of about 1 ps comes from the routed nets that couple into different branches of the
+trees, since every branch has the same length. The delays include the buffers. The rising less
+falling difference grows by 0.96 ns with the wiring. Section 5 gives 0.25 ns of it as the
+amount that moves the glitch row by 1 fC, since it adds to the skew of up-steps against
+down-steps that the bench does not remove. Larger clock buffers would shorten both the race
+window and this difference.
+
+7 Checks
 ========
 
-Every cell of this datasheet is listed in ``signoff/stepsine.toml``, and ``signoff run``
-passes drc, lvs and pex on each. Their views are committed under ``views/`` and held by the
-rebuilt check. signoff's kind analog has no check that a cell is not a copy of a kit cell, so
-``make check-original`` stands in (``eisdrive.layout.original``). It compares the diffusion,
-poly and first metal of every drawn cell, in all eight orientations, with every cell of the
-kit's standard-cell, device, I/O and SRAM libraries, and fails on an equal pair.
+Every cell of this datasheet is listed in ``signoff/stepsine.toml``, and ``signoff run
+signoff/stepsine.toml --only drc,lvs,pex`` of 2026-12-23 23:04 passes drc, lvs and pex on each.
+For the sequencer, drc finds no violation, lvs matches 336 devices and 20 ports against the
+schematic's sixteen flip-flop instances, correction gate and buffers, in the configuration's
+port order, and pex extracts 465.0 fF of wiring. The views are committed under ``views/`` and
+held by the rebuilt check. signoff's kind analog has no check that a cell is not a copy of a kit
+cell, so ``make check-original`` stands in (``eisdrive.layout.original``). It compares the
+diffusion, poly and first metal of every drawn cell, in all eight orientations, with every cell
+of the kit's standard-cell, device, I/O and SRAM libraries, and fails on an equal pair. It
+passes on all ten drawn cells, the sequencer included.

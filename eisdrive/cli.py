@@ -9,7 +9,7 @@ from pathlib import Path
 
 from eisdrive import spice
 from eisdrive.characterisation import lookup, mismatch, plan, tables
-from eisdrive.layout import array, cells, gates, placement, source_nets, switches, writer
+from eisdrive.layout import array, cells, gates, placement, sequencer, source_nets, switches, writer
 from eisdrive.schematic import sheets
 from eisdrive.sizing import record as sizing_record, spec, stage as sizing_stage, swing
 from eisdrive.sizing.sizes import SizingError, unit_count
@@ -62,7 +62,7 @@ def run_schematic(arguments):
     sizes, widths, decoupling, data = sizing_record.read(arguments.record)
     top = sheets.top(sizes, widths, decoupling, data["floorplan"]["dummy_units"], generator_spec.gates)
     drawn = {"stepsine_unit", "stepsine_switch", "stepsine_tile", "stepsine_driver", "stepsine_dff",
-             "stepsine_correction"}
+             "stepsine_correction", "stepsine_sequencer"}
     files = {}
     for cell in top.cells():
         if cell.name not in drawn:
@@ -89,12 +89,20 @@ def run_layout(arguments):
                                                    sizing_record.gates(arguments.spec, data))
     except gates.GateLayoutError as error:
         raise RecordError(arguments.spec, "logic", f"cannot be drawn: {error}") from None
-    for cell in (row, drivers, logic_cells["driver"], logic_cells["dff"], logic_cells["correction"]):
+    try:
+        counter = sequencer.build(logic_cells, row.heights, logic_cells["driver"])
+    except sequencer.SpanError as error:
+        raise RecordError(arguments.spec, row.pitch_field,
+                          f"the switch row's pitch of {writer.um(row.pitch)} um cannot be drawn: {error}") from None
+    except sequencer.SequencerError as error:
+        raise RecordError(arguments.spec, "logic", f"the sequencer cannot be drawn: {error}") from None
+    drawn_cells = (row, drivers, logic_cells["driver"], logic_cells["dff"], logic_cells["correction"], counter)
+    for cell in drawn_cells:
         files.update(writer.render(cell, source, "layout"))
     writer.write(files, arguments.out)
     print(f"layout: {drawn.name}, {drawn.device_count()} devices, {sites.pair_rows} pair rows of "
           f"{sites.columns} sites", file=sys.stderr)
-    for cell in (row, drivers, logic_cells["driver"], logic_cells["dff"], logic_cells["correction"]):
+    for cell in drawn_cells:
         print(f"layout: {cell.name}, {cell.device_count()} devices, {size_text(cell)}", file=sys.stderr)
 
 

@@ -108,7 +108,7 @@ def test_layout_stage_writes_the_committed_views(tmp_path):
     out = tmp_path / "views"
     assert cli.main(["layout", str(RECORD), "--out", str(out)]) == 0
     drawn = ["stepsine_array", "stepsine_correction", "stepsine_dff", "stepsine_driver", "stepsine_drivers",
-             "stepsine_switches"]
+             "stepsine_sequencer", "stepsine_switches"]
     assert sorted(path.name for path in out.iterdir()) == sorted(
         [f"{cell}.{kind}" for cell in drawn for kind in ("sch", "sym", "tcl")] + ["stepsine_array.map"])
     for path in out.iterdir():

@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import DESIGNS
+from conftest import CASES, DESIGNS
 from eisdrive import cli, spice
-from eisdrive.schematic import logic
+from eisdrive.schematic import counter, logic
 from eisdrive.sizing import record as sizing_record, spec
 from eisdrive.record import RecordError
 from eisdrive.spice import statements
@@ -18,10 +18,8 @@ ROOT = Path(__file__).parent.parent
 NETLIST = ROOT / "build" / "spice" / "stepsine.spice"
 RECORD = ROOT / "build" / "sizing" / "stepsine.toml"
 KIT_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd"}
-STEP = 312.5e-9
-# the least start word of the longest return, and two more of the issue
-SLOWEST = 0x24D4
-STARTS = {"slowest": SLOWEST, "all_ones": 0xFFFF, "alternating": 0x5555}
+STEP = counter.STEP
+SLOWEST = counter.STARTS["slowest"]
 
 
 # ---------------------------------------------------------------- netlist
@@ -171,36 +169,16 @@ def test_correction_model_by_hand(word, expected):
 # ---------------------------------------------------------------- transistor level
 
 def header(corner, netlist=NETLIST):
-    return [f".lib cornerMOSlv.lib mos_{corner.process}", f".temp {corner.temp:g}", f".include {netlist}"]
+    return counter.header(corner, netlist)
 
 
 def with_extracted(folder, cell="stepsine_dff"):
     """The top netlist with a cell's extracted netlist in place of its schematic."""
-    extracted = ROOT / "build" / "extracted" / f"{cell}.spice"
-    assert extracted.is_file(), f"no extracted netlist at {extracted}; make extracted writes it"
-    assert NETLIST.is_file(), f"no netlist at {NETLIST}; the build writes it (make spice)"
-    kept, inside, found = [], False, False
-    for line in statements(NETLIST.read_text()):
-        words = line.lower().split()
-        if words[:2] == [".subckt", cell]:
-            inside = found = True
-        if not inside:
-            kept.append(line)
-        if inside and words[0] == ".ends":
-            inside = False
-    assert found, f"{NETLIST} defines no {cell}"
-    drawn = statements(extracted.read_text())
-    assert drawn[0].lower().startswith(f".subckt {cell} "), f"{extracted} does not define {cell} first"
-    path = Path(folder) / f"with_{cell}.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(kept + drawn) + "\n")
-    return path
+    return counter.with_extracted(NETLIST, ROOT / "build" / "extracted" / f"{cell}.spice", cell, folder)
 
 
-def counter_word(vectors, vdd, time):
-    """The sixteen stage outputs at a time, read as a word (bit k - 1 is stage k)."""
-    bits = [np.interp(time, vectors["time"], vectors[f"v(q{stage})"]) > vdd / 2 for stage in range(1, 17)]
-    return sum(int(bit) << index for index, bit in enumerate(bits))
+counter_word = counter.counter_word
+returning = counter.returning
 
 
 # every pattern of the four inputs, each followed by its complement, so that
@@ -251,13 +229,122 @@ def test_sequencer_with_the_extracted_flipflop_recovers(name, tmp_path):
     recovers(name, tmp_path, with_extracted(tmp_path / "netlist"), 0x1FE1)
 
 
-def returning(start):
-    """The words after each clock from start until two clocks past the legal cycle."""
-    words, word = [], start
-    while len(words) < 2 or words[-2] not in logic.legal_words():
-        word = logic.step(word)
-        words.append(word)
-    return words
+@pytest.mark.parametrize("name", ["tt", "ss", "ff"])
+def test_extracted_sequencer_recovers(name, tmp_path):
+    recovers(name, tmp_path, with_extracted(tmp_path / "netlist", "stepsine_sequencer"), 0x1FE1, flat=True)
+
+
+# From 0xC000 stage 16 falls on the second clock, and stage 1 must take the
+# QB16 it held before that edge, giving 0x0000.
+@pytest.mark.parametrize("name", ["tt", "ss", "ff"])
+def test_sequencer_wraps_through_the_last_stage(name, tmp_path):
+    recovers(name, tmp_path, NETLIST, 0xC000)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss (signoff/pending eisdrive:stepsine:sequencer_clock_race): on the drawn "
+                          "wiring the minimum-size clock buffers raise CK 2.0 ns after CKN at ss, QB16 reaches "
+                          "stage 1 while its master still passes its input, and 0x8000 is followed by 0x0001 "
+                          "(doc/rows.rst section 6)")
+@pytest.mark.parametrize("name", ["tt", "ss", "ff"])
+def test_extracted_sequencer_wraps_through_the_last_stage(name, tmp_path):
+    recovers(name, tmp_path, with_extracted(tmp_path / "netlist", "stepsine_sequencer"), 0xC000, flat=True)
+
+
+# ---------------------------------------------------------------- sequencer runs
+
+def test_clock_only_keeps_the_clock_resistors_and_joins_the_rest(tmp_path):
+    kept = statements(counter.clock_only(CASES / "sequencer" / "rc.spice", tmp_path).read_text())
+    assert [line.split()[0] for line in kept if line[0] == "R"] == ["Rw0", "Rw1"]
+    devices = {line.split()[0]: line.split()[1:6] for line in kept if line[0] == "X"}
+    assert devices == {"X0": ["xff1_master", "ck__a_2t0", "d1", "VDDD", "sg13_lv_pmos"],
+                       "X1": ["xff1_master", "ck__a_2t1", "VSS", "VSS", "sg13_lv_nmos"]}
+    # the capacitor between two pieces of VSS is gone with the resistor between them
+    assert [line for line in kept if line[0] == "C"] == ["Cw0 ck__a_2n0 VSS 1e-15", "Cw2 xff1_master ck__a_2t1 3e-17"]
+
+
+@pytest.mark.parametrize("change, words", [
+    (("Rw4 xff1_master__a_1t0 xff1_master__a_1t1 5.0", "Rw4 xff1_master__a_1t0 VSS 5.0"),
+     "Rw4 joins the nets xff1_master and VSS"),
+    (("Rw4 xff1_master__a_1t0 xff1_master__a_1t1 5.0", "Rw4 xff1_master__a_1t0"), "is not a resistor line"),
+    (("Rw0 ck__a_2t0 ck__a_2n0 12.5\nRw1 ck__a_2n0 ck__a_2t1 30.0\n", ""), "no resistors on ck or ckn"),
+])
+def test_clock_only_refuses_a_netlist_it_cannot_read(change, words, tmp_path):
+    text = (CASES / "sequencer" / "rc.spice").read_text()
+    assert change[0] in text
+    path = tmp_path / "rc.spice"
+    path.write_text(text.replace(*change))
+    with pytest.raises(counter.CounterError, match=words):
+        counter.clock_only(path, tmp_path / "out")
+
+
+def test_clock_only_refuses_a_missing_netlist(tmp_path):
+    with pytest.raises(counter.CounterError, match="no extracted netlist"):
+        counter.clock_only(tmp_path / "absent.spice", tmp_path)
+
+
+def gate_lines(skip=None):
+    lines = [".subckt stepsine_sequencer CLK Q1 VDDD VSS"]
+    for stage in range(1, 17):
+        for net in ("ck", "ckn"):
+            if (stage, net) != skip:
+                lines.append(f"X{stage}{net} xff{stage}_master {net}__a_{stage}t0 q{stage - 1} VDDD sg13_lv_pmos w=1u")
+    return "\n".join(lines + [".ends", ""])
+
+
+def test_clock_gates_are_found_for_every_stage(tmp_path):
+    path = tmp_path / "gates.spice"
+    path.write_text(gate_lines())
+    found = counter.clock_gates(path)
+    assert found["ck"][5] == ["ck__a_5t0"] and found["ckn"][16] == ["ckn__a_16t0"]
+
+
+def test_stage_without_its_clock_gate_is_refused(tmp_path):
+    path = tmp_path / "gates.spice"
+    path.write_text(gate_lines(skip=(5, "ckn")))
+    with pytest.raises(counter.CounterError, match="the ckn gates of stages"):
+        counter.clock_gates(path)
+
+
+@pytest.mark.parametrize("clocks", [3, 12])
+def test_sequencer_clock_is_the_pulse_with_breakpoints_after_each_edge(clocks, tmp_path):
+    deck = "\n".join(["* sequencer clock", counter.clock_source(1.2, clocks), "RCLK CLK 0 1k", ".control",
+                      "set num_threads=1", "set filetype=binary", f"tran 15n {(clocks + 0.25) * STEP:.6g}",
+                      "write clock.raw", ".endc", ".end", ""])
+    vectors = spice.read(spice.run(deck, tmp_path, "clock"))
+    time, clock = vectors["time"], vectors["v(clk)"]
+    rising = counter.crossings(time, clock, 0.6, True)
+    assert list(rising) == pytest.approx([counter.clock_edge(index) for index in range(1, clocks + 1)], abs=1e-13)
+    falling = counter.crossings(time, clock, 0.6, False)
+    assert list(falling) == pytest.approx([counter.clock_edge(index) + STEP / 2 for index in range(1, clocks + 1)],
+                                          abs=1e-13)
+    for middle in np.concatenate([rising, falling]):
+        for offset in counter.VERTICES:
+            assert np.min(np.abs(time - (middle + offset))) < 1e-15, (middle, offset)
+
+
+def test_crossings_and_clock_edges_by_hand():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    ramp = np.array([0.0, 1.2, 1.2, 0.0, 1.2, 1.2])
+    assert list(counter.crossings(time, ramp, 0.6, True)) == pytest.approx([0.5, 3.5])
+    assert list(counter.crossings(time, ramp, 0.3, False)) == pytest.approx([2.75])
+    assert counter.clock_edge(1) == pytest.approx(STEP / 2)
+    assert counter.clock_edge(3) - counter.clock_edge(2) == pytest.approx(STEP)
+
+
+def test_recovery_counts_the_clocks_only_as_the_model_does():
+    words = returning(0x1FE1)
+    assert counter.Recovery(0x1FE1, 0x1FE1, words, words).clocks == len(words) - 1
+    assert counter.Recovery(0xFFFF, 0xFFFF, returning(0xFFFF), returning(0xFFFF)).clocks == 0
+    wrong_start = counter.Recovery(0x1FE1, 0x1FE0, words, words)
+    assert (wrong_start.clocks, wrong_start.departure) == (None, 0)
+    wrong_last = counter.Recovery(0x1FE1, 0x1FE1, words[:-1] + [0], words)
+    assert (wrong_last.clocks, wrong_last.departure) == (None, len(words))
+
+
+def test_missing_extraction_is_refused(tmp_path):
+    with pytest.raises(counter.CounterError, match="make extracted writes it"):
+        counter.with_extracted(NETLIST, tmp_path / "absent.spice", "stepsine_sequencer", tmp_path)
 
 
 def test_returning_by_hand():
@@ -268,42 +355,12 @@ def test_returning_by_hand():
     assert len(words) == 11 and corrections == [5, 6, 7, 8]
 
 
-def recovers(name, tmp_path, netlist, start):
-    # The run steps as the benches do, with their tighter truncation tolerance,
-    # without which the trapezoidal rule rings on the flip-flops' nodes at such steps
+def recovers(name, tmp_path, netlist, start, flat=False):
     corner = spec.read(DESIGNS / "stepsine.toml").corners[name]
-    vdd = corner.vdd
-    # with the clock low each slave holds its stage and each master follows its input
-    conditions = []
-
-    def stage_nodes(instance, held, following):
-        # only nodes inside the flip-flop; its ports carry the sequencer's net names
-        for node, level in (("master", following), ("master_b", 1 - following), ("master_fb", following),
-                            ("slave", 1 - held)):
-            conditions.append(f"v(xseq.{instance}.{node})={level * vdd:g}")
-
-    following = logic.step(start)
-    for stage in range(1, 17):
-        stage_nodes(f"xff{stage}", (start >> (stage - 1)) & 1, (following >> (stage - 1)) & 1)
-    expected = returning(start)
-    clocks = len(expected)
-    outputs = " ".join(f"Q{stage}" for stage in range(1, 17))
-    deck = "\n".join([
-        f"* sequencer from the word {start:#06x}", *header(corner, netlist),
-        f"XSEQ CLK RST_N {outputs} VDDD 0 stepsine_sequencer",
-        f"VDDD VDDD 0 {vdd:g}", f"VRST RST_N 0 {vdd:g}",
-        f"VCLK CLK 0 PULSE(0 {vdd:g} {STEP / 2:.6g} 100p 100p {STEP / 2 - 100e-12:.6g} {STEP:.6g})",
-        ".ic " + " ".join(conditions), ".options trtol=1",
-        ".control", "set num_threads=1", "set filetype=binary",
-        "save " + " ".join(f"v(q{stage})" for stage in range(1, 17)),
-        f"tran 15n {(clocks + 0.5) * STEP:.6g}", "write sequencer.raw", ".endc", ".end", ""])
-    vectors = spice.read(spice.run(deck, tmp_path / "run", "sequencer"))
-
-    # sample each step a quarter step before the next rising edge
-    sampled = [counter_word(vectors, vdd, (index + 1.25) * STEP) for index in range(clocks)]
-    assert counter_word(vectors, vdd, STEP / 4) == start
-    assert sampled == expected, [f"{value:04x}" for value in sampled]
-    assert sampled[-2] in logic.legal_words() and sampled[-1] == logic.shift(sampled[-2])
+    run = counter.recovery(corner, netlist, start, tmp_path / "run", flat)
+    assert run.first == start
+    assert run.sampled == run.expected, [f"{value:04x}" for value in run.sampled]
+    assert run.sampled[-2] in logic.legal_words() and run.sampled[-1] == logic.shift(run.sampled[-2])
 
 
 @pytest.mark.parametrize("name", ["ss", "ff"])

@@ -128,9 +128,9 @@ def switch_row(sizes, array, driver, weights):
         box = extent(switch.shapes)
         middle[m] = sizes[m - 1][0] // 2
         reach[m] = (middle[m] - box[1], box[3] - middle[m])
-    pitch = max(max(below for below, _ in reach.values()) + max(above for _, above in reach.values()) + GAP,
-                -(-(driver_height + DRIVER_GAP) // 2))
-    pitch = 5 * -(-pitch // 5)
+    by_switches = max(below for below, _ in reach.values()) + max(above for _, above in reach.values()) + GAP
+    by_drivers = -(-(driver_height + DRIVER_GAP) // 2)
+    pitch = 5 * -(-max(by_switches, by_drivers) // 5)
     heights = assign(spans, dict(enumerate(weights, start=1)), pitch)
 
     def box(layer, x, y, width=CUT, height=CUT):
@@ -179,6 +179,7 @@ def switch_row(sizes, array, driver, weights):
     row.heights = heights
     row.spans = spans
     row.pitch = pitch
+    row.pitch_field = "switch.width_um" if by_switches > by_drivers else "logic.pmos_w_um"
     return row
 
 

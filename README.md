@@ -6,11 +6,11 @@
 
 eisdrive turns a specification into device sizes, an xschem schematic, ngspice testbenches and a Magic layout for the excitation side of a bioimpedance front end on IHP SG13G2, using the 1.2 V devices only (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim). The first block is a stepped-sine current generator: sixteen weighted PMOS mirror branches with source switches, sequenced by a Johnson counter at 32 steps per period, drive 20 uA peak into 10 kOhm to mid-supply. The second is a 3-bit exponential current-mirror attenuator.
 
-`eisdrive size designs/stepsine.toml` sizes the generator from its specification, centring the amplitude at tt on the specification's `signal.amplitude_ua` (which must lie inside the locked amplitude row) and refusing, before any table is read, a load or amplitude whose swing at the slow corner leaves the output stacks too little headroom: it chooses the branch unit counts, sizes the units, switches, reference, NMOS mirrors and cascode-gate bias from the tool's own gm/ID tables and mismatch fit, centres the amplitude, and writes a sizing record with its predictions per corner (see `doc/sizing.rst`). `eisdrive schematic` writes the whole generator from that record as xschem schematics (array, switches, bias, drivers and the self-correcting sequencer), which xschem netlists into `build/spice/stepsine.spice` (see `doc/schematic.rst`). The output array's central cells are drawn so far. `stepsine_unit` holds the mirror PMOS over its cascode in one diffusion strip, and `stepsine_switch` holds the two parallel source switches of a branch with their half-width dummy between them. `stepsine_tile` places eight units of one branch in two columns of source-sharing pairs at the array pitch, with their nets joined. All three are written by `eisdrive cells` from the sizes that the sizing stage writes to `build/sizing/cells.toml`, netlisted by xschem and drawn by Magic. What is not built yet is listed in `signoff/pending`.
+`eisdrive size designs/stepsine.toml` sizes the generator from its specification, centring the amplitude at tt on the specification's `signal.amplitude_ua` (which must lie inside the locked amplitude row) and refusing, before any table is read, a load or amplitude whose swing at the slow corner leaves the output stacks too little headroom: it chooses the branch unit counts, sizes the units, switches, reference, NMOS mirrors and cascode-gate bias from the tool's own gm/ID tables and mismatch fit, centres the amplitude, and writes a sizing record with its predictions per corner (see `doc/sizing.rst`). `eisdrive schematic` writes the top, core and bias sheets of the generator from that record, and the stages that draw the other cells write their sheets with them (the self-correcting sequencer's with its layout), which xschem netlists into `build/spice/stepsine.spice` (see `doc/schematic.rst`). The output array's central cells are drawn so far. `stepsine_unit` holds the mirror PMOS over its cascode in one diffusion strip, and `stepsine_switch` holds the two parallel source switches of a branch with their half-width dummy between them. `stepsine_tile` places eight units of one branch in two columns of source-sharing pairs at the array pitch, with their nets joined. All three are written by `eisdrive cells` from the sizes that the sizing stage writes to `build/sizing/cells.toml`, netlisted by xschem and drawn by Magic. What is not built yet is listed in `signoff/pending`.
 
 `eisdrive layout build/sizing/stepsine.toml` places the record's units about the array centre and draws the whole output array, `stepsine_array`, with its ring of dummy units, its n-tap and p-tap rings and its source, gate and output routing (see `doc/layout.rst`). `make check-enclosure` fails unless closed tap rings enclose the array, and `make check-source-nets` holds the committed record of the extracted source-net capacitance, `records/source_nets.toml`, to the layout. The sizing stage predicts the glitch with that wiring as well.
 
-The same stage draws the cells that stand beside the array (see `doc/rows.rst`): the switch row `stepsine_switches` with each branch's switch at its recorded size and at its source trunk's height where the pitch allows, the branch driver `stepsine_driver` and the driver row `stepsine_drivers`, and the sequencer's flip-flop `stepsine_dff` and correction detector `stepsine_detector`, each as one PMOS row over one NMOS row. `make extracted` writes the flip-flop's extracted netlist, which the sequencer tests run in place of its schematic. `make check-original`, the project's own check, fails when a drawn cell equals a cell of the kit.
+The same stage draws the cells that stand beside the array (see `doc/rows.rst`): the switch row `stepsine_switches` with each branch's switch at its recorded size and at its source trunk's height where the pitch allows, the branch driver `stepsine_driver` and the driver row `stepsine_drivers`, the sequencer's flip-flop `stepsine_dff` and correction gate `stepsine_correction`, each as one PMOS row over one NMOS row, and the sequencer `stepsine_sequencer` assembled from them, with each stage's output at its driver's height. `make extracted` writes the extracted flip-flop and sequencer, which the sequencer tests run in place of their schematics. `make sequencer-starts` and `make sequencer-clock` run the extracted sequencer's long starts, clock skew and clock-to-output delay outside CI. `make check-original`, the project's own check, fails when a drawn cell equals a cell of the kit.
 
 ## 1 Set-up
 

@@ -9,7 +9,8 @@ from pathlib import Path
 
 from eisdrive import spice
 from eisdrive.characterisation import lookup, mismatch, plan, tables
-from eisdrive.layout import array, bias as bias_layout, cells, decap, gates, placement, source_nets, switches, writer
+from eisdrive.layout import array, bias as bias_layout, cells, decap, gates, placement, sequencer, source_nets, switches, \
+    writer
 from eisdrive.schematic import sheets
 from eisdrive.sizing import record as sizing_record, spec, stage as sizing_stage, swing
 from eisdrive.sizing.sizes import SizingError, unit_count
@@ -81,7 +82,7 @@ def run_schematic(arguments):
     except bias_layout.BiasLayoutError as error:
         raise RecordError(arguments.record, "reference", f"the bias chain cannot be drawn: {error}") from None
     drawn = {"stepsine_unit", "stepsine_switch", "stepsine_tile", "stepsine_driver", "stepsine_dff",
-             "stepsine_correction", decap.NAME, "stepsine_bias"}
+             "stepsine_correction", decap.NAME, "stepsine_bias", "stepsine_sequencer"}
     files = {}
     for cell in top.cells():
         if cell.name not in drawn:
@@ -101,9 +102,17 @@ def run_layout(arguments):
                                                    sizing_record.gates(arguments.spec, data))
     except gates.GateLayoutError as error:
         raise RecordError(arguments.spec, "logic", f"cannot be drawn: {error}") from None
+    try:
+        counter = sequencer.build(logic_cells, row.heights, logic_cells["driver"])
+    except sequencer.SpanError as error:
+        raise RecordError(arguments.spec, row.pitch_field,
+                          f"the switch row's pitch of {writer.um(row.pitch)} um cannot be drawn: {error}") from None
+    except sequencer.SequencerError as error:
+        raise RecordError(arguments.spec, "logic", f"the sequencer cannot be drawn: {error}") from None
     footprint = decap.footprint(drawn, unit)
     decoupling_cell = decap.decap_cell(decoupling, footprint)
-    others = (row, drivers, logic_cells["driver"], logic_cells["dff"], logic_cells["correction"], decoupling_cell)
+    others = (row, drivers, logic_cells["driver"], logic_cells["dff"], logic_cells["correction"], counter,
+              decoupling_cell)
     for cell in others:
         files.update(writer.render(cell, source, "layout"))
     chain = bias_cell(arguments.spec, sizes, widths)

@@ -241,11 +241,6 @@ def test_sequencer_wraps_through_the_last_stage(name, tmp_path):
     recovers(name, tmp_path, NETLIST, 0xC000)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss (signoff/pending eisdrive:stepsine:sequencer_clock_race): on the drawn "
-                          "wiring the minimum-size clock buffers raise CK 2.0 ns after CKN at ss, QB16 reaches "
-                          "stage 1 while its master still passes its input, and 0x8000 is followed by 0x0001 "
-                          "(doc/rows.rst section 6)")
 @pytest.mark.parametrize("name", ["tt", "ss", "ff"])
 def test_extracted_sequencer_wraps_through_the_last_stage(name, tmp_path):
     recovers(name, tmp_path, with_extracted(tmp_path / "netlist", "stepsine_sequencer"), 0xC000, flat=True)

@@ -17,6 +17,10 @@ STAGES = 16
 INPUTS = (2, 5, 6, 8)
 GATED = 7
 WORST = 87
+# Each clock buffer is this many inverters in parallel. With one, the drawn
+# wiring delayed CK 2 ns behind CKN at ss, and stage 1 took the new QB16
+# through its still open master (doc/rows.rst section 6).
+CLOCK_DRIVE = 4
 
 
 @dataclass(frozen=True)
@@ -132,8 +136,10 @@ def sequencer(gates, dff, correct):
     branches off.
     """
     build = Builder(gates, "VDDD", "VSS")
-    build.inverter("CLK", "CKN")
-    build.inverter("CKN", "CK")
+    for _ in range(CLOCK_DRIVE):
+        build.inverter("CLK", "CKN")
+    for _ in range(CLOCK_DRIVE):
+        build.inverter("CKN", "CK")
     build.inverter("RST_N", "RST")
     cell = Cell("stepsine_sequencer", "Self-correcting Johnson counter",
                 ["CLK", "RST_N"] + [f"Q{stage}" for stage in range(1, STAGES + 1)] + ["VDDD", "VSS"],

@@ -24,8 +24,8 @@ SOURCES  := $(wildcard eisdrive/*.py eisdrive/*/*.py eisdrive/templates/*.j2)
 INSTALL  := build/install.stamp
 
 .PHONY: all views gds spice extracted datasheet svg tables mismatch sizing period figures figures-schematic schematic-mc \
-        check-schematic-mc check-enclosure check-original source-nets check-source-nets test unit signoff pending commit-views \
-        lock clean
+        check-schematic-mc check-enclosure check-original source-nets check-source-nets check-predictions test unit signoff \
+        pending commit-views lock clean
 .DELETE_ON_ERROR:
 
 all: gds spice svg tables mismatch sizing extracted datasheet
@@ -209,7 +209,14 @@ check-enclosure: build/gds/stepsine_array.gds | $(INSTALL)
 check-original: gds | $(INSTALL)
 	$(PYTHON) -m eisdrive.layout.original $(foreach cell,$(CELLS) $(DRAWN),build/gds/$(cell).gds)
 
-# The prediction tests read the record that the build writes.
+# The project's own check of the sizing record against the row benches'
+# figures of the last signoff run; it reads REPORT and simulates nothing.
+REPORT ?= build/signoff/stepsine
+check-predictions: | $(INSTALL)
+	$(PYTHON) -m eisdrive.sizing.bench_predictions --record build/sizing/stepsine.toml --report $(REPORT)
+
+# The prediction tests read the record that the build writes, and
+# check-predictions the report of the signoff run before it.
 test: $(INSTALL)
 	time $(MAKE) --no-print-directory all
 	time $(MAKE) --no-print-directory unit
@@ -218,6 +225,7 @@ test: $(INSTALL)
 	time $(MAKE) --no-print-directory check-original
 	time $(MAKE) --no-print-directory check-source-nets
 	time $(MAKE) --no-print-directory signoff
+	time $(MAKE) --no-print-directory check-predictions
 
 unit: $(INSTALL)
 	time $(PYTHON) -m pytest -q tests

@@ -44,6 +44,8 @@ VCLK  CLK   0 PWL(0 0 100p {vdd} 250p {vdd} 450p {vdd} 650p {vdd} 850p {vdd} 105
 * ---------------------------------------------------------------- run
 * KLU takes about 8 % off a run with the figures unchanged
 * (doc/ci_budget.rst, section 3).
+* nodes.data holds the source net of branch 8 and the bias nodes, whose
+* figures mark the corner for the prediction check (doc/benches.rst).
 
 .options klu
 .tran 15n {stop}
@@ -58,6 +60,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata tran.data load supply_vdd supply_vddd v(clk)
+wrdata nodes.data v(vdd) v(xdut.xcore.s8) v(xdut.xcore.xbias.rs) v(xdut.xcore.g) v(iref)
 set fourgridsize=8192
 fourier 100k load > fourier.txt
 .endc

@@ -41,7 +41,8 @@ turns off at the k-th clock edge and on 16 steps later, as it does in the period
 rising clock edges cross half supply at 156.25 ns plus a multiple of the 312.5 ns step. The
 window is one period from the third edge, and the run stops 0.1 step after the window. The
 run writes the load current, the currents drawn from VDD and from VDDD and the clock to
-``tran.data``.
+``tran.data``, and VDD, the source net of branch 8 (one of the four largest), the reference's
+source node RS, the gate line G and IREF to ``nodes.data``.
 
 The post script finds the clock edges in the clock waveform and prints the figures in the
 next table.
@@ -56,8 +57,16 @@ glitch_edge_fc   the same against steps at the bare clock edges (printed only)
 glitch_skew_ns   mean up-step delay less mean down-step delay (printed only)
 latency_ns       mean 50 % crossing delay weighted by the square of each step's change
 isup_ua          net charge drawn from VDD and VDDD over the window, divided by the period
+switch_drop_mv   branch 8's source net below VDD, mean of the settled on steps (printed only)
+source_fall_mv   fall of branch 8's source net over the step after turn-off (printed only)
+vsg_reference_v  mean of RS less G over the window (printed only)
+vgs_sink_v       mean of IREF over the window, the sink's VGS (printed only)
 fourier_amp_ua   fundamental from ngspice's ``fourier`` of the same run (printed only)
 ===============  ============================================================================
+
+A step's settled level is the mean of its last quarter, and a step within 0.1 V of VDD counts
+as on. The four figures of ``nodes.data`` mark the corner of the glitch and supply-current
+predictions (section 10).
 
 The harmonics are exact integrals of the piecewise-linear waveform over the window, so a
 step that falls between two time points is not moved onto a resampling grid. Harmonics 31 and
@@ -312,3 +321,66 @@ agree within 0.001 %, 0.004 dB and 0.005 %. The glitch against the bare clock ed
 most 0.25 %, so the difference comes through the common latency, which the reference puts
 0.05 ns earlier at tt, 0.07 ns at ss and 0.004 ns at ff. The reference takes 36 to 43 % more
 time points and 1.36 to 1.45 times as long.
+
+10 Predictions against the benches
+==================================
+
+``make check-predictions`` (``python3 -m eisdrive.sizing.bench_predictions``) holds the sizing
+record to the row benches' figures of a signoff run. It reads ``spec/values.csv`` of the run
+and the ``post.log`` of each corner point, and simulates nothing. ``make test`` runs it after
+``signoff run``, and a missing, garbled or disagreeing report or a missing figure fails it.
+The comparisons and their limits are given in the next table.
+
+=========================  ==============================================  =====================
+figure                     held                                            corners
+=========================  ==============================================  =====================
+amplitude                  within 1 % of the record's centre (20 uA)       tt
+glitch                     within 25 %                                     tt, ss, ff
+switch drop, branch 8      within 10 mV of the bench                       tt, ss, ff
+source-net fall, branch 8  within 10 mV of the bench                       tt, ss, ff
+supply to output           within 25 %, the row and the all-off state      tt, ss, ff
+supply current             within 25 %, at 1.2 V                           tt, ss, ff
+reference VSG, sink VGS    within 10 mV of the bench, at 1.2 V             tt, ss, ff
+hand figure                printed with its share of the all-on figure     tt
+=========================  ==============================================  =====================
+
+Where the bench's ss and ff figures differ by more than twice the limit, each of the record's
+ss and ff figures must also lie nearer its own corner's bench figure than the other's. On the
+schematic that pairs the supply to output, the source-net fall and both bias voltages, while
+the glitch (9.11 against 6.89 fC), the switch drop and the supply current lie too close. A
+record with ss and ff swapped (``tests/faults/swap_ss_ff.patch``) fails on all four
+(``tests/test_bench_predictions.py``).
+
+The next table gives the comparison of the record of ``make sizing JOBS=3`` of 2026-12-23
+22:30 (``views/sizing/stepsine.toml``) with the benches, as predicted / measured. The row
+figures are those of the ``signoff run`` of a clean clone of commit c673d2b (2026-12-23 19:40 to
+20:38). ``signoff sim signoff/stepsine.toml tran psrr --schematic --samples 0 -j 3`` of
+2026-12-23 22:17, with the node figures added to the tran bench, gave every row figure and
+every figure printed before to the last digit, and it gave the four node figures. All passed.
+``make schematic-mc JOBS=3`` recorded the 30 samples again on the changed deck (2026-12-23
+22:36 to 23:24), and each of the 540 figures recorded before came out to the last digit.
+
+===========================  ============================  ============================  ============================
+figure                       tt                            ss                            ff
+===========================  ============================  ============================  ============================
+glitch                       8.05 / 7.74 fC, +4.0 %        9.05 / 9.11 fC, -0.8 %        7.02 / 6.89 fC, +1.9 %
+switch drop, branch 8        10.64 / 10.64 mV              15.75 / 15.75 mV              6.90 / 6.90 mV
+source-net fall, branch 8    259.4 / 259.0 mV              296.7 / 296.7 mV              213.7 / 213.7 mV
+supply to output             1.026 / 0.969 uA/V, +5.9 %    1.658 / 1.455 uA/V, +13.9 %   0.788 / 0.760 uA/V, +3.7 %
+supply to output, all off    0.355 / 0.392 uA/V, -9.6 %    0.542 / 0.516 uA/V, +5.0 %    0.306 / 0.322 uA/V, -4.9 %
+supply current at 1.2 V      49.49 / 48.31 uA, +2.5 %      49.85 / 48.58 uA, +2.6 %      48.99 / 47.76 uA, +2.6 %
+reference VSG at 1.2 V       0.4266 / 0.4260 V             0.4530 / 0.4520 V             0.3900 / 0.3895 V
+sink VGS at 1.2 V            0.2956 / 0.2954 V             0.3143 / 0.3141 V             0.2800 / 0.2800 V
+===========================  ============================  ============================  ============================
+
+At tt the bench's amplitude is 20.09 uA, 0.46 % over the record's centre. The hand figure
+(2A / I_ref) g_ds,feed of design review R1 is 0.61 uA/V, 63 % of the all-on 0.97 uA/V, because
+the cascoded feed passes the ripple of its cascode gate GCN too (``doc/sizing.rst``,
+section 6). The switch drop and the source-net fall of the record come from its transient
+behind the drivers. The bias voltages come from the table model, whose supply current they
+set. The glitch with the drawn array's source-net wiring (9.44, 11.44 and 8.11 fC) waits for
+the extracted top cell, on which the glitch row is judged once it exists.
+
+The ``signoff run`` of 2026-12-23 predates ``nodes.data``, so ``make check-predictions`` on
+its report stops at the first node figure that it lacks.
+

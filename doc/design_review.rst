@@ -59,8 +59,9 @@ The findings R1 to R15 of the design review and the case I1 from a second review
        every mirror.
      - psrr bench in the all-on state at tt, ss and ff with the drawn bias chain. The analytic
        figure (2A / I_ref) * g_ds,feed is compared once with the bench.
-     - partly: the psrr bench on the schematic (``doc/benches.rst``); the comparison with the
-       analytic figure is not written yet
+     - yes, on the schematic: the psrr bench (``doc/benches.rst``), and ``make
+       check-predictions`` prints the analytic figure beside it at tt, 0.61 against 0.97 uA/V
+       (finding P2)
    * - R2
      - Attenuator cannot feed the generator
      - IOUT of the NMOS attenuator and IREF of the generator both sink current, so the joined
@@ -98,8 +99,8 @@ The findings R1 to R15 of the design review and the case I1 from a second review
        Circuits, section 5.4).
      - tran bench at ss on the schematic and on the extracted netlist, with the glitch
        prediction compared against it.
-     - partly: the tran bench at ss on the schematic (``doc/benches.rst``); no extracted
-       netlist and no comparison yet
+     - partly: the tran bench at ss on the schematic, to which ``make check-predictions`` holds
+       the prediction (``doc/benches.rst`` section 10); no extracted netlist yet
    * - R5
      - CI cannot finish in 60 minutes
      - A 388-unit array drawn unit by unit (1,940 devices) ran at 40 s per simulated
@@ -139,7 +140,8 @@ The findings R1 to R15 of the design review and the case I1 from a second review
        The design is not changed to catch it, because 20.0 uA is the centre of the window.
      - The two fault entries under ``signoff run``, and a prediction test that holds the tt
        amplitude within 1 % of 20.0 uA.
-     - not yet
+     - partly: ``make check-predictions`` holds the tran bench's tt amplitude within 1 % of the
+       record's centre (20.09 uA, +0.46 %); the fault entries wait for the top layout
    * - R8
      - Swapped corners cannot be told apart by supply current
      - Supply current is set by ratios and differs by 2.4 % between ss and ff at 1.2 V. A
@@ -151,8 +153,9 @@ The findings R1 to R15 of the design review and the case I1 from a second review
        apart between corners), and the test holds those too (architecture section 6.3).
      - A deliberate patch that swaps ss and ff in the sizing record must fail the prediction
        test, and the clean record must pass.
-     - partly: tests/test_predictions.py applies tests/faults/swap_ss_ff.patch against the
-       tool's own ngspice runs; the comparison with the row benches is not written
+     - yes: tests/test_predictions.py applies tests/faults/swap_ss_ff.patch against the
+       tool's own ngspice runs, and tests/test_bench_predictions.py against a report of the row
+       benches, where the reference VSG and sink VGS at 1.2 V fail it
    * - R9
      - Johnson counter never leaves an illegal state
      - In a twisted ring of 16 plain flip-flops none of the 65,504 illegal states returns to the
@@ -208,7 +211,8 @@ The findings R1 to R15 of the design review and the case I1 from a second review
        at ss.
      - partly: records/source_nets.toml holds the extracted nets (6.7 to 21.6 fF on branches 6
        to 11, over the 5 fF, finding A1) and the record predicts each corner's glitch with them;
-       the comparison with the tran bench is not written
+       the comparison waits for the extracted top cell (pending row
+       eisdrive:stepsine:prediction:glitch_extracted)
    * - R13
      - Point-symmetric halves contradict the pair rule
      - With pairs as atoms, ten branches of the 188-unit set have odd pair counts, so halves
@@ -323,9 +327,11 @@ plan that followed gave the findings R16 to R23 in the next table.
        schematic gave 7.74, 9.12 and 6.89 fC against the current record's 7.86, 8.93 and
        7.06 fC.
      - minor
-     - The prediction takes the drivers' edges into account.
+     - The prediction takes the drivers' edges into account: the record's transient drives the
+       switches through the schematic's sixteen branch drivers.
      - The glitch prediction against the tran bench at tt, ss and ff.
-     - not yet
+     - yes, on the schematic: 8.05, 9.05 and 7.02 fC against the bench's 7.74, 9.11 and
+       6.89 fC (``make check-predictions``, ``doc/benches.rst`` section 10)
    * - R20
      - The CI budget does not close once the layout is extracted
      - signoff makes 36 tran runs (tt at 1.2 V is its own point), ``signoff sim --schematic``
@@ -442,6 +448,56 @@ finding and does not change the architecture.
      - make check-source-nets holds records/source_nets.toml to the layout, and
        tests/test_array.py compares branch 7 with a hand estimate.
      - partly: the 5 fF is not met
+
+The prediction check (project issue 17) found the cases in the next table. They are the
+project's own findings and do not change the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 12 30 7 26 22 6
+
+   * - ID
+     - Title
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Exists
+   * - P1
+     - The tables cannot resolve the all-on supply rejection
+     - The record predicted 1.24, 0.73 and 0.81 uA/V at tt, ss and ff against the psrr bench's
+       0.97, 1.46 and 0.76 uA/V, half the bench at ss and with ss under tt. Over the array the
+       units' responses to their sources and to the gate line come to 570 to 920 uA/V each and
+       cancel to about 1 uA/V. The tables put the array's deviation from the reference at
+       -0.93 uA/V at ss, where ngspice gives +0.04 uA/V.
+     - major
+     - Each unit that is on carries the reference's current per finger, so the record's figure
+       is the feed's change times the unit ratio less the sink's (``doc/sizing.rst``
+       section 6). It gives 1.03, 1.66 and 0.79 uA/V, 5.9, 13.9 and 3.7 % over the bench.
+     - ``make check-predictions`` at tt, ss and ff, with ss and ff paired.
+     - yes
+   * - P2
+     - The hand figure leaves out the cascode gate
+     - (2A / I_ref) g_ds,feed is 0.61 uA/V at tt against the bench's 0.97 uA/V. The NMOS
+       cascode gate GCN follows VDD at 0.04 V/V, because the PMOS mirror that feeds its diode
+       carries the ripple, and it moves the feed by 0.79 uA/V at the output and the sink by
+       -0.37 uA/V (DC sweeps of the analog part, 2026-12-23).
+     - minor
+     - The record's figure takes the GCN path in, and the check prints the hand figure with its
+       share. The row keeps 2.5 uA/V of margin at ss, so the bias chain is not changed.
+     - ``make check-predictions`` prints the hand figure at tt.
+     - yes
+   * - P3
+     - The tables read the switch drops high at ss
+     - The tables give 19.5 to 19.9 mV at ss, and the transient 15.5 to 15.8 mV. The VDS axis
+       starts at 10 mV in 30 mV steps, and the logarithm of the current is interpolated
+       linearly, which reads a triode current at 20 mV about a fifth low.
+     - minor
+     - None to the sizes: the reference switch is read alike, and in ngspice the branches' drops
+       stay within 0.3 mV of the reference's at ss, as finding S1 asks. The record also carries
+       the transient's drops, which the check holds to the bench.
+     - ``make check-predictions``, switch drop of branch 8.
+     - yes
 
 One fresh reviewer went through the drawn array, its placement, the enclosure check and the
 source-net record (project issue 15). The findings are given in the next table.
@@ -562,7 +618,8 @@ R24 to R29 are listed in the next table.
        missing report fails it. The comparisons with the tool's own ngspice runs stay unit tests
        (architecture section 6.3).
      - The step run on a tree without a report, which must fail.
-     - not yet: the comparisons with the benches are not written; the make step comes with them
+     - yes: ``make test`` runs ``make check-predictions`` after ``signoff run``, and
+       tests/test_bench_predictions.py fails it on a missing report and a missing figure
    * - R27
      - The schematic record's hash left out the measurement
      - A change like R23 or R18 to the measurement lands after ``make schematic-mc``; netlist,
@@ -583,7 +640,9 @@ R24 to R29 are listed in the next table.
      - The glitch leaves the pairing, and the record carries the source-net fall and switch
        drop per corner, which mark it (architecture section 6.3).
      - The ss/ff swap patch fails the comparison with the benches.
-     - not yet: built with the comparisons with the benches
+     - yes: the record carries branch 8's switch drop and source-net fall from its transient,
+       the tran bench prints them, and the swap patch fails ``make check-predictions`` on the
+       source-net fall (tests/test_bench_predictions.py)
    * - R29
      - The glitch figure had no converged reference
      - The same deck at tt read the glitch at 7.74 fC with today's settings, 8.19 fC at trtol=3

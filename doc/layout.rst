@@ -121,16 +121,17 @@ source nets (2.2 fF) and OUT (1.4 fF), so the hand figure checks the scale only.
 
 ``eisdrive size --source-nets records/source_nets.toml`` puts each branch's wiring on its
 source net in the staircase transient and records the glitch with it beside the schematic's,
-as given in the next table (``make sizing``, 2026-12-23).
+as given in the next table (``make sizing JOBS=3``, 2026-12-23 22:30). The transient drives the
+switches through the schematic's branch drivers (``doc/sizing.rst``, section 3).
 
 ==================================  =======  =======  =======
 glitch                              tt       ss       ff
 ==================================  =======  =======  =======
-schematic, ideal control edges      7.9 fC   8.9 fC   7.1 fC
-with the source-net wiring          9.5 fC   11.6 fC  8.1 fC
+schematic, behind the drivers       8.1 fC   9.0 fC   7.0 fC
+with the source-net wiring          9.4 fC   11.4 fC  8.1 fC
 ==================================  =======  =======  =======
 
-At ss the wiring adds 2.6 fC against the 1.2 fC line of R12, within the glitch row's limit of
+At ss the wiring adds 2.4 fC against the 1.2 fC line of R12, within the glitch row's limit of
 20 fC. The prediction lumps each net's wiring to VSS, so the charge that one source net couples
 into a floating neighbour or into G is not in it (finding L1). The pending row
 ``eisdrive:stepsine:source_net_wiring`` stays open until the 5 fF is met.

@@ -192,7 +192,7 @@ wall time on one thread         2 min 26 s
 These figures are of the 1,468-device netlist with the clearing detector, and the bench
 has not been run again since; the tran bench's figures of the current netlist are in
 ``doc/benches.rst``. The glitch was 1.5 fC above the transient of the sizing record of that
-time at tt (7.4 fC), which drives the switches with ideal edges. The device count is inside the
+time at tt (7.4 fC), which drove the switches with ideal edges. The device count is inside the
 1,500 of architecture section 6.5, but the period's cost on one thread kept the row benches
 outside the CI budget, which ``doc/ci_budget.rst`` states. That stands in ``signoff/pending``
 with the rows the benches hold.

@@ -74,13 +74,18 @@ specification's ``[logic]`` table (``nmos_w_um``, ``pmos_w_um``, ``length_um`` a
 3 Predictions
 =============
 
-The record predicts the figures in the next table at each corner. The table model solves the
-staircase of the load current step by step with the output voltage it causes, from the tables.
-The transient is one period of the analog part on the drawn topology (each unit its own pair of
-devices, each branch its switch pair and dummy) with ideal control edges of 100 ps, the dummy's
-edge 150 ps after the switch's, and default step control at reltol 1e-3 and trtol 1
-(``doc/schematic.rst``, section 2). Supply current is
-taken at VDD = 1.2 V at every corner, as the row asks.
+The record predicts the figures in the next table at each corner, from ``make sizing JOBS=3``
+of 2026-12-23 22:30. The table model solves the staircase of the load current step by step
+with the output voltage it causes, from the tables. The transient is one period of the analog
+part on the drawn topology (each unit its own pair of devices, each branch its switch pair and
+dummy) behind the sixteen branch drivers of the schematic at the record's gate sizes, at
+reltol 1e-3 and trtol 1 (``doc/schematic.rst``, section 2). The drivers take stage outputs
+with ideal 100 ps edges, so the switch and dummy gates see the drivers' own edges, the
+dummy's late by the delay inverter (design review R19). The transient also gives each
+branch's source net, its drop below VDD while the switch is on and its fall over the step
+after turn-off. Supply current is taken at VDD = 1.2 V at every corner, as the row asks. The
+supply-to-output figure is the larger of the all-on and all-off states, as on the psrr bench,
+from the model of section 6.
 
 .. include:: tables/sizing_predictions.rst
 
@@ -146,7 +151,65 @@ simulation, so that a record with ss and ff swapped fails, which
 as they are read now, and the fault ``wrong_l_axis`` (a lookup that reads the length axis
 reversed) fails it under ``signoff run``.
 
-6 Refusals
+``make check-predictions`` holds the record to the row benches' figures of the last
+``signoff run`` and runs after it in ``make test`` (``doc/benches.rst``, section 10).
+
+6 Supply to output
+==================
+
+With every branch on, the array's current is the sum of its units' responses to their
+sources, gate line and well, which all follow VDD, and to their drains, which sit at the quiet
+output. Over the 312 units the responses to the sources and to the gate line come to 570 to
+920 uA/V each, of opposite sign, the well adds 110 to 130 uA/V, and together they leave about
+1 uA/V, so a unit-by-unit reading of the tables, which are interpolated on 20 mV of VGS and
+30 mV of VDS, cannot resolve the sum. The record's figure is therefore built on the
+reference. Each unit that is on carries the reference's current per finger, so the array
+moves with the feed by the unit ratio (312 / 185). The feed moves through its drain on the
+gate line G and through its cascode gate GCN, and the sink through GCN alone. GCN follows VDD
+at 0.03 to 0.06 V/V, because its diode is fed by a PMOS mirror from VDD whose output
+conductance carries the ripple. The all-off figure is the sink's alone.
+
+DC sweeps of VDD by 10 mV either way on the analog part alone, with ideal controls and every
+branch on, and with zero-volt probes on the array's drains, the sink's drain and the
+reference's drain, split the all-on figure into the terms of the next table (ngspice runs of
+2026-12-23 between 21:53 and 22:15, not kept). The array's deviation from the reference is its
+drain conductance and the switches' unequal drops. An AC analysis of the same deck at 100 kHz
+gave 0.969, 1.451 and 0.760 uA/V all on and 0.392, 0.516 and 0.322 uA/V all off, the psrr
+bench's figures within 0.3 %.
+
+=======================================  =========  =========  =========
+term, all on (uA/V)                      tt         ss         ff
+=======================================  =========  =========  =========
+array with the feed, through G           0.617      0.873      0.439
+array with the feed, through GCN         0.791      1.010      0.667
+array's deviation from the reference     -0.078     0.044      -0.041
+sink, through GCN                        -0.373     -0.468     -0.316
+sum, DC                                  0.957      1.460      0.749
+psrr bench, signoff run of 2026-12-23    0.969      1.455      0.760
+=======================================  =========  =========  =========
+
+The first line is the hand figure (2A / I_ref) g_ds,feed of design review R1, times the gate
+line's 1.006 to 1.027 V per volt of VDD. The record's ``feed_term_uav`` (0.61, 1.01 and
+0.44 uA/V) is that figure from the tables, and ``make check-predictions`` prints it beside the
+bench.
+
+The earlier record took the derivative of the whole table model, unit by unit, and predicted
+1.24, 0.73 and 0.81 uA/V against the bench's 0.97, 1.46 and 0.76 uA/V. Taken apart as above it
+gave 1.38, 2.20 and 1.09 uA/V for the array with the feed, -0.36, -0.54 and -0.31 uA/V for the
+sink, and 0.22, -0.93 and 0.02 uA/V for the array's deviation, the term that ngspice puts at
+-0.08 to 0.04 uA/V. The present model leaves that term out and gives 1.03, 1.66 and
+0.79 uA/V, 5.9 %, 13.9 % and 3.7 % over the bench, and 0.35, 0.54 and 0.31 uA/V all off (-9.6,
++5.0 and -4.9 %). The remaining ss error is the feed's conductance, which the tables read 17 %
+high there (0.59 against 0.50 uS in ngspice).
+
+The switch drops of the transient lie under those of the tables at ss, 15.5 to 15.8 mV
+against 19.5 to 19.9 mV. The tables' VDS axis starts at 10 mV in steps of 30 mV, and the
+logarithm of the current is interpolated linearly, which reads a triode current at 20 mV
+about a fifth low. The reference switch is read low by the same amount, so in ngspice the
+branches' drops stay within 0.3 mV of the reference's at ss, which is what the sizing asks
+(review finding S1). The sizes are not changed.
+
+7 Refusals
 ==========
 
 A specification that cannot be sized stops the stage with exit status 2 and a message that
@@ -175,9 +238,11 @@ budget.devices                  the counted devices exceed it; the count
 A prediction over its budget share but within the row's limit is reported with the field's
 name and kept in the record, as the supply current is today.
 
-7 Run time
+8 Run time
 ==========
 
 ``make JOBS=4 sizing views spice`` took 2 min 13 s on 2026-12-23 with the tables present. The
 run of 2026-12-22 on 8 cores spent about 75 s on the design steps on one thread, 35 s on the
-table predictions and 17 s on each of the three transients, which run in parallel.
+table predictions and 17 s on each of the three transients, which run in parallel. With the
+drivers in the transient, ``make sizing JOBS=3`` took 3 min 49 s on 2026-12-23 22:30 on six
+cores that other ngspice runs shared, and one transient took 33 s beside two others.

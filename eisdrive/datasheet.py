@@ -61,6 +61,7 @@ def predictions(path, name=None):
             ("glitch with source-net wiring", "glitch_wired_fc", "{:.1f} fC"),
             ("glitch against the bare edge", "glitch_edge_fc", "{:.1f} fC"),
             ("latency", "latency_ns", "{:.2f} ns"),
+            ("up-step less down-step delay", "glitch_skew_ns", "{:.2f} ns"),
             ("supply current at 1.2 V", "supply_current_ua", "{:.1f} uA"),
             ("supply to output", "supply_to_output_uav", "{:.2f} uA/V"),
             ("feed term (2A / I_ref) g_ds", "feed_term_uav", "{:.2f} uA/V"),
@@ -68,8 +69,11 @@ def predictions(path, name=None):
             ("unit current sigma", "unit_sigma_pct", "{:.2f} %")]
     for label, key, form in spec:
         rows.append([label] + [form.format(figure(data, path, "predictions", corner, key)) for corner in CORNERS])
-    drops = [figure(data, path, "predictions", corner, "switch_drop_mv") for corner in CORNERS]
-    rows.append(["switch drops"] + [f"{min(values):.1f}-{max(values):.1f} mV" for values in drops])
+    for label, key, form in (("switch drops, tables", "switch_drop_mv", "{:.1f}-{:.1f} mV"),
+                             ("switch drops, transient", "tran_switch_drop_mv", "{:.1f}-{:.1f} mV"),
+                             ("source-net falls, transient", "source_fall_mv", "{:.0f}-{:.0f} mV")):
+        values = [figure(data, path, "predictions", corner, key) for corner in CORNERS]
+        rows.append([label] + [form.format(min(entry), max(entry)) for entry in values])
     return banner(name or path) + grid(["figure", "tt", "ss", "ff"], rows) + "\n"
 
 

@@ -78,8 +78,23 @@ def fourier_table(magnitudes):
     return "\n".join(lines) + "\n"
 
 
+def source(time, vdd=1.2, drop=0.010, fall=0.3, constant=50e-9):
+    """Branch 8's source net: off from edge 8 to edge 24, falling towards fall below its on level."""
+    off, on = FIRST + 7 * STEP, FIRST + 23 * STEP
+    falling = (time >= off) & (time < on)
+    return vdd - drop - np.where(falling, fall * (1 - np.exp(-np.clip(time - off, 0, None) / constant)), 0.0)
+
+
+def nodes_file(folder, time, vdd=1.2, net=None):
+    net = source(time, vdd) if net is None else net
+    columns = dict(zip(bench.NODE_COLUMNS, [time, np.full_like(time, vdd), net, np.full_like(time, vdd - 0.011),
+                                            np.full_like(time, vdd - 0.437), np.full_like(time, 0.2956)]))
+    return write(folder / "nodes.data", columns)
+
+
 def tran_file(folder, time, load, digital=None):
-    """The bench's data file, and a fourier table of the last period by direct integration."""
+    """The bench's data files, and a fourier table of the last period by direct integration."""
+    nodes_file(folder, time)
     analog = np.full_like(time, 48e-6)
     digital = np.zeros_like(time) if digital is None else digital
     inside = time >= time[-1] - PERIOD
@@ -230,7 +245,37 @@ def test_command_prints_figures(tmp_path, capsys):
     assert bench.main(["tran", str(tmp_path)]) == 0
     names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
     assert names == ["amp_ua", "hd29_dbc", "glitch_fc", "glitch_edge_fc", "glitch_skew_ns", "latency_ns",
-                     "isup_ua", "frequency_khz", "fourier_amp_ua", "fourier_hd29_dbc"]
+                     "isup_ua", "frequency_khz", "switch_drop_mv", "source_fall_mv", "vsg_reference_v",
+                     "vgs_sink_v", "fourier_amp_ua", "fourier_hd29_dbc"]
+
+
+# ---------------------------------------------------------------- source net and bias
+
+def test_source_net_and_bias_by_hand(tmp_path):
+    # the net falls 0.3 V (1 - exp(-312.5 / 50)) within the step after edge 8
+    time = grid(40001)
+    tran_file(tmp_path, time, staircase(time))
+    figures = bench.tran(tmp_path)
+    assert figures["switch_drop_mv"] == pytest.approx(10.0, abs=1e-3)
+    assert figures["source_fall_mv"] == pytest.approx(300 * (1 - math.exp(-STEP / 50e-9)), abs=0.05)
+    assert figures["vsg_reference_v"] == pytest.approx(0.426, abs=1e-9)
+    assert figures["vgs_sink_v"] == pytest.approx(0.2956, abs=1e-9)
+
+
+def test_source_net_that_never_turns_off_fails(tmp_path):
+    time = grid(20001)
+    tran_file(tmp_path, time, staircase(time))
+    nodes_file(tmp_path, time, net=np.full_like(time, 1.19))
+    with pytest.raises(bench.BenchError, match="branch 8 or the bias nodes: .*always within"):
+        bench.tran(tmp_path)
+
+
+def test_missing_node_file_fails(tmp_path):
+    time = grid(20001)
+    tran_file(tmp_path, time, staircase(time))
+    (tmp_path / "nodes.data").unlink()
+    with pytest.raises(bench.BenchError, match="nodes.data: no such data file"):
+        bench.tran(tmp_path)
 
 
 # ---------------------------------------------------------------- second route

@@ -126,3 +126,31 @@ def test_harmonics_in_dbc_by_hand():
     assert values[1] == pytest.approx(-9.542, abs=0.001)
     with pytest.raises(measure.MeasureError):
         measure.harmonics_dbc([0.0, 1.0])
+
+
+# ---------------------------------------------------------------- source net
+
+def source_net(off_step, on_step, drop=0.015, fall=0.25, constant=40e-9, vdd=1.08, start=-STEP):
+    """A source net on until off_step, falling towards fall below its on level until on_step."""
+    time = np.linspace(start, 32 * STEP, 66001)
+    off, on = off_step * STEP, on_step * STEP
+    falling = (time >= off) & (time < on)
+    return time, vdd - drop - np.where(falling, fall * (1 - np.exp(-np.clip(time - off, 0, None) / constant)), 0.0)
+
+
+@pytest.mark.parametrize("off_step", [0, 5])
+def test_source_net_by_hand(off_step):
+    time, values = source_net(off_step, off_step + 16)
+    net = measure.source_net(time, values, 1.08, STEP, 0.0)
+    assert net.drop == pytest.approx(0.015, abs=1e-6)
+    assert net.fall == pytest.approx(0.25 * (1 - math.exp(-STEP / 40e-9)), abs=1e-5)
+
+
+@pytest.mark.parametrize("off_step, on_step, start, words", [(40, 48, -STEP, "always within"),
+                                                             (-1, 40, -STEP, "never within"),
+                                                             (-1, 10, -STEP, "never off"),
+                                                             (5, 21, 0.0, "covers")])
+def test_source_net_without_a_turn_off_is_refused(off_step, on_step, start, words):
+    time, values = source_net(off_step, on_step, start=start)
+    with pytest.raises(measure.MeasureError, match=words):
+        measure.source_net(time, values, 1.08, STEP, 0.0)

@@ -7,7 +7,7 @@ import pytest
 
 from conftest import DESIGNS
 from eisdrive.schematic import netlist, sheets
-from eisdrive.sizing import chooser, circuit, floorplan, record as sizing_record, sizes, spec, stage
+from eisdrive.sizing import chooser, circuit, floorplan, glitch, record as sizing_record, sizes, spec, stage
 from eisdrive.sizing.circuit import Conditions, Switch
 from eisdrive.record import RecordError
 
@@ -174,6 +174,20 @@ def test_cells_count_every_device():
             assert not any(word.startswith("m=") for word in words), line
 
 
+def test_staircase_deck_drives_each_branch_through_its_driver():
+    sizes_, widths, _, data = sizing_record.read(RECORD)
+    generator = spec.read(DESIGNS / "stepsine.toml")
+    text, clock = glitch.deck(generator, sizes_, widths, generator.corners["ss"], data["floorplan"]["dummy_units"])
+    lines = text.splitlines()
+    assert [line for line in lines if line.startswith("XDRIVE")] == [
+        f"XDRIVE{m} Q{m} C{m} NC{m} VDD 0 stepsine_driver" for m in range(1, 17)]
+    assert ".subckt stepsine_driver IN C NC VDD VSS" in lines
+    assert not any(line.startswith(("VC", "VNC")) for line in lines)
+    # stage 8 falls at the edge into Johnson step 24
+    edge = (glitch.LEAD_STEPS + 24) * clock
+    assert f" {edge:.6g} 1.08 {edge + glitch.EDGE_S:.6g} 0" in next(line for line in lines if line.startswith("VQ8 "))
+
+
 def test_committed_record_reads_back():
     sizes, widths, decoupling, data = sizing_record.read(RECORD)
     assert sum(sizes.counts) == data["counts"]["units"] and all(count % 2 == 0 for count in sizes.counts)
@@ -219,7 +233,7 @@ def test_recorded_harmonics_sum_to_the_distortion():
     (lambda text: text.replace("mirror_l_um       =", "mirror_length    ="), "unit.mirror_length", "unknown key"),
     (lambda text: text.replace("fingers          = ", "fingers          = -"), "reference.fingers",
      "below the least"),
-    (lambda text: text[: len(text) // 3], None, None),
+    (lambda text: text[: text.index("[nmos]") + 20], None, None),
 ])
 def test_damaged_record_is_refused(tmp_path, change, field, words):
     path = tmp_path / "stepsine.toml"

@@ -15,6 +15,11 @@ STEPS = 32
 BRANCHES = 16
 FIRST_EDGE = 3
 TRAN_COLUMNS = ("time", "load", "supply_vdd", "supply_vddd", "v(clk)")
+# The tran decks also write the supply, one branch's source net and the
+# bias nodes that mark the corner of the glitch and supply-current rows.
+SOURCE_BRANCH = 8
+NODE_COLUMNS = ("time", "v(vdd)", f"v(xdut.xcore.s{SOURCE_BRANCH})", "v(xdut.xcore.xbias.rs)", "v(xdut.xcore.g)",
+                "v(iref)")
 PSRR_STATES = ("off", "on")
 RIPPLE_V = 10e-3
 RIPPLE_HZ = 100e3
@@ -107,6 +112,21 @@ def tran_figures(time, load, supply, clock, steps=STEPS, first_edge=FIRST_EDGE):
     }
 
 
+def node_figures(columns, start, step, steps=STEPS):
+    """Branch source net and bias voltages over the period from start, in mV and V."""
+    time = columns["time"]
+    stop = start + steps * step
+    try:
+        vdd = measure.mean(time, columns["v(vdd)"], start, stop)
+        net = measure.source_net(time, columns[f"v(xdut.xcore.s{SOURCE_BRANCH})"], vdd, step, start, steps)
+        vsg = measure.mean(time, columns["v(xdut.xcore.xbias.rs)"] - columns["v(xdut.xcore.g)"], start, stop)
+        vgs = measure.mean(time, columns["v(iref)"], start, stop)
+    except measure.MeasureError as error:
+        raise BenchError(f"branch {SOURCE_BRANCH} or the bias nodes: {error}") from None
+    return {"switch_drop_mv": net.drop * 1e3, "source_fall_mv": net.fall * 1e3, "vsg_reference_v": vsg,
+            "vgs_sink_v": vgs}
+
+
 def read_fourier(path, highest=measure.HIGHEST):
     """Magnitudes of harmonics 1..highest from the table of ngspice's fourier command."""
     path = Path(path)
@@ -153,6 +173,8 @@ def tran(folder, first_edge=FIRST_EDGE):
     columns = read_columns(Path(folder) / "tran.data", TRAN_COLUMNS)
     supply = columns["supply_vdd"] + columns["supply_vddd"]
     figures = tran_figures(columns["time"], columns["load"], supply, columns["v(clk)"], first_edge=first_edge)
+    start, step = measured_period(columns["time"], columns["v(clk)"], first_edge)
+    figures.update(node_figures(read_columns(Path(folder) / "nodes.data", NODE_COLUMNS), start, step))
     other = read_fourier(Path(folder) / "fourier.txt")
     compare_routes(figures.pop("harmonics"), other)
     figures["fourier_amp_ua"] = other[0] * 1e6

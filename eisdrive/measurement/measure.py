@@ -173,3 +173,40 @@ def glitch_fc(time, values, clock_period, first_edge, transitions=32):
     """The largest glitch charge magnitude in fC, against the bare edge too."""
     found = glitches(time, values, clock_period, first_edge, transitions)
     return float(np.max(np.abs(found.charges)) * 1e15), float(np.max(np.abs(found.bare)) * 1e15), found.latency
+
+
+# ---------------------------------------------------------------- branch source net
+
+# A step whose settled source net lies within this of VDD has its switch on.
+SWITCH_ON_V = 0.1
+
+
+@dataclass(frozen=True)
+class SourceNet:
+    """A branch source net over one period, in V."""
+
+    drop: float
+    fall: float
+
+
+def source_net(time, values, vdd, clock_period, first_edge, steps=32):
+    """The net's drop below VDD while its switch is on, and its fall over the step that turns the switch off.
+
+    Each step's level is the mean of its last quarter, and the step before
+    the period counts too, so that a switch may turn off at its first edge.
+    The drop is the mean of the on steps' levels below VDD within the
+    period. The fall runs from the level of the last on step to the net's
+    voltage at the end of the first off step.
+    """
+    time, values = _check(time, values, first_edge - clock_period, first_edge + steps * clock_period)
+    ends = first_edge + clock_period * np.arange(0, steps + 1)
+    levels = np.array([integral(time, values, end - clock_period / 4, end) / (clock_period / 4) for end in ends])
+    on = levels > vdd - SWITCH_ON_V
+    if not on[1:].any() or on.all():
+        raise MeasureError(f"the source net is {'never' if not on[1:].any() else 'always'} within "
+                           f"{SWITCH_ON_V:g} V of VDD, so its switch does not turn off in the period")
+    step = next((step for step in range(1, steps + 1) if on[step - 1] and not on[step]), None)
+    if step is None:
+        raise MeasureError("the switch turns on in the period but never off")
+    end = float(np.interp(ends[step], time, values))
+    return SourceNet(drop=float(vdd - np.mean(levels[1:][on[1:]])), fall=float(levels[step - 1] - end))

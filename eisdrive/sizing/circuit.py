@@ -2,7 +2,7 @@
 # circuit.py  Sizes and table model of the stepped-sine generator
 # ----------------------------------------------------------------------
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 from scipy.optimize import brentq
@@ -62,7 +62,6 @@ class Conditions:
     iref: float
     load_ohm: float
     mid: float
-    notes: dict = field(default_factory=dict)
 
 
 # ---------------------------------------------------------------- devices

@@ -14,31 +14,25 @@ from eisdrive.sizing.sizes import conditions, mismatch_hd, unit_sigma
 SUPPLY_STEP = 0.01
 
 
-def array_current(sizes, corner, point, on, out):
-    """Current of the branches that are on into an output held at out."""
-    unit = circuit.unit_stack(sizes, corner)
-    sources = circuit.branch_sources(sizes, corner, point)
-    total = 0.0
-    for branch in on:
-        total += sizes.counts[branch] * unit.current(sources[branch], point["g"], point["gc"], out, corner.vdd)
-    return total
-
-
-def output_current(sizes, corner, on):
-    """Current into a quiet output at mid supply of the supply's nominal value."""
-    point = circuit.bias(sizes, corner)
-    out = corner.notes.get("quiet_output", corner.mid * corner.vdd)
-    sink = circuit.nmos_stack(sizes, corner, sizes.sink_fingers)
-    return array_current(sizes, corner, point, on, out) - sink.current(0.0, point["vgn"], point["gcn"], out, 0.0)
-
-
 def supply_to_output(sizes, corner, on):
-    """Load current per volt of supply, with the output held where it sits at the nominal supply."""
-    quiet = dict(corner.notes, quiet_output=corner.mid * corner.vdd)
+    """Load current per volt of supply for the branches that are on, the output held at its nominal mid supply.
+
+    Each unit that is on carries the reference's current per finger, so the
+    array follows the feed, and only the feed and the sink, with G and GCN
+    as the bias solves them, are read from the tables. The array's own
+    deviation from the reference (its drain conductance and the switches'
+    unequal drops) is left out, because the tables resolve it no better than
+    about 1 uA/V (doc/sizing.rst, section 6).
+    """
+    out = corner.mid * corner.vdd
+    units = sum(sizes.counts[branch] for branch in on)
     values = []
     for step in (SUPPLY_STEP, -SUPPLY_STEP):
-        shifted = replace(corner, vdd=corner.vdd + step, notes=quiet)
-        values.append(output_current(sizes, shifted, on))
+        shifted = replace(corner, vdd=corner.vdd + step)
+        point = circuit.bias(sizes, shifted)
+        sink = circuit.nmos_stack(sizes, shifted, sizes.sink_fingers)
+        array = point["reference_current"] * units / sizes.reference_fingers
+        values.append(array - sink.current(0.0, point["vgn"], point["gcn"], out, 0.0))
     return abs(values[0] - values[1]) / (2 * SUPPLY_STEP)
 
 

@@ -65,7 +65,9 @@ def sections(spec, sizes, widths, decoupling_pf, choices, figures, plan, devices
 
     Each corner's harmonics_dbc holds HD2 to HD9 of the staircase model, and
     tran_harmonics_dbc those of its transient, in dBc. glitch_wired_fc is the
-    glitch with the extracted source-net wiring of the drawn array.
+    glitch with the extracted source-net wiring of the drawn array. The
+    transient's tran_switch_drop_mv and source_fall_mv hold each branch's
+    source net, on and in the step after its turn-off.
     """
     switches = sizes.switches
     return {

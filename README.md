@@ -21,7 +21,7 @@ make
 make test
 ```
 
-`make` installs the package with its test extra into the running Python when `build/install.stamp` is missing or older than `pyproject.toml`, or when `import eisdrive` does not find this checkout (an editable install of another clone), then writes the views to `build/views/`, the GDS to `build/gds/` and the netlists to `build/spice/`. It also measures the gm/ID tables of both MOS devices at every corner of `designs/characterisation.toml` and fits their mismatch coefficients, into `build/tables/` (see `doc/characterisation.rst`). It sizes the generator into `build/sizing/stepsine.toml` before it draws the cells and writes the schematic, and the sizing takes three to four minutes (192 s with `--jobs 3` for the 15 uA specification of `tests/test_spec.py` on 2026-12-23). `make period` runs one period of the schematic at tt through `signoff sim` and draws its load current to `build/period/load.svg`; it takes about three minutes and is not part of CI. `JOBS` sets how many ngspice runs go at once, one thread each. `make test` builds everything from source, runs the unit tests (the prediction tests read the record just built) and the project's own checks, runs `signoff run signoff/stepsine.toml` and prints `signoff/pending`.
+`make` installs the package with its test extra into the running Python when `build/install.stamp` is missing or older than `pyproject.toml`, or when `import eisdrive` does not find this checkout (an editable install of another clone), then writes the views to `build/views/`, the GDS to `build/gds/` and the netlists to `build/spice/`. It also measures the gm/ID tables of both MOS devices at every corner of `designs/characterisation.toml` and fits their mismatch coefficients, into `build/tables/` (see `doc/characterisation.rst`). It sizes the generator into `build/sizing/stepsine.toml` before it draws the cells and writes the schematic, and the sizing takes three to four minutes (192 s with `--jobs 3` for the 15 uA specification of `tests/test_spec.py` on 2026-12-23). `make period` runs one period of the schematic at tt through `signoff sim` and draws its load current to `build/period/load.svg`; it takes about three minutes and is not part of CI. `JOBS` sets how many ngspice runs go at once, one thread each. `make test` builds everything from source, runs the unit tests (the prediction tests read the record just built) and the project's own checks, runs `signoff run signoff/stepsine.toml`, prints `signoff/pending` and then runs `make check-predictions`.
 
 The rows of the generator are measured by two benches (see `doc/benches.rst`). `benches/tran.sp` runs one period of the whole generator from the all-on word and `benches/psrr.sp` adds a supply ripple in both stopped states. Each writes its waveforms into its run folder, and `python3 -m eisdrive.measurement.bench tran` or `python3 -m eisdrive.measurement.bench psrr`, started in that folder, prints their figures; `signoff run` calls it after each run, at tt, ss and ff, at 1.2 V and on 30 samples at tt. Until the top layout exists, signoff holds the schematic to each row. `make figures` draws the load current and its spectrum from the tt run of the last `signoff run` into `doc/figures/`. `signoff sim signoff/stepsine.toml tran3 --schematic --samples 0` runs three periods, the check of the all-on start; it is not part of CI.
 
@@ -29,7 +29,7 @@ The rows of the generator are measured by two benches (see `doc/benches.rst`). `
 
 The project signs off with the installed `signoff` command, which the project needs but does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list. The locked specification in `signoff/*.limits.toml` is copied from the shared lock with `make lock LOCK=<folder of the lock>` and is never edited here.
 
-Once the top layout exists, signoff judges only the extracted netlist, so the 30 samples at tt on the schematic run outside CI. `make schematic-mc` runs them through `signoff sim` into `build/schematic-mc` on all cores and writes every figure of every sample to `records/schematic_mc.toml`, together with the date of the run and sha256 hashes of the netlist, the tran and psrr decks, the `[spice]` options, the kit's ngspice models, the source of `eisdrive/measurement` that the post scripts run and signoff's version, which sets the sample seeds. The record is committed. `make check-schematic-mc`, which `make test` runs before signoff, is the project's own check and not part of signoff. It fails when any of the six hashes differs from the current build's or a recorded figure misses the limit of its row, so the samples must be recorded again after every change to what they ran on.
+Once the top layout exists, signoff judges only the extracted netlist, so the 30 samples at tt on the schematic run outside CI. `make schematic-mc` runs them through `signoff sim` into `build/schematic-mc` on all cores and writes every figure of every sample to `records/schematic_mc.toml`, together with the date of the run and sha256 hashes of the netlist, the tran and psrr decks, the `[spice]` options, the kit's ngspice models, the source of `eisdrive/measurement` that the post scripts run and signoff's version, which sets the sample seeds. The record is committed. `make check-schematic-mc`, which `make test` runs before signoff, is the project's own check and not part of signoff. It fails when any of the six hashes differs from the current build's or a recorded figure misses the limit of its row, so the samples must be recorded again after every change to what they ran on. `make check-predictions`, also the project's own, holds the sizing record's predictions per corner to the row benches' figures in the report of the last `signoff run` (`REPORT=` names another run folder) and fails when the report or a figure is missing (see `doc/benches.rst`, section 10).
 
 ## 3 Views
 

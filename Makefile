@@ -25,8 +25,8 @@ SOURCES  := $(wildcard eisdrive/*.py eisdrive/*/*.py eisdrive/templates/*.j2)
 INSTALL  := build/install.stamp
 
 .PHONY: all views gds spice extracted datasheet svg tables mismatch sizing period figures figures-schematic schematic-mc \
-        sequencer-starts sequencer-clock check-schematic-mc check-enclosure check-original source-nets check-source-nets test unit signoff pending commit-views \
-        lock clean
+        sequencer-starts sequencer-clock check-schematic-mc check-enclosure check-original source-nets check-source-nets \
+        check-predictions test unit signoff pending commit-views lock clean
 .DELETE_ON_ERROR:
 
 all: gds spice svg tables mismatch sizing extracted datasheet
@@ -240,10 +240,17 @@ check-enclosure: build/gds/stepsine_array.gds | $(INSTALL)
 check-original: gds | $(INSTALL)
 	$(PYTHON) -m eisdrive.layout.original $(foreach cell,$(CELLS) $(DRAWN),build/gds/$(cell).gds)
 
-# The prediction tests read the record that the build writes.
-# The unit tests run on one core beside signoff run, which shares the
-# machine's cores among its simulations, so that no core stands idle on a
-# 2-core machine. Their output follows signoff's, and either failing fails.
+# The project's own check of the sizing record against the row benches'
+# figures of the last signoff run; it reads REPORT and simulates nothing.
+REPORT ?= build/signoff/stepsine
+check-predictions: | $(INSTALL)
+	$(PYTHON) -m eisdrive.sizing.bench_predictions --record build/sizing/stepsine.toml --report $(REPORT)
+
+# The prediction tests read the record that the build writes, and
+# check-predictions the report of the signoff run before it. The unit tests
+# run on one core beside signoff run, which shares the machine's cores among
+# its simulations, so that no core stands idle on a 2-core machine. Their
+# output follows signoff's, and either failing fails.
 test: $(INSTALL)
 	time $(MAKE) --no-print-directory all
 	time $(MAKE) --no-print-directory check-schematic-mc
@@ -255,7 +262,8 @@ test: $(INSTALL)
 	wait $$unit; unit_status=$$?; \
 	echo; echo "unit tests (run beside signoff run):"; cat build/unit.log; \
 	if [ $$unit_status -ne 0 ]; then echo "unit tests failed"; exit $$unit_status; fi; \
-	exit $$status
+	if [ $$status -ne 0 ]; then exit $$status; fi
+	time $(MAKE) --no-print-directory check-predictions
 
 unit: $(INSTALL)
 	time $(PYTHON) -m pytest -q tests

@@ -47,9 +47,9 @@ units stand at one voltage and tying them together changes nothing in the circui
 strapped, the schematic holds the reference as two devices, XMRM (RM, G, RS) and XMRC (G, GC,
 RM), each of the record's 185 fingers. signoff's lvs merges the 185 drawn units into those two
 devices as parallel devices. A schematic that holds the reference as one instance of
-``stepsine_unit`` per unit and dummy, each with its own middle node, makes the whole
-generator's netlist 1,716 devices instead of 1,328. It is over the record's device budget of
-1,400, and it made one tran run of the schematic at tt take 183 s of CPU time against 146 s
+``stepsine_unit`` per unit and dummy, each with its own middle node, made the whole
+generator's netlist 1,716 devices instead of 1,328 (before the four-inverter clock buffers).
+That was over the record's device budget of 1,400, and it made one tran run of the schematic at tt take 183 s of CPU time against 146 s
 (``signoff sim signoff/stepsine.toml tran --corner tt --schematic``, both runs started
 2026-12-23 22:26 on one core each, 4,701 time points each, the same amplitude, distortion and
 supply current).

@@ -184,7 +184,7 @@ the 0.25 ns that would move the glitch row by 1 fC, and the test holds it below 
 =====================
 
 ``make extracted`` writes the sequencer's extracted netlist with ``signoff extract``. Like
-every other cell it carries its wiring as capacitance only (465.0 fF). The transistor runs of
+every other cell it carries its wiring as capacitance only (465.7 fF). The transistor runs of
 ``eisdrive/schematic/counter.py`` put it in place of the schematic sequencer in the
 generator's netlist. Their clock is the tran benches' clock (``doc/benches.rst``, section 4)
 with vertices up to 4.0 ns after each edge instead of 1.6 ns, since the extracted stages
@@ -195,80 +195,81 @@ the start of a period (0x24D4 at tt after 0.47 us).
 ``tests/test_schematic.py`` starts the extracted sequencer in 0x1FE1 at tt, ss and ff, and it
 follows the model for ten clocks into the legal cycle, as the schematic does. It also starts
 both in 0xC000, where stage 16 falls on the second clock and stage 1 must take the QB16 held
-before that edge. The schematic gives 0x8000 and then 0x0000 at all three corners. The
-extracted sequencer gives 0x8000 and then 0x0001 at all three. This is a listed miss (an xfail
-of the test and ``eisdrive:stepsine:sequencer_clock_race`` in ``signoff/pending``).
+before that edge, and both give 0x8000 and then 0x0000 at all three corners.
 
-The cause is in the clock buffers. The minimum-size CKN and CK inverters of the record's
-``[logic]`` sizes drive 16 stages and 120 fF of CK wiring and 137 fF of CKN wiring, of which
-66 fF and 77 fF lie inside the flip-flops themselves. At ss CKN falls 0.98 ns after CLK and CK
-rises 3.01 ns after it. In between, each stage's slave already conducts through its PMOS while
-its master still passes D through its PMOS. A falling Q passes that PMOS weakly, but the
-outputs fall from 1.81 ns after CLK (the table below), QB16 rises one inverter after Q16, and
-stage 1 takes it. Without the wiring, on the schematic, stage 1 holds. The counter then runs a
-cycle of 31 words without the all-off word, so every branch loses one step of its period.
+The first drawing of the sequencer failed that wrap. Its CKN and CK buffers were single
+inverters of the record's ``[logic]`` sizes, driving 16 stages and 120 fF of CK wiring and
+137 fF of CKN wiring, of which 66 fF and 77 fF lie inside the flip-flops themselves. At ss CKN
+fell 0.98 ns after CLK and CK rose 3.01 ns after it (``make sequencer-clock`` of 2026-12-23
+23:28). In between, each stage's slave already conducted through its PMOS while its master
+still passed D through its PMOS, QB16 rose one inverter after Q16, and stage 1 took it, so the
+extracted sequencer followed 0x8000 with 0x0001 at tt, ss and ff and ran a cycle of 31 words
+without the all-off word. Each clock buffer is now four inverters in parallel
+(``logic.CLOCK_DRIVE``), which adds 12 devices to the sequencer (348) and draws in the same
+ninth row, and the wrap holds at every corner.
 
 ``make sequencer-starts`` runs the three long starts of the issue on the extracted sequencer
-at tt, ss and ff, three at a time, and prints one line per run. The run of 2026-12-23 23:22
-(``taskset -c 2-7``, 2 min 55 s in all) gave the results in the next table, read from the
-words that it printed against the model.
+at tt, ss and ff, three at a time, and prints one line per run. The run of 2026-12-23 23:57
+(cores 0 to 3, 2 min 19 s in all) gave the results in the next table.
 
-=====================  ======  ======================================  ============  =======
-start                  corner  result                                   model         seconds
-=====================  ======  ======================================  ============  =======
-0x24D4 (slowest)       tt      leaves the model at clock 3 (26A7)      87 clocks     140
-0x24D4 (slowest)       ss      leaves the model at clock 3 (26A7)      87 clocks     147
-0x24D4 (slowest)       ff      leaves the model at clock 3 (26A7)      87 clocks     133
-0xFFFF (all ones)      tt      legal word, counts as the model          legal         3
-0xFFFF (all ones)      ss      legal word, counts as the model          legal         4
-0xFFFF (all ones)      ff      legal word, counts as the model          legal         4
-0x5555 (alternating)   tt      leaves the model at clock 2 (5557)      21 clocks     30
-0x5555 (alternating)   ss      leaves the model at clock 2 (5557)      21 clocks     30
-0x5555 (alternating)   ff      leaves the model at clock 2 (5557)      21 clocks     28
-=====================  ======  ======================================  ============  =======
+=====================  ======  =======================================  =======
+start                  corner  result                                   seconds
+=====================  ======  =======================================  =======
+0x24D4 (slowest)       tt      legal after 87 clocks, as the model      107
+0x24D4 (slowest)       ss      legal after 87 clocks, as the model      114
+0x24D4 (slowest)       ff      legal after 87 clocks, as the model      106
+0xFFFF (all ones)      tt      legal word, counts as the model          3
+0xFFFF (all ones)      ss      legal word, counts as the model          3
+0xFFFF (all ones)      ff      legal word, counts as the model          3
+0x5555 (alternating)   tt      legal after 21 clocks, as the model      25
+0x5555 (alternating)   ss      legal after 21 clocks, as the model      26
+0x5555 (alternating)   ff      legal after 21 clocks, as the model      25
+=====================  ======  =======================================  =======
 
-Each departure is the wrap above, at the first edge on which stage 16 falls, where the model
-has 26A6 and 5556. From there the runs of 0x24D4 reach the 31-word cycle (0x8000 followed by
-0x0001) and the runs of 0x5555 end on its words. All ones is a legal word, and its two clocks
-run do not reach a fall of stage 16.
+Every run follows the model word for word and runs one clock past the legal cycle. All ones is
+a legal word, and its two clocks do not reach a fall of stage 16, which the wrap test covers.
+With the single-inverter buffers the runs of 0x24D4 and 0x5555 left the model at clock 3 and
+clock 2 at the same wrap (run of 23:22).
 
 ``make sequencer-clock`` measures the clock skew and the clock-to-output delay at ss. The skew
 needs the wires' resistance, which the signed-off extraction leaves out, so the target
 extracts the sequencer a second time with ``parasitics = "rc"`` into ``build/extracted/rc/``
 and shorts the resistors of every net but CK and CKN. With all of them kept, an earlier
 drawing of the cell gave supply nets as a mesh of 0.009 Ohm to 7e14 Ohm resistors, on which
-the 0x1FE1 run at tt reached 0.47 us in 129 s and stopped. The clock at each stage is the mean crossing of the stage's four
-CK or CKN gate nodes after the second and third rising edges. The clock-to-output delay runs
-one period from the all-off word and takes each stage's rising output at edge m and its
-falling output at edge 16 + m. The run of 2026-12-23 23:28 gave the figures in the next table.
+the 0x1FE1 run at tt reached 0.47 us in 129 s and stopped. The clock at each stage is the mean
+crossing of the stage's four CK or CKN gate nodes after the second and third rising edges. The
+clock-to-output delay runs one period from the all-off word and takes each stage's rising
+output at edge m and its falling output at edge 16 + m. The runs of 2026-12-23 23:28 (single
+buffers) and 23:56 (four-inverter buffers) gave the figures in the next table.
 
-==============================  ====================  ====================
-figure at ss                    schematic             extracted
-==============================  ====================  ====================
-CK at the stages after CLK      not run               3010.4 to 3011.5 ps
-CK skew between stages          not run               1.13 ps
-CKN at the stages after CLK     not run               980.0 to 981.2 ps
-CKN skew between stages         not run               1.23 ps
-CLK to Q rising                 1228.5 to 1268.3 ps   3564.9 to 3753.3 ps
-CLK to Q falling                692.7 to 770.5 ps     1808.8 to 2339.7 ps
-mean rising less mean falling   498.4 ps              1458.4 ps
-==============================  ====================  ====================
+==============================  ==================  ====================  ==================
+figure at ss                    schematic           extracted, single     extracted, four
+==============================  ==================  ====================  ==================
+CK at the stages after CLK      not run             3010.4 to 3011.5 ps   804.0 to 805.8 ps
+CK skew between stages          not run             1.13 ps               1.83 ps
+CKN at the stages after CLK     not run             980.0 to 981.2 ps     277.0 to 280.7 ps
+CKN skew between stages         not run             1.23 ps               3.79 ps
+CLK to Q rising                 506.2 to 541.8 ps   3564.9 to 3753.3 ps   1170.1 to 1328.6 ps
+CLK to Q falling                328.1 to 356.9 ps   1808.8 to 2339.7 ps   689.2 to 827.2 ps
+mean rising less mean falling   178.0 ps            1458.4 ps             486.4 ps
+==============================  ==================  ====================  ==================
 
-The skew of about 1 ps comes from the routed nets that couple into different branches of the
-trees, since every branch has the same length. The delays include the buffers. The rising less
-falling difference grows by 0.96 ns with the wiring. Section 5 gives 0.25 ns of it as the
-amount that moves the glitch row by 1 fC, since it adds to the skew of up-steps against
-down-steps that the bench does not remove. Larger clock buffers would shorten both the race
-window and this difference.
+The schematic column is of the four-inverter buffers (23:56); with single buffers the
+schematic gave 1228.5 to 1268.3 ps rising, 692.7 to 770.5 ps falling and 498.4 ps between
+them. The skew of a few picoseconds comes from the routed nets that couple into different
+branches of the trees, since every branch has the same length. The delays include the
+buffers. With the wiring the rising less falling difference grows by 0.31 ns, where section 5
+gives 0.25 ns as the amount that moves the glitch row by 1 fC, because it adds to the skew of
+up-steps against down-steps that the bench does not remove.
 
 7 Checks
 ========
 
 Every cell of this datasheet is listed in ``signoff/stepsine.toml``, and ``signoff run
-signoff/stepsine.toml --only drc,lvs,pex`` of 2026-12-23 23:04 passes drc, lvs and pex on each.
-For the sequencer, drc finds no violation, lvs matches 336 devices and 20 ports against the
+signoff/stepsine.toml --only drc,lvs,pex`` of 2026-12-23 23:51 passes drc, lvs and pex on each.
+For the sequencer, drc finds no violation, lvs matches 348 devices and 20 ports against the
 schematic's sixteen flip-flop instances, correction gate and buffers, in the configuration's
-port order, and pex extracts 465.0 fF of wiring. The views are committed under ``views/`` and
+port order, and pex extracts 465.7 fF of wiring. The views are committed under ``views/`` and
 held by the rebuilt check. signoff's kind analog has no check that a cell is not a copy of a kit
 cell, so ``make check-original`` stands in (``eisdrive.layout.original``). It compares the
 diffusion, poly and first metal of every drawn cell, in all eight orientations, with every cell

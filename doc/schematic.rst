@@ -33,23 +33,25 @@ OUT     output     sine current into the load
 
 The cells are given in the next table, with the device count of each once flattened.
 
-==================  =======================================================  =======
-cell                content                                                  devices
-==================  =======================================================  =======
-stepsine            analog part, sixteen drivers, sequencer                  1,716
-stepsine_core       312 units, 88 dummy units, branch switches and dummies,  1,252
-                    bias, decoupling
-stepsine_bias       input diode, cascoded feed and sink, reference of 185    402
-                    units and 10 dummy units behind its always-on switch,
-                    cascode-gate bias
-stepsine_decap      one 2 pF cap_cmim on G and one on GC, 37.03 x 36.005 um  2
-stepsine_unit       mirror 0.3/1.05 um over cascode 0.3/0.4 um               2
-stepsine_driver     blocking inverter, two inverters to C, delay inverter    8
-                    (L = 1.0 um) to NC
-stepsine_sequencer  clock and reset buffers, sixteen stages, correction gate 336
-stepsine_dff        static master-slave flip-flop with asynchronous reset    20
-stepsine_correction four-input OR-AND-invert gate and an inverter             10
-==================  =======================================================  =======
+===================  ========================================================  =======
+cell                 content                                                   devices
+===================  ========================================================  =======
+stepsine             analog part, sixteen drivers, sequencer                   1,340
+stepsine_core        312 units, 88 dummy units, branch switches and dummies,   864
+                     bias, decoupling
+stepsine_bias        input diode, cascoded feed and sink, reference of 185     14
+                     fingers with its cascode, drawn as the array's unit with
+                     a contact on its middle node, always-on switch,
+                     cascode-gate bias
+stepsine_decap       one 2 pF cap_cmim on G and one on GC, 37.03 x 36.005 um   2
+stepsine_unit        mirror 0.3/1.05 um over cascode 0.3/0.4 um                2
+stepsine_driver      blocking inverter, two inverters to C, delay inverter     8
+                     (L = 1.0 um) to NC
+stepsine_sequencer   clock and reset buffers of four inverters each, sixteen   348
+                     stages, correction gate
+stepsine_dff         static master-slave flip-flop with asynchronous reset     20
+stepsine_correction  four-input OR-AND-invert gate and an inverter             10
+===================  ========================================================  =======
 
 RST_N must be held low until VDDD and CLK are stable. A counter that starts in an illegal
 word, as after a supply ramp with RST_N high, returns to the sine within 87 clocks (section 2).

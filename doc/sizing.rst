@@ -20,8 +20,9 @@ temperature of each corner.
 
 The steps are these, in order.
 
-- The unit count is the largest that the device budget of 1,400 allows once the switches,
-  drivers, flip-flops, detector, bias and dummy ring are counted (332 units), and within it the
+- The unit count is the largest that the device budget of 1,366 allows once the switches,
+  drivers, flip-flops, correction gate, clock buffers, bias and dummy ring are counted (322
+  units), and within it the
   chooser keeps the even counts with the least rounding distortion.
 - The unit current follows from the amplitude, 20.0 uA at the centre of the amplitude row, and
   the staircase's fundamental per unit.
@@ -123,10 +124,12 @@ of the two staircases at any corner.
 The supply current lies 0.9 uA over its share, because the three cascode-gate bias branches
 draw 1 uA each beside the 24 uA reference, and the stage says so when it runs. The area is the
 floorplan estimate of 69 x 108 um from the unit pitch, the switch cell, an estimate of the
-flip-flop and driver cells and 2 pF of MIM on each of two lines. Of the 1,374 devices, 688 are
-the analog part, 176 the dummy ring, 128 the sixteen drivers and 382 the sequencer. The device
-limit of 1,500 is architecture section 6.5's, and the budget is held at 1,400 so that the
-devices the smaller sequencer freed do not become units.
+flip-flop and driver cells and 2 pF of MIM on each of two lines. Of the 1,340 devices, 688 are
+the analog part, 176 the dummy ring, 128 the sixteen drivers and 348 the sequencer. The device
+limit of 1,500 is architecture section 6.5's. The budget was 1,400 with the windowed detector
+(382 devices in the sequencer), fell by the 46 devices that the single correction gate freed
+and rose by the 12 of the four-inverter clock buffers, so that freed devices do not become
+units and the record keeps its 312 units.
 
 5 Predictions against ngspice
 =============================

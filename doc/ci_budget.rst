@@ -179,7 +179,11 @@ Three more levers of architecture section 6.5 were measured in the same session 
 A reference built from 185 instances of the array's unit in place of the two 185-finger devices
 of ``stepsine_bias`` was tried on the same deck at 22:12, beside the deck after the change on
 the other core: 141.7 s against 105.6 s, a ratio of 1.34 for 368 more devices and 185 more
-nodes with the same 4,703 points.
+nodes with the same 4,703 points. The drawn bias as first netlisted, 185 units and 10 dummy
+units each with its own middle node, took 158.2 s against 119.7 s (1.32) beside the 1,374-device
+netlist at 23:20. The reference is therefore drawn with its units' middle nodes strapped and
+netlisted as two devices (``doc/bias.rst`` section 2), and the generator holds 1,340 devices
+with the four-inverter clock buffers of the sequencer (``doc/rows.rst`` section 6).
 
 The psrr bench's operating points, the first lever of architecture section 6.5, now start from
 the stopped states (``benches/psrr.sp``). Before, the all-off point at tt and on samples 1 and 2

@@ -498,6 +498,47 @@ project's own findings and do not change the architecture.
        the transient's drops, which the check holds to the bench.
      - ``make check-predictions``, switch drop of branch 8.
      - yes
+   * - E1
+     - The extracted sequencer skipped the all-off word
+     - With single-inverter clock buffers at the record's logic sizes, the drawn sequencer's CK
+       rose 3.01 ns and CKN fell 0.98 ns after CLK at ss. Each slave conducted while its master
+       still passed D, QB16 reached stage 1, and from 0xC000 the extracted sequencer gave
+       0x8000 and then 0x0001 at tt, ss and ff, a cycle of 31 words. The schematic held.
+     - blocker
+     - Each clock buffer is four inverters in parallel (``logic.CLOCK_DRIVE``). CK now comes
+       0.80 ns and CKN 0.28 ns after CLK at ss, and the device budget rose by the 12 devices.
+     - ``test_extracted_sequencer_wraps_through_the_last_stage`` at tt, ss and ff, ``make
+       sequencer-starts`` (``doc/rows.rst`` section 6)
+     - yes
+   * - E2
+     - A reference of separate units costs a third more per tran run
+     - The reference drawn from 185 array units, each with its own middle node, made the
+       netlist 1,716 devices instead of 1,328, past the device budget of 1,400, and one tran
+       run took 1.34 and 1.32 of the time (side by side, 2026-12-23 22:10 and 23:20).
+     - major
+     - The reference units are the array's unit with a contact on the middle node, strapped to
+       RM, so the schematic holds the reference as MRM and MRC of 185 fingers and lvs merges
+       the units. Their gates stand where the array's do; the gap between them grows from 0.18
+       to 0.43 um (``doc/bias.rst`` section 2).
+     - ``tests/test_bias.py``, signoff lvs on stepsine_bias, ``test_netlist_has_the_recorded_device_count``
+     - yes
+   * - E3
+     - The psrr AC point fell into other words
+     - With nodesets on the stage outputs only, the operating point of the all-on state fell
+       into other words at ff and on samples 1 to 3 at every corner.
+     - major
+     - Nodesets on every latch node of every stage. The post script fails a run whose printed
+       operating point is not the stopped word.
+     - ``signoff sim`` of 2026-12-23 at about 22:30 and 22:33, ``test_psrr_refuses_a_wrong_word``
+     - yes
+   * - E4
+     - A damped trapezoidal rule reads the glitch 7.3 % high at ff
+     - At ``trtol=3`` and ``xmu=0.4`` the glitch read 2.9, 2.4 and 7.3 % over the converged
+       reference at tt, ss and ff, and the runs took 1.02, 0.92 and 0.90 of the time.
+     - minor
+     - Not taken: it misses the 5 % of architecture section 6.5 at ff and gains nothing at tt.
+     - ``doc/ci_budget.rst`` section 3
+     - yes
 
 One fresh reviewer went through the drawn array, its placement, the enclosure check and the
 source-net record (project issue 15). The findings are given in the next table.

@@ -77,7 +77,7 @@ pair.
    :literal:
    :start-line: 2
 
-The placement of the 188-unit set, which the least device budget of 1036 sizes, is refused:
+The placement of the 188-unit set, which the least device budget of 1044 sizes, is refused:
 the search finds no split over its 5 pair rows of 19 sites, although one exists. The 144-unit
 set over 5 rows of 15 is refused too. This is a listed miss (``signoff/pending``).
 

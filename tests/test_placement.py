@@ -131,7 +131,7 @@ def test_map_lists_every_site_top_row_first():
 @pytest.mark.xfail(strict=True, reason="listed miss in signoff/pending (eisdrive:stepsine:placement_small): the "
                                        "search finds no split of the 188-unit set over 5 pair rows of 19 sites")
 def test_the_least_budget_count_set_places():
-    # 188 units is the set that the least device budget (1036) sizes; a split exists, since a
+    # 188 units is the set that the least device budget (1044) sizes; a split exists, since a
     # general integer program finds one, but the search's ways miss it
     counts = list(chooser.choose(188).counts)
     placement.check(placement.place(counts, 5, 19, PITCH), counts, PITCH)

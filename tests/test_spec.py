@@ -73,9 +73,9 @@ def test_bad_specification_writes_no_record(name, file, field, words, tmp_path, 
 # ---------------------------------------------------------------- device budget
 
 @pytest.mark.parametrize("name, words", [
-    ("stepsine_740_devices.toml", "740 devices leave 12 units for the output array"),
+    ("stepsine_752_devices.toml", "752 devices leave 18 units for the output array"),
     ("stepsine_1000_devices.toml", "1000 devices leave 168 units, whose rounding gives -49.3 dBc"),
-    ("stepsine_1035_devices.toml", "1035 devices leave 184 units"),
+    ("stepsine_1043_devices.toml", "1043 devices leave 184 units"),
 ])
 def test_device_budget_is_refused_with_the_least_that_serves(name, words, tmp_path, capsys):
     out, runs, tables = tmp_path / "sizing", tmp_path / "runs", tmp_path / "tables"
@@ -83,12 +83,12 @@ def test_device_budget_is_refused_with_the_least_that_serves(name, words, tmp_pa
     assert status == 2
     message = capsys.readouterr().err
     assert f"{name}: budget.devices: {words}" in message
-    assert "the least device budget that meets the budget.hd29_rounding_dbc share of -53 dBc is 1036" in message
+    assert "the least device budget that meets the budget.hd29_rounding_dbc share of -53 dBc is 1044" in message
     assert not out.exists() and not runs.exists() and not tables.exists()
 
 
 def test_least_device_budget_passes_the_unit_count():
-    units, choice = sizes.unit_count(spec.read(CASES / "stepsine_1036_devices.toml"))
+    units, choice = sizes.unit_count(spec.read(CASES / "stepsine_1044_devices.toml"))
     assert (units, choice.units) == (190, 188) and choice.hd29_dbc <= -53.0
 
 

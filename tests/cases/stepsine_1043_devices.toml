@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# stepsine_1036_devices.toml  The least device budget that meets rounding
+# stepsine_1043_devices.toml  One device below the least budget that meets rounding
 # ----------------------------------------------------------------------
 # Paths are relative to this file.
 kit              = "ihp-sg13g2"
@@ -37,7 +37,7 @@ cascode_bias_ua = 1.0
 # amplitude share is three sigma of the bias chain's mismatch at tt.
 
 [budget]
-devices                   = 1036
+devices                   = 1043
 hd29_row                  = "hd29_100k"
 hd29_mismatch_dbc         = -48.0
 hd29_output_dbc           = -55.0

@@ -21,7 +21,7 @@ make
 make test
 ```
 
-`make` installs the package with its test extra into the running Python when `build/install.stamp` is missing or older than `pyproject.toml`, or when `import eisdrive` does not find this checkout (an editable install of another clone), then writes the views to `build/views/`, the GDS to `build/gds/` and the netlists to `build/spice/`. It also measures the gm/ID tables of both MOS devices at every corner of `designs/characterisation.toml` and fits their mismatch coefficients, into `build/tables/` (see `doc/characterisation.rst`). It sizes the generator into `build/sizing/stepsine.toml` before it draws the cells and writes the schematic, and the sizing takes three to four minutes (192 s with `--jobs 3` for the 15 uA specification of `tests/test_spec.py` on 2026-12-23). `make period` runs one period of the schematic at tt through `signoff sim` and draws its load current to `build/period/load.svg`; it takes about three minutes and is not part of CI. `JOBS` sets how many ngspice runs go at once, one thread each. `make test` builds everything from source, runs the unit tests (the prediction tests read the record just built) and the project's own checks, runs `signoff run signoff/stepsine.toml`, prints `signoff/pending` and then runs `make check-predictions`.
+`make` installs the package with its test extra into the running Python when `build/install.stamp` is missing or older than `pyproject.toml`, or when `import eisdrive` does not find this checkout (an editable install of another clone), then writes the views to `build/views/`, the GDS to `build/gds/` and the netlists to `build/spice/`. It also measures the gm/ID tables of both MOS devices at every corner of `designs/characterisation.toml` and fits their mismatch coefficients, into `build/tables/` (see `doc/characterisation.rst`). It sizes the generator into `build/sizing/stepsine.toml` before it draws the cells and writes the schematic, and the sizing takes three to four minutes (192 s with `--jobs 3` for the 15 uA specification of `tests/test_spec.py` on 2026-12-23). `make period` runs one period of the schematic at tt through `signoff sim` and draws its load current to `build/period/load.svg`; it takes about three minutes and is not part of CI. `JOBS` sets how many ngspice runs go at once, one thread each. `make test` builds everything from source, runs the project's own checks, then runs the unit tests (the prediction tests read the record just built) on one core beside `signoff run signoff/stepsine.toml`, so that no core stands idle on a 2-core machine, prints `signoff/pending` and the unit tests' output, and then runs `make check-predictions`.
 
 The rows of the generator are measured by two benches (see `doc/benches.rst`). `benches/tran.sp` runs one period of the whole generator from the all-on word and `benches/psrr.sp` adds a supply ripple in both stopped states. Each writes its waveforms into its run folder, and `python3 -m eisdrive.measurement.bench tran` or `python3 -m eisdrive.measurement.bench psrr`, started in that folder, prints their figures; `signoff run` calls it after each run, at tt, ss and ff, at 1.2 V and on 30 samples at tt. Until the top layout exists, signoff holds the schematic to each row. `make figures` draws the load current and its spectrum from the tt run of the last `signoff run` into `doc/figures/`. `signoff sim signoff/stepsine.toml tran3 --schematic --samples 0` runs three periods, the check of the all-on start; it is not part of CI.
 

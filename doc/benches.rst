@@ -284,8 +284,12 @@ written from that record by ``python -m eisdrive.datasheet``.
 
 .. include:: tables/schematic_samples.rst
 
-The amplitude row has the least margin, 0.28 uA at sample 4 (run of 2026-12-23 23:22). The
-same sample draws the most supply current, 6.6 % over the median, and has the largest glitch,
+The record was written by the run of 2026-12-24 00:30 to 00:42 (``make schematic-mc
+JOBS=7``, 12 min 44 s on cores 1 to 7), on the 1,340-device netlist with the single correction
+gate, the four-inverter clock buffers, the strapped bias reference and the psrr bench's AC
+points. The amplitude row has the least margin, 0.28 uA at sample 4, as in the run of
+2026-12-23 23:22 on the 1,374-device netlist. The same sample draws the most supply current and
+has the largest glitch,
 as a larger bias of the whole array would give; which device of the bias chain sets it was not
 looked into. It is the first figure to watch when the layout is extracted.
 

@@ -29,6 +29,17 @@ signoff run signoff/stepsine.toml                        13 min 58 s   97 min 03
 whole run                                                24 min 10 s   112 min 25 s  58 min 37 s
 =======================================================  ============  ============  ============
 
+The current main was run again as a clean clone of commit 3f66ec3 with an empty HOME on
+2026-12-24 from 00:45 to 01:07, held to 6 cores with ``taskset -c 2-7`` while a second clean
+clone ran on cores 0 and 1. It ended green with SIGNOFF OPEN in 21 min 42 s of wall time and
+93 min 48 s of core time: 3 min 08 s for the build, 6 s for the project checks, 18 min 20 s for
+``signoff run`` with the unit tests beside it (the unit tests, 649 passed and 1 listed miss,
+took 13 min 35 s of that on one core) and 1 s for ``make check-predictions``. Inside ``signoff
+run`` spec took 1,062 s, drc 45 s, lvs 47 s, pex 47 s and faults 38 s. Against the 97 min of
+``signoff run`` core time of 872629b, the AC psrr points and the single correction gate took
+the simulations down while the drawn sequencer, bias and decoupling added their drc, lvs and
+pex.
+
 On 2 cores the core time of the whole run was 105 min 05 s. Inside ``signoff run`` on 2 cores,
 spec took 2,719 s, drc 135 s, lvs 129 s, pex 127 s and faults 42 s.
 
@@ -161,6 +172,12 @@ second      130.4 s   121.3 s     4,701/4,703  0.93
 The gate takes about 6 % off a run, less than the 9 % of the design review. The figures of the
 row benches at tt moved from 7.74 to 7.78 fC of glitch, from -53.97 to -53.98 dBc and from
 48.31 to 48.29 uA, with the amplitude unchanged at 20.09 uA.
+
+The extracted sequencer in place of its schematic (``counter.with_extracted``, 1,340-device
+netlist, four-inverter clock buffers) took 112.3 s against 102.2 s of wall time and 100.3 s
+against 92.4 s of core time in the first pair, and 117.5 s against 111.9 s of core time in the
+second, with the cores swapped (2026-12-24 00:47 to 00:52, cores 6 and 7 beside both CI runs,
+4,785 against 4,755 time points). That is 1.05 to 1.10 of a schematic run.
 
 Three more levers of architecture section 6.5 were measured in the same session on the
 1,328-device netlist, each side by side on cores 0 and 1 with the deck it would replace.

@@ -262,6 +262,10 @@ buffers. With the wiring the rising less falling difference grows by 0.31 ns, wh
 gives 0.25 ns as the amount that moves the glitch row by 1 fC, because it adds to the skew of
 up-steps against down-steps that the bench does not remove.
 
+One tran run of the whole generator at tt with the extracted sequencer in place of its
+schematic took 1.05 to 1.10 of the schematic run's time, side by side in one session
+(``doc/ci_budget.rst`` section 3).
+
 7 Checks
 ========
 

@@ -32,7 +32,7 @@ whole run                                                24 min 10 s   112 min 2
 The current main was run again as a clean clone of commit 3f66ec3 with an empty HOME on
 2026-12-24 from 00:45 to 01:07, held to 6 cores with ``taskset -c 2-7`` while a second clean
 clone ran on cores 0 and 1. It ended green with SIGNOFF OPEN in 21 min 42 s of wall time and
-93 min 48 s of core time: 3 min 08 s for the build, 6 s for the project checks, 18 min 20 s for
+93 min 47 s of core time: 3 min 08 s for the build, 6 s for the project checks, 18 min 20 s for
 ``signoff run`` with the unit tests beside it (the unit tests, 649 passed and 1 listed miss,
 took 13 min 35 s of that on one core) and 1 s for ``make check-predictions``. Inside ``signoff
 run`` spec took 1,062 s, drc 45 s, lvs 47 s, pex 47 s and faults 38 s. Against the 97 min of

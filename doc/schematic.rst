@@ -53,10 +53,12 @@ stepsine_dff         static master-slave flip-flop with asynchronous reset     2
 stepsine_correction  four-input OR-AND-invert gate and an inverter             10
 ===================  ========================================================  =======
 
-RST_N must be held low until VDDD and CLK are stable. A counter that starts in an illegal
-word, as after a supply ramp with RST_N high, returns to the sine within 87 clocks (section 2).
-RST_N drives the reset inputs of all sixteen flip-flops and one inverter with no buffer; the
-review run of 2026-12-23 measured 39.8 fC drawn from it at a release at ss, about 37 fF.
+RST_N must be held low until VDDD and CLK are stable and the bias has settled after the
+supplies ramp. A release right after a fast supply ramp gives a wrong first period. A counter
+that starts in an illegal word, as after a supply ramp with RST_N high, returns to the sine
+within 87 clocks (section 2). RST_N drives the reset inputs of all sixteen flip-flops and one
+inverter with no buffer. The review run of 2026-12-23 measured 39.8 fC drawn from it at a
+release at ss on the schematic, about 37 fF, and the drawn sequencer's wiring adds to it.
 
 Every unit is its own instance, and no instance of an own cell carries m=. The dummy units
 of ``stepsine_core`` have every terminal on VDD. The reference of ``stepsine_bias`` is made of

@@ -25,7 +25,7 @@ SOURCES  := $(wildcard eisdrive/*.py eisdrive/*/*.py eisdrive/templates/*.j2)
 INSTALL  := build/install.stamp
 
 .PHONY: all views gds spice extracted datasheet svg tables mismatch sizing period figures figures-schematic schematic-mc \
-        sequencer-starts sequencer-clock check-schematic-mc check-enclosure check-original source-nets check-source-nets \
+        sequencer-starts sequencer-clock clock-edges check-schematic-mc check-enclosure check-original source-nets check-source-nets \
         check-predictions test unit signoff pending commit-views lock clean
 .DELETE_ON_ERROR:
 
@@ -110,14 +110,19 @@ build/doc/tables/sizing_predictions.rst: views/sizing/stepsine.toml records/sche
 # ---------------------------------------------------------------- extraction
 
 # The extracted flip-flop and sequencer, which the sequencer tests run in
-# place of their schematics.
-extracted: build/extracted/stepsine_dff.spice build/extracted/stepsine_sequencer.spice
+# place of their schematics, and the driver row, which make clock-edges
+# runs as their load.
+extracted: build/extracted/stepsine_dff.spice build/extracted/stepsine_sequencer.spice \
+           build/extracted/stepsine_drivers.spice
 
 build/extracted/stepsine_dff.spice: build/gds/stepsine_dff.gds build/spice/stepsine_dff.spice
 	signoff extract signoff/stepsine.toml stepsine_dff
 
 build/extracted/stepsine_sequencer.spice: build/gds/stepsine_sequencer.gds build/spice/stepsine_sequencer.spice
 	signoff extract signoff/stepsine.toml stepsine_sequencer
+
+build/extracted/stepsine_drivers.spice: build/gds/stepsine_drivers.gds build/spice/stepsine_drivers.spice
+	signoff extract signoff/stepsine.toml stepsine_drivers
 
 # Not part of CI: the sequencer extracted with wire resistance, for its
 # clock skew only. Its supply nets come out as a mesh of 0.01 Ohm to 1e14
@@ -140,6 +145,12 @@ build/extracted/rc/stepsine_sequencer.spice: build/gds/stepsine_sequencer.gds bu
 # and its clock skew and clock-to-output delay at ss against the schematic.
 sequencer-starts: build/extracted/stepsine_sequencer.spice build/spice/stepsine.spice | $(INSTALL)
 	time $(PYTHON) -m eisdrive.schematic.counter --jobs 3 starts
+
+# Not part of CI: the extracted sequencer with its driver row counting under
+# slow CLK edges at every point of the operating range, written to
+# records/clock_edges.toml (about 40 min on 7 cores).
+clock-edges: build/extracted/stepsine_sequencer.spice build/extracted/stepsine_drivers.spice | $(INSTALL)
+	time $(PYTHON) -m eisdrive.schematic.edges --jobs $(JOBS)
 
 sequencer-clock: build/extracted/stepsine_sequencer.spice build/extracted/rc/stepsine_sequencer.spice \
                  build/spice/stepsine.spice | $(INSTALL)

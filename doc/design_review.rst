@@ -539,6 +539,13 @@ project's own findings and do not change the architecture.
      - Not taken: it misses the 5 % of architecture section 6.5 at ff and gains nothing at tt.
      - ``doc/ci_budget.rst`` section 3
      - yes
+   * - E5
+     - Slow CLK edges make the counter skip words
+     - With 40 ns edges the extracted sequencer left the cycle at three cold points.
+     - major
+     - None to the circuit. The port table states the limit.
+     - ``make clock-edges``
+     - yes
 
 One fresh reviewer went through the drawn array, its placement, the enclosure check and the
 source-net record (project issue 15). The findings are given in the next table.

@@ -266,6 +266,45 @@ One tran run of the whole generator at tt with the extracted sequencer in place 
 schematic took 1.05 to 1.10 of the schematic run's time, side by side in one session
 (``doc/ci_budget.rst`` section 3).
 
+``make clock-edges`` runs the extracted sequencer with the extracted driver row as its load
+and CLK driven by linear edges of 2 to 60 ns, timed from 10 to 90 % and alike for both edges.
+It runs at tt and at each process corner at the four crossings of 1.08 and 1.32 V with -40 and
+85 degC. RST_N is released 20 ns after the start, and the word is read before the first edge
+and after each of 34 clocks, a whole cycle and two words more, and compared with the Johnson
+cycle from reset. The runs use the trapezoidal rule with ``reltol=1e-4``, because at ngspice's
+default the trapezoidal and Gear rules left the cycle at different clocks of the same run. A
+run that stops with a time step too small is tried once more with a largest step of 0.5 ns,
+and one that stops again is no pass. The largest edge at which every point counts is run once
+more under Gear's rule, and every point counted there too. The record of 2026-12-24 14:40 in
+``records/clock_edges.toml`` (which read the finished runs of 11:56 again, about 55 min on 7
+cores in all) gives the results in the next table. A star marks a run that finished only with
+the 0.5 ns step, "wrap" a run that followed 0x8000 with 0x0001, and a number the wrong words
+out of 35.
+
+====================  ========  ========  ========  ========  ========  ========  ========  ========
+point                 2 ns      5 ns      10 ns     20 ns     30 ns     40 ns     50 ns     60 ns
+====================  ========  ========  ========  ========  ========  ========  ========  ========
+tt, 1.2 V, 27 degC    counts    counts*   counts    counts    counts*   counts    20 wrong  wrap
+tt, 1.08 V, -40 degC  counts    counts*   counts*   counts*   counts*   counts*   wrap      wrap
+tt, 1.08 V, 85 degC   counts    counts    counts    counts    counts*   counts    counts    wrap
+tt, 1.32 V, -40 degC  counts    counts*   counts*   counts    counts*   24 wrong  32 wrong  34 wrong
+tt, 1.32 V, 85 degC   counts    counts    counts    counts    counts    counts    counts    counts
+ss, 1.08 V, -40 degC  counts    counts*   counts*   counts*   counts*   counts*   counts*   counts*
+ss, 1.08 V, 85 degC   counts    counts    counts    counts    counts*   counts    counts*   counts*
+ss, 1.32 V, -40 degC  counts    counts*   counts*   counts*   counts*   counts*   wrap      wrap
+ss, 1.32 V, 85 degC   counts    counts    counts    counts    counts    counts    counts*   counts
+ff, 1.08 V, -40 degC  counts    counts*   counts    counts    counts*   wrap      18 wrong  29 wrong
+ff, 1.08 V, 85 degC   counts    counts    counts    counts    counts    counts    counts    wrap
+ff, 1.32 V, -40 degC  counts    counts*   counts    counts    counts    27 wrong  13 wrong  wrap
+ff, 1.32 V, 85 degC   counts    counts    counts    counts    counts    counts    counts    wrap
+====================  ========  ========  ========  ========  ========  ========  ========  ========
+
+While CLK crosses the threshold of the clock buffers slowly, the master and slave pass gates of
+each stage conduct together, and a stage takes the word that the stage before it has just
+taken. The wrap, where stage 1 takes QB16, is the shortest such path. The port table of
+``doc/schematic.rst`` states the limit on CLK transitions that follows from these runs. They
+hold nominal devices only, without mismatch samples.
+
 7 Checks
 ========
 

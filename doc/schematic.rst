@@ -19,17 +19,19 @@ committed under ``views/`` and held to the rebuilt ones by signoff.
 
 The top cell's ports are given in the next table.
 
-======  =========  ==================================================
+======  =========  ==============================================================
 port    direction  function
-======  =========  ==================================================
+======  =========  ==============================================================
 VDD     supply     analog supply: array, bias and drivers
 VDDD    supply     sequencer supply
 VSS     ground     common ground
 IREF    input      bias current into the cell, sunk by the input diode
-CLK     input      sequencer clock, 32 times the output frequency
+CLK     input      sequencer clock, 32 times the output frequency, with transitions
+                   of at most 30 ns (10 to 90 %). Slower edges make the counter
+                   skip words.
 RST_N   input      active-low reset, all branches off (see below)
 OUT     output     sine current into the load
-======  =========  ==================================================
+======  =========  ==============================================================
 
 The cells are given in the next table, with the device count of each once flattened.
 

@@ -148,7 +148,7 @@ sequencer-starts: build/extracted/stepsine_sequencer.spice build/spice/stepsine.
 
 # Not part of CI: the extracted sequencer with its driver row counting under
 # slow CLK edges at every point of the operating range, written to
-# records/clock_edges.toml (about 40 min on 7 cores).
+# records/clock_edges.toml (about an hour on 7 cores).
 clock-edges: build/extracted/stepsine_sequencer.spice build/extracted/stepsine_drivers.spice | $(INSTALL)
 	time $(PYTHON) -m eisdrive.schematic.edges --jobs $(JOBS)
 

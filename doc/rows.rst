@@ -276,8 +276,8 @@ default the trapezoidal and Gear rules left the cycle at different clocks of the
 run that stops with a time step too small is tried once more with a largest step of 0.5 ns,
 and one that stops again is no pass. The largest edge at which every point counts is run once
 more under Gear's rule, and every point counted there too. The record of 2026-12-24 14:40 in
-``records/clock_edges.toml`` (which read the finished runs of 11:56 again, about 55 min on 7
-cores in all) gives the results in the next table. A star marks a run that finished only with
+``records/clock_edges.toml``, which read the finished runs of the pass of 11:56 again, gives
+the results in the next table. The two passes took 31 and 37 min on 7 cores. A star marks a run that finished only with
 the 0.5 ns step, "wrap" a run that followed 0x8000 with 0x0001, and a number the wrong words
 out of 35.
 

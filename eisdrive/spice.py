@@ -13,6 +13,8 @@ from spicelib import RawRead
 from eisdrive import kit
 
 LOG_TAIL = 20
+# words of an ngspice log that void a run whose exit status was 0
+LOG_MARKERS = ("Error", "error:", "could not find", "unknown subckt")
 
 
 class SimulationError(Exception):
@@ -69,7 +71,7 @@ def run(deck, folder, name, raws=None):
     if result.returncode != 0:
         raise SimulationError(folder, f"exit status {result.returncode}", log)
     text = log.read_text(errors="replace") if log.is_file() else ""
-    for marker in ("Error", "error:", "could not find", "unknown subckt"):
+    for marker in LOG_MARKERS:
         if marker in text:
             raise SimulationError(folder, f"the log reports '{marker}'", log)
     paths = [folder / other for other in raws] if raws else [raw]

@@ -181,7 +181,7 @@ def earlier(text, folder):
     stop = [line.strip() for line in log.splitlines() if "Timestep too small" in line]
     if stop:
         return stop[0]
-    if raw.is_file() and not any(marker in log for marker in ("Error", "error:", "could not find", "unknown subckt")):
+    if raw.is_file() and not any(marker in log for marker in spice.LOG_MARKERS):
         return raw
     return None
 

@@ -10,7 +10,7 @@ eisdrive turns a specification into device sizes, an xschem schematic, ngspice t
 
 `eisdrive layout build/sizing/stepsine.toml` places the record's units about the array centre and draws the whole output array, `stepsine_array`, with its ring of dummy units, its n-tap and p-tap rings and its source, gate and output routing (see `doc/layout.rst`). `make check-enclosure` fails unless closed tap rings enclose the array, and `make check-source-nets` holds the committed record of the extracted source-net capacitance, `records/source_nets.toml`, to the layout. The sizing stage predicts the glitch with that wiring as well.
 
-The same stage draws the cells that stand beside the array (see `doc/rows.rst`): the switch row `stepsine_switches` with each branch's switch at its recorded size and at its source trunk's height where the pitch allows, the branch driver `stepsine_driver` and the driver row `stepsine_drivers`, the sequencer's flip-flop `stepsine_dff` and correction gate `stepsine_correction`, each as one PMOS row over one NMOS row, and the sequencer `stepsine_sequencer` assembled from them, with each stage's output at its driver's height. It also draws `stepsine_decap`, the MIM capacitors of the two bias lines at the record's `bias.decoupling_pf`, over the array's footprint and, for the area that does not fit there, beyond its left edge (see `doc/layout.rst` section 6), and the bias chain `stepsine_bias` below the array (see `doc/bias.rst`), with its reference drawn from the array's unit with a contact on its middle node and its feed and sink interdigitated in NMOS rows. `make extracted` writes the extracted flip-flop and sequencer, which the sequencer tests run in place of their schematics. `make sequencer-starts` and `make sequencer-clock` run the extracted sequencer's long starts, clock skew and clock-to-output delay outside CI, and `make clock-edges` runs it with the extracted driver row under slow CLK edges and records what it counts in `records/clock_edges.toml`. `make check-original`, the project's own check, fails when a drawn cell equals a cell of the kit.
+The same stage draws the cells that stand beside the array (see `doc/rows.rst`): the switch row `stepsine_switches` with each branch's switch at its recorded size and at its source trunk's height where the pitch allows, the branch driver `stepsine_driver` and the driver row `stepsine_drivers`, the sequencer's flip-flop `stepsine_dff` and correction gate `stepsine_correction`, each as one PMOS row over one NMOS row, and the sequencer `stepsine_sequencer` assembled from them, with each stage's output at its driver's height. It also draws `stepsine_decap`, the MIM capacitors of the two bias lines at the record's `bias.decoupling_pf`, over the array's footprint and, for the area that does not fit there, beyond its left edge (see `doc/layout.rst` section 6), and the bias chain `stepsine_bias` below the array (see `doc/bias.rst`), with its reference drawn from the array's unit with a contact on its middle node and its feed and sink interdigitated in NMOS rows. `make extracted` writes the extracted flip-flop and sequencer, which the sequencer tests run in place of their schematics, and the extracted driver row. `make sequencer-starts` and `make sequencer-clock` run the extracted sequencer's long starts, clock skew and clock-to-output delay outside CI, and `make clock-edges` runs it with the extracted driver row under slow CLK edges and records what it counts in `records/clock_edges.toml`. `make check-original`, the project's own check, fails when a drawn cell equals a cell of the kit.
 
 ## 1 Set-up
 
